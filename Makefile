@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------
+# Makefile    Build, test and sign off the GLEAN library
+# ----------------------------------------------------------------------
+
+PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+# ----------------------------------------------------------------------
+# Cells drawn so far
+# ----------------------------------------------------------------------
+DRAWN := glean_fill_1 glean_decap_4 glean_tiehl
+
+TEMPLATE := build/template.json
+GDS      := $(DRAWN:%=build/gds/%.gds)
+LEF      := $(DRAWN:%=build/lef/%.lef)
+LIBRARY  := glean/__init__.py glean/cell.py glean/primitives.py
+
+.PHONY: all views unit pending signoff test clean
+.DELETE_ON_ERROR:
+
+all: $(GDS) $(LEF)
+
+# ----------------------------------------------------------------------
+# Template, layout and abstract
+# ----------------------------------------------------------------------
+$(TEMPLATE): glean/template.py
+	$(PYTHON) -m glean.template --out $@
+
+build/gds/%.gds: cells/%.py $(LIBRARY) $(TEMPLATE)
+	$(PYTHON) cells/$*.py $@
+
+build/lef/%.lef: build/gds/%.gds cells/%.spice glean/lef.py $(TEMPLATE)
+	$(PYTHON) -m glean.lef $< cells/$*.spice $@
+
+# committed views are refreshed only on request, so that the rebuilt
+# check compares them with a fresh build
+views: all
+	cp $(LEF) lef/
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+unit: $(TEMPLATE)
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^ *$$' | sed 's/^/  /'
+
+signoff: all
+	signoff run signoff/glean.toml
+
+test: all unit pending signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,265 @@
+# ----------------------------------------------------------------------
+# lef.py    LEF abstract of a drawn cell from its GDS
+# ----------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import sys
+
+import klayout.db as db
+
+from glean import template as kit_template
+
+POWER = {"VDD": "POWER", "VSS": "GROUND"}
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+
+
+class LefError(ValueError):
+    """A GDS or schematic from which no true abstract can be written."""
+
+
+# ----------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------
+
+def read_directions(path):
+    """Pin directions from the schematic's *.PININFO line."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise LefError(f"{path}: cannot read the schematic ({error})") from None
+    directions = {}
+    for line in lines:
+        if line.upper().startswith("*.PININFO"):
+            for item in line.split()[1:]:
+                match = re.fullmatch(r"([A-Za-z_][\w\[\]]*):([IOB])", item)
+                if not match:
+                    raise LefError(f"{path}: unreadable PININFO item '{item}'")
+                directions[match.group(1)] = DIRECTIONS[match.group(2)]
+    if not directions:
+        raise LefError(f"{path}: no *.PININFO line")
+    return directions
+
+
+class Abstract:
+    """What the LEF says of one cell, read from its GDS."""
+
+    def __init__(self, name, width, height):
+        self.name = name
+        self.width, self.height = width, height
+        self.pins = {}
+        self.antenna = {}
+        self.obstructions = {}
+
+
+def layer_index(layout, template, name):
+    layer, datatype = template["layers"][name]
+    return layout.find_layer(layer, datatype)
+
+
+def region(layout, cell, template, name):
+    index = layer_index(layout, template, name)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def read_gds(path, template):
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise LefError(f"{path}: cannot read the GDS ({error})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LefError(f"{path}: {len(tops)} top cells, one expected")
+    cell = tops[0]
+    dbu = layout.dbu
+
+    frame = region(layout, cell, template, "prBoundary.boundary").bbox()
+    if frame.empty():
+        raise LefError(f"{path}: no prBoundary")
+    if frame.left != 0 or frame.bottom != 0:
+        raise LefError(f"{path}: prBoundary does not start at the origin")
+    abstract = Abstract(cell.name, frame.width() * dbu, frame.height() * dbu)
+
+    # pins from labelled pin shapes
+    pin_shapes = {"Metal1": region(layout, cell, template, "Metal1.pin"),
+                  "Metal2": region(layout, cell, template, "Metal2.pin")}
+    metal = {"Metal1": region(layout, cell, template, "Metal1.drawing"),
+             "Metal2": region(layout, cell, template, "Metal2.drawing")}
+    claimed = {layer: db.Region() for layer in pin_shapes}
+    for layer in pin_shapes:
+        text_index = layer_index(layout, template, f"{layer}.text")
+        if text_index is None:
+            continue
+        for shape in cell.shapes(text_index).each():
+            if not shape.is_text():
+                continue
+            name, point = shape.text_string, shape.text.trans.disp
+            spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            under = pin_shapes[layer].interacting(spot)
+            if under.is_empty():
+                raise LefError(f"{path}: label {name} on {layer} has no pin shape under it")
+            if not (under - metal[layer]).is_empty():
+                raise LefError(f"{path}: pin {name} has pin shapes off {layer} drawing")
+            abstract.pins.setdefault(name, []).append((layer, under))
+            claimed[layer] += under
+    for layer, shapes in pin_shapes.items():
+        orphan = shapes - claimed[layer]
+        if not orphan.is_empty():
+            box = orphan.bbox()
+            raise LefError(f"{path}: a {layer} pin shape at ({box.left * dbu:.3f}, "
+                           f"{box.bottom * dbu:.3f}) has no label")
+
+    # obstructions: every metal that no pin shape covers
+    for layer, drawn in metal.items():
+        rest = (drawn - claimed[layer]).merged()
+        if not rest.is_empty():
+            abstract.obstructions[layer] = rest
+
+    abstract.antenna = antenna_areas(layout, cell, template, abstract)
+    return abstract
+
+
+# ----------------------------------------------------------------------
+# Antenna areas
+# ----------------------------------------------------------------------
+
+def antenna_areas(layout, cell, template, abstract):
+    """Gate and diffusion area that each signal pin's net reaches."""
+    dbu2 = layout.dbu ** 2
+    poly = region(layout, cell, template, "GatPoly.drawing")
+    active = region(layout, cell, template, "Activ.drawing")
+    cuts = region(layout, cell, template, "Cont.drawing")
+    vias = region(layout, cell, template, "Via1.drawing")
+    metal1 = region(layout, cell, template, "Metal1.drawing")
+    metal2 = region(layout, cell, template, "Metal2.drawing")
+    diffusion = active - poly
+    gates = poly & active
+    areas = {}
+    for name, shapes in abstract.pins.items():
+        if name in POWER:
+            continue
+        net1 = db.Region()
+        net2 = db.Region()
+        for layer, under in shapes:
+            if layer == "Metal1":
+                net1 += metal1.interacting(under)
+            else:
+                net2 += metal2.interacting(under)
+        while True:
+            grown2 = metal2.interacting(vias.interacting(net1)) + net2
+            grown1 = metal1.interacting(vias.interacting(grown2)) + net1
+            if grown1.count() == net1.count() and grown2.count() == net2.count():
+                break
+            net1, net2 = grown1.merged(), grown2.merged()
+        touching = cuts.interacting(net1)
+        gate_poly = poly.interacting(touching)
+        gate_area = gates.interacting(gate_poly).area() * dbu2
+        diff_area = diffusion.interacting(touching).area() * dbu2
+        areas[name] = (round(gate_area, 4), round(diff_area, 4))
+    return areas
+
+
+# ----------------------------------------------------------------------
+# Writer
+# ----------------------------------------------------------------------
+
+def rectangles(found, dbu):
+    boxes = []
+    for polygon in found.each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_simple):
+            box = piece.bbox()
+            boxes.append((box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu))
+    return sorted(boxes)
+
+
+def number(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def write_lef(abstract, directions, template, source, dbu=0.001):
+    site = template["site"]
+    signal = [name for name in abstract.pins if name not in POWER]
+    missing = [name for name in abstract.pins if name not in directions]
+    if missing:
+        raise LefError(f"{source}: the schematic gives no direction for {', '.join(missing)}")
+    absent = [name for name in directions if name not in abstract.pins]
+    if absent:
+        raise LefError(f"{source}: the layout has no pin for {', '.join(absent)}")
+    rule = "-" * 70
+    lines = [f"# {rule}",
+             f"# {abstract.name}.lef    generated by glean/lef.py from {source}",
+             f"# {rule}",
+             "VERSION 5.7 ;",
+             'BUSBITCHARS "[]" ;',
+             'DIVIDERCHAR "/" ;',
+             "",
+             f"MACRO {abstract.name}",
+             f"  CLASS {'CORE' if signal else 'CORE SPACER'} ;",
+             "  ORIGIN 0 0 ;",
+             f"  FOREIGN {abstract.name} 0 0 ;",
+             f"  SIZE {number(abstract.width)} BY {number(abstract.height)} ;",
+             "  SYMMETRY X Y ;",
+             f"  SITE {site['name']} ;"]
+    order = sorted(abstract.pins, key=lambda name: (name in POWER, name))
+    for name in order:
+        lines.append(f"  PIN {name}")
+        lines.append(f"    DIRECTION {directions[name]} ;")
+        lines.append(f"    USE {POWER.get(name, 'SIGNAL')} ;")
+        if name in POWER:
+            lines.append("    SHAPE ABUTMENT ;")
+        else:
+            gate_area, diff_area = abstract.antenna[name]
+            if gate_area > 0:
+                lines.append("    ANTENNAMODEL OXIDE1 ;")
+                lines.append(f"      ANTENNAGATEAREA {number(gate_area)} LAYER Metal1 ;")
+            if diff_area > 0:
+                lines.append(f"    ANTENNADIFFAREA {number(diff_area)} LAYER Metal1 ;")
+        lines.append("    PORT")
+        for layer, shapes in abstract.pins[name]:
+            lines.append(f"      LAYER {layer} ;")
+            for box in rectangles(shapes, dbu):
+                lines.append("        RECT " + " ".join(number(v) for v in box) + " ;")
+        lines.append("    END")
+        lines.append(f"  END {name}")
+    if abstract.obstructions:
+        lines.append("  OBS")
+        for layer, shapes in sorted(abstract.obstructions.items()):
+            lines.append(f"    LAYER {layer} ;")
+            for box in rectangles(shapes, dbu):
+                lines.append("      RECT " + " ".join(number(v) for v in box) + " ;")
+        lines.append("  END")
+    lines.append(f"END {abstract.name}")
+    lines.append("")
+    lines.append("END LIBRARY")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write a cell's LEF abstract from its GDS.")
+    parser.add_argument("gds")
+    parser.add_argument("schematic")
+    parser.add_argument("out")
+    parser.add_argument("--template", default="build/template.json")
+    args = parser.parse_args(argv)
+    try:
+        template = kit_template.load(args.template)
+        abstract = read_gds(args.gds, template)
+        text = write_lef(abstract, read_directions(args.schematic), template, args.gds)
+    except (LefError, kit_template.TemplateError) as error:
+        print(f"lef: {error}", file=sys.stderr)
+        return 1
+    os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
+    with open(args.out, "w", encoding="utf-8") as handle:
+        handle.write(text)
+    print(f"lef: {args.out}, {len(abstract.pins)} pins")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
