@@ -17,7 +17,7 @@ GDS      := $(DRAWN:%=build/gds/%.gds)
 LEF      := $(DRAWN:%=build/lef/%.lef)
 LIBRARY  := glean/__init__.py glean/cell.py glean/primitives.py
 
-.PHONY: all views unit pending signoff test clean
+.PHONY: all views unit probes pending signoff test clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF)
@@ -45,6 +45,9 @@ views: all
 unit: $(TEMPLATE)
 	$(PYTHON) -m pytest -q tests
 
+probes:
+	$(PYTHON) probes/xor_diffusion_input.py
+
 pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$' | sed 's/^/  /'
@@ -52,7 +55,7 @@ pending:
 signoff: all
 	signoff run signoff/glean.toml
 
-test: all unit pending signoff
+test: all unit probes pending signoff
 
 clean:
 	rm -rf build

@@ -28,7 +28,7 @@ def read_directions(path):
     try:
         with open(path, encoding="utf-8") as handle:
             lines = handle.read().splitlines()
-    except OSError as error:
+    except (OSError, UnicodeDecodeError) as error:
         raise LefError(f"{path}: cannot read the schematic ({error})") from None
     directions = {}
     for line in lines:

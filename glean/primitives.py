@@ -263,7 +263,7 @@ def tie(rules, kind, x0, x1, y0, y1, contact_x):
     if y1 - y0 < rules.least_contacted_width:
         raise PrimitiveError(f"tie: a {(y1 - y0) / 1000:.3f} um strip holds no contact")
     half = rules.Cnt_a // 2
-    middle = (y0 + y1) // 2
+    middle = y0 + (y1 - y0) // 2 // rules.grid * rules.grid
     shapes = [Rect("Activ", x0, y0, x1, y1)]
     for x in contact_x:
         if x - half < x0 + rules.Cnt_c or x + half > x1 - rules.Cnt_c:

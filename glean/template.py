@@ -259,6 +259,8 @@ def read_rules(path):
             rules = json.load(handle)["drc_rules"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise TemplateError(f"{path}: cannot read the rule values ({error})") from None
+    if not isinstance(rules, dict):
+        raise TemplateError(f"{path}: drc_rules is not a table of rule values")
     missing = [key for key in RULE_KEYS if not isinstance(rules.get(key), (int, float))]
     if missing:
         raise TemplateError(f"{path}: rule values missing: {', '.join(missing)}")
@@ -358,6 +360,8 @@ def read_gds(path, layers, site):
         raise TemplateError(f"{path}: the majority NWell extends unequally past the sides")
 
     implant, implant_outliers = majority(implants, "the pSD bands", path)
+    if len(implant) != 2:
+        raise TemplateError(f"{path}: the majority pSD is {len(implant)} bands, two expected")
     if {band[2] for band in implant} | {band[3] for band in implant} != {implant[0][2]}:
         raise TemplateError(f"{path}: the majority pSD bands extend unequally past the sides")
 

@@ -1,0 +1,3 @@
+* glean_fill_1: one-site filler whose pin list is missing
+.subckt glean_fill_1 VDD VSS
+.ends glean_fill_1

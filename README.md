@@ -9,7 +9,7 @@ The library is built and tested with the two commands in the following table, ru
 | command | what it does |
 |---|---|
 | `make` | reads the template from the kit and builds every view of the library from source into build/ |
-| `make test` | builds, runs the unit tests, prints the open items of signoff/pending and ends with `signoff run signoff/glean.toml` |
+| `make test` | builds, runs the unit tests and the probes, prints the open items of signoff/pending and ends with `signoff run signoff/glean.toml` |
 
 `make views` copies the views just built into the committed folders (lef/). CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
 
@@ -22,6 +22,7 @@ The project needs the tools in the following table on the machine.
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, originality, models and specification rows |
 | IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | the template, the DRC deck and the device models |
 | KLayout with its Python module, gdstk, pytest, GNU make | layout, abstracts and tests (.ci/run installs the Python packages) |
+| ngspice | the probes |
 
 Only the last line of `signoff run` says whether the library is signed off, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints on every run.
 
