@@ -10,7 +10,7 @@ GLEAN design review: findings table
 1 Scope
 =======
 
-The plan was reviewed before any design work, and the findings R1 to R9 below are those of that review. A second review of the plan, by reading only, raised four cases, which are entered in section 3. For each finding the table names the test or run that covers it today, or the pending row that stands until that test exists. Pending rows are those of signoff/pending, which ``make test`` prints on every run.
+The findings R1 to R9 below come from the review of the plan that preceded any design work. A second review of the plan, by reading only, raised four cases, which are entered in section 3. For each finding the table names the test or run that covers it today, or the pending row that stands until that test exists. Pending rows are those of signoff/pending, which ``make test`` prints on every run.
 
 2 First review
 ==============

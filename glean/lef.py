@@ -150,12 +150,13 @@ def antenna_areas(layout, cell, template, abstract):
                 net1 += metal1.interacting(under)
             else:
                 net2 += metal2.interacting(under)
+        net1, net2 = net1.merged(), net2.merged()
         while True:
-            grown2 = metal2.interacting(vias.interacting(net1)) + net2
-            grown1 = metal1.interacting(vias.interacting(grown2)) + net1
-            if grown1.count() == net1.count() and grown2.count() == net2.count():
+            grown2 = (metal2.interacting(vias.interacting(net1)) + net2).merged()
+            grown1 = (metal1.interacting(vias.interacting(grown2)) + net1).merged()
+            if grown1.area() == net1.area() and grown2.area() == net2.area():
                 break
-            net1, net2 = grown1.merged(), grown2.merged()
+            net1, net2 = grown1, grown2
         touching = cuts.interacting(net1)
         gate_poly = poly.interacting(touching)
         gate_area = gates.interacting(gate_poly).area() * dbu2

@@ -158,6 +158,33 @@ def test_antenna_areas(rules, views, pin, drain, gate):
     assert float(re.search(r"ANTENNAGATEAREA\s+(\S+)", body).group(1)) == round(gate_area, 4)
 
 
+def test_antenna_area_through_metal2(template, tmp_path):
+    layers = template["layers"]
+    library = gdstk.Library()
+    cell = library.new_cell("glean_bridge")
+
+    # pin on Metal1, bridged by Metal2 to a contacted diffusion
+    shapes = [("prBoundary.boundary", (0, 0), (1.92, 3.78)),
+              ("Metal1.drawing", (0.4, 1.0), (0.7, 2.0)),
+              ("Metal1.pin", (0.4, 1.0), (0.7, 2.0)),
+              ("Via1.drawing", (0.455, 1.805), (0.645, 1.995)),
+              ("Metal2.drawing", (0.40, 1.75), (1.50, 2.05)),
+              ("Via1.drawing", (1.255, 1.805), (1.445, 1.995)),
+              ("Metal1.drawing", (1.2, 0.5), (1.5, 2.0)),
+              ("Cont.drawing", (1.27, 0.6), (1.43, 0.76)),
+              ("Activ.drawing", (1.1, 0.45), (1.6, 0.9)),
+              ("Activ.drawing", (0.1, 3.0), (0.3, 3.3))]
+    for name, low, high in shapes:
+        cell.add(gdstk.rectangle(low, high, *layers[name]))
+    layer, texttype = layers["Metal1.text"]
+    cell.add(gdstk.Label("A", (0.5, 1.5), layer=layer, texttype=texttype))
+    path = str(tmp_path / "bridge.gds")
+    library.write_gds(path)
+
+    abstract = lef.read_gds(path, template)
+    assert abstract.antenna["A"] == (0, round(0.5 * 0.45, 4))
+
+
 # ----------------------------------------------------------------------
 # Faulty layouts and schematics
 # ----------------------------------------------------------------------
