@@ -36,7 +36,9 @@ The cells drawn so far are listed in the following table. Every other cell of th
 | glean_decap_4 | capacitance between the rails, each gate held through the other device's channel | 4 | 2 |
 | glean_tiehl | H = 1 and L = 0 from a cross-coupled pair | 4 | 2 |
 
-## 4 Layout
+Every cell is drawn on the template's frame: Metal1 rails 0.44 um wide on y = 0 and 3.78 um, the NWell band from 1.75 to 4.17 um, the pSD bands, and a tie strip under each rail with one contact at the centre of each site. These figures are read from the kit into build/template.json, each with the file it came from. One exception is made on purpose. A pSD band that extends the template's 0.07 um past each side of a one-site cell covers 0.62 by 0.36 um, or 0.223 um2, which misses the kit's rule pSD.k (0.25 um2), so the frame widens such a band to 0.11 um past each side. A neighbour's band covers the extra width in a row.
+
+## 4 Repository
 
 | path | contents |
 |---|---|
