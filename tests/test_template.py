@@ -305,22 +305,17 @@ def test_main_with_truncated_rules(pdk_root, kit, case, tmp_path, capsys):
 # Damaged LEF
 # ----------------------------------------------------------------------
 
-def test_lef_macro_without_end(case):
-    path = case("macro_no_end.lef")
+@pytest.mark.parametrize("name, message", [
+    ("macro_no_end.lef",    "MACRO glean_open has no END glean_open"),
+    ("size_not_number.lef", "expected a number in 'SIZE 0.5 BY tall'"),
+])
+def test_lef_damaged_site_file(case, name, message):
+    path = case(name)
 
     with pytest.raises(TemplateError) as caught:
         kit_template.read_site(path)
     assert str(caught.value).startswith(path)
-    assert "MACRO glean_open has no END glean_open" in str(caught.value)
-
-
-def test_lef_size_not_a_number(case):
-    path = case("size_not_number.lef")
-
-    with pytest.raises(TemplateError) as caught:
-        kit_template.read_site(path)
-    assert str(caught.value).startswith(path)
-    assert "expected a number in 'SIZE 0.5 BY tall'" in str(caught.value)
+    assert message in str(caught.value)
 
 
 def test_lef_statement_not_ended(case):
