@@ -10,12 +10,12 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 # ----------------------------------------------------------------------
 # Cells drawn so far
 # ----------------------------------------------------------------------
-DRAWN := glean_fill_1 glean_decap_4 glean_tiehl
+DRAWN := glean_fill_1 glean_decap_4 glean_tiehl glean_xor2_1
 
 TEMPLATE := build/template.json
 GDS      := $(DRAWN:%=build/gds/%.gds)
 LEF      := $(DRAWN:%=build/lef/%.lef)
-LIBRARY  := glean/__init__.py glean/cell.py glean/primitives.py
+LIBRARY  := glean/__init__.py glean/cell.py glean/primitives.py glean/place.py glean/router.py
 
 .PHONY: all views unit probes pending signoff test clean
 .DELETE_ON_ERROR:
