@@ -17,10 +17,10 @@ GDS      := $(DRAWN:%=build/gds/%.gds)
 LEF      := $(DRAWN:%=build/lef/%.lef)
 LIBRARY  := glean/__init__.py glean/cell.py glean/primitives.py glean/place.py glean/router.py
 
-.PHONY: all views unit probes pending signoff test clean
+.PHONY: all density views unit probes pending signoff test clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(LEF)
+all: $(GDS) $(LEF) density
 
 # ----------------------------------------------------------------------
 # Template, layout and abstract
@@ -33,6 +33,10 @@ build/gds/%.gds: cells/%.py $(LIBRARY) $(TEMPLATE)
 
 build/lef/%.lef: build/gds/%.gds cells/%.spice glean/lef.py $(TEMPLATE)
 	$(PYTHON) -m glean.lef $< cells/$*.spice $@
+
+# glean_fa_1 is placed but not yet routed, so only its density is reported
+density: $(TEMPLATE) cells/glean_fa_1.py $(LIBRARY)
+	$(PYTHON) cells/glean_fa_1.py --density
 
 # committed views are refreshed only on request, so that the rebuilt
 # check compares them with a fresh build

@@ -264,7 +264,8 @@ class RowCell:
                    if offset2 + k * pitch2 < self.cell.width]
         return rows, columns
 
-    def build(self):
+    def terminals(self):
+        """The router, its terminals and the obstacles, with Activ, contacts and poly drawn."""
         cell, rules, placement = self.cell, self.rules, self.placement
         rows, columns = self.channel()
         obstacles = []
@@ -332,6 +333,16 @@ class RowCell:
                                           line=(gate["x0"], gate["x1"], reach)))
 
         router.obstacles = obstacles
+        return router, terminals, obstacles
+
+    def density(self):
+        """The density table of the placed channel, before any routing."""
+        router, terminals, _ = self.terminals()
+        return router.density_table(terminals)
+
+    def build(self):
+        cell, rules = self.cell, self.rules
+        router, terminals, obstacles = self.terminals()
         self.route = route = router.route(terminals)
 
         for net, rect in obstacles[2:] + route.shapes:

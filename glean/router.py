@@ -70,6 +70,8 @@ class Route:
         self.access = {}
         self.branches = []
         self.density = []
+        self.relaxed = []
+        self.tries = 0
 
     def add(self, net, rect):
         self.shapes.append((net, rect))
@@ -207,10 +209,20 @@ class Router:
                 free.append(y)
         return free
 
-    def check_density(self, trunks, columns):
-        """Each column's trunk count against its free tracks, before any shape is drawn."""
+    def density_table(self, terminals):
+        """Each terminal column's crossing nets and free tracks, without routing."""
+        grouped = self.nets(terminals)
+        trunks = [Trunk(net, ts, self.rules.M1_a // 2) for net, ts in sorted(grouped.items())
+                  if not self.strapped(net, ts)]
+        return self.table(trunks, [t.x for t in terminals])
+
+    def strapped(self, net, terminals):
+        """A net on one column with no gate and no pin takes a strap and no trunk."""
+        return (len({t.x for t in terminals}) == 1 and all(t.kind != "gate" for t in terminals)
+                and net not in self.pin_nets)
+
+    def table(self, trunks, columns):
         table = []
-        worst = None
         for x in sorted(set(columns)):
             crossing = sorted(trunk.net for trunk in trunks if trunk.left <= x <= trunk.right)
             free = self.free_tracks(x)
@@ -218,15 +230,19 @@ class Router:
             # a net may still take a track that only its own contact blocks
             owners = {net for net in crossing for y in self.tracks
                       if y not in free and self.blocked_only_by(self.base(net), y, x)}
-            capacity = len(free) + len(owners)
-            table.append((x, crossing, capacity))
-            if len(crossing) > capacity and (worst is None or
-                                            len(crossing) - capacity > worst[1] - worst[2]):
-                worst = (x, len(crossing), capacity, crossing)
-        if worst is not None:
-            x, need, capacity, crossing = worst
+            table.append((x, crossing, len(free) + len(owners)))
+        return table
+
+    def check_density(self, trunks, columns):
+        """Each column's trunk count against its free tracks, before any shape is drawn."""
+        table = self.table(trunks, columns)
+        over = [(len(crossing) - capacity, -x, x, crossing, capacity)
+                for x, crossing, capacity in table if len(crossing) > capacity]
+        if over:
+            _, _, x, crossing, capacity = max(over)
             raise RouterError(f"channel over capacity at column x = {x / 1000:.3f} um: "
-                              f"{need} trunks ({', '.join(crossing)}) and {capacity} free tracks")
+                              f"{len(crossing)} trunks ({', '.join(crossing)}) and "
+                              f"{capacity} free tracks")
         return table
 
     def blocked_only_by(self, net, y, x):
@@ -240,7 +256,11 @@ class Router:
     # ------------------------------------------------------------------
 
     def constraints(self, grouped):
-        """Edges (upper, lower, least track distance) of the vertical constraint graph."""
+        """Edges (upper, lower, least track distance, soft) of the vertical constraint graph.
+
+        A contact pair's edge is soft, because a Metal2 branch can serve it;
+        a split gate's edge is not.
+        """
         edges = []
         close = self.rules.M1_b + self.wire
         gate_gap = -(-(self.poly_pad + self.rules.Gat_b) // self.pitch) if self.pitch else 1
@@ -249,7 +269,7 @@ class Router:
         for top in tops:
             for bottom in bottoms:
                 if top.net != bottom.net and abs(top.x - bottom.x) < close:
-                    edges.append((top.net, bottom.net, 1))
+                    edges.append((top.net, bottom.net, 1, True))
         halves = {}
         for ts in grouped.values():
             for terminal in ts:
@@ -257,14 +277,14 @@ class Router:
                     halves.setdefault(terminal.x, {})[terminal.half] = terminal.net
         for x, pair in sorted(halves.items()):
             if "p" in pair and "n" in pair and pair["p"] != pair["n"]:
-                edges.append((pair["p"], pair["n"], gate_gap))
+                edges.append((pair["p"], pair["n"], gate_gap, False))
         return edges
 
     @staticmethod
     def cycle(edges):
         """A list of nets that form a cycle in the constraint graph, or None."""
         graph = {}
-        for upper, lower, _ in edges:
+        for upper, lower, *_ in edges:
             graph.setdefault(upper, set()).add(lower)
         state = {}
         path = []
@@ -305,7 +325,7 @@ class Router:
     def assign(self, trunks, grouped, edges):
         """Left-edge: fill tracks from the top, each net only below its upper neighbours."""
         above = {}
-        for upper, lower, gap in edges:
+        for upper, lower, gap, _ in edges:
             above.setdefault(lower, []).append((upper, gap))
         placed = {}
         order = list(trunks)
@@ -367,26 +387,35 @@ class Router:
         grouped = self.nets(terminals)
 
         # single-column nets take a strap and no trunk
-        straps = {net: ts for net, ts in grouped.items()
-                  if len({t.x for t in ts}) == 1 and all(t.kind != "gate" for t in ts)
-                  and net not in self.pin_nets}
+        straps = {net: ts for net, ts in grouped.items() if self.strapped(net, ts)}
         for net in straps:
             del grouped[net]
 
+        trunks = [Trunk(net, ts, self.rules.M1_a // 2) for net, ts in sorted(grouped.items())]
+        density = self.check_density(trunks, [t.x for t in terminals])
+
+        # doglegs break cycles; where a net has no middle column, a pair's
+        # edge is dropped and its terminals are left to Metal2 branches
         edges = self.constraints(grouped)
-        doglegs = []
-        for _ in range(len(grouped)):
+        relaxed = []
+        for _ in range(2 * len(terminals)):
             loop = self.cycle(edges)
             if loop is None:
                 break
-            doglegs.append(self.dogleg(grouped, loop))
-            edges = self.constraints(grouped)
+            split = next((net for net in loop
+                          if len({t.x for t in grouped[net]}) >= 3), None)
+            if split is not None:
+                self.dogleg(grouped, [split])
+                edges = [edge for edge in self.constraints(grouped) if edge[:2] not in relaxed]
+                continue
+            soft = [edge for edge in edges if edge[3] and edge[0] in loop and edge[1] in loop]
+            if not soft:
+                raise RouterError(f"constraint cycle {' > '.join(loop)} between split gates")
+            relaxed.append(soft[0][:2])
+            edges.remove(soft[0])
         else:
-            if self.cycle(edges):
-                raise RouterError("constraint cycles remain after every dogleg")
-
+            raise RouterError("constraint cycles remain after every dogleg")
         trunks = [Trunk(net, ts, self.rules.M1_a // 2) for net, ts in sorted(grouped.items())]
-        density = self.check_density(trunks, [t.x for t in terminals])
 
         # left-edge order first, then other priorities, up to a fixed count
         nets = [trunk.net for trunk in sorted(trunks, key=lambda trunk: (trunk.left, trunk.net))]
@@ -399,6 +428,7 @@ class Router:
                 continue
             route.density = density
             route.tries = len(failures) + 1
+            route.relaxed = relaxed
             return route
         reasons = sorted(set(failures), key=failures.index)
         raise RouterError(f"no route in {len(failures)} track orders, for {len(reasons)} "
