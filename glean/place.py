@@ -256,8 +256,9 @@ class RowCell:
         pitch1, offset1 = nm(tracks["Metal1"]["pitch"]), nm(tracks["Metal1"]["offset"])
         pitch2, offset2 = nm(tracks["Metal2"]["pitch"]), nm(tracks["Metal2"]["offset"])
         half = nm(t["rails"]["width"]) // 2
-        low = nm(t["rails"]["vss_y"]) + half + rules.M1_b + rules.M1_a // 2
-        high = nm(t["rails"]["vdd_y"]) - half - rules.M1_b - rules.M1_a // 2
+        trunk = rules.via1_metal1[1] // 2
+        low = nm(t["rails"]["vss_y"]) + half + rules.M1_b + trunk
+        high = nm(t["rails"]["vdd_y"]) - half - rules.M1_b - trunk
         first = -(-(low - offset1) // pitch1)
         rows = [offset1 + k * pitch1 for k in range(first, (high - offset1) // pitch1 + 1)]
         columns = [offset2 + k * pitch2 for k in range(1, (self.cell.width - offset2) // pitch2 + 1)

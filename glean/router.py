@@ -70,7 +70,6 @@ class Route:
         self.access = {}
         self.branches = []
         self.density = []
-        self.relaxed = []
         self.tries = 0
 
     def add(self, net, rect):
@@ -256,11 +255,7 @@ class Router:
     # ------------------------------------------------------------------
 
     def constraints(self, grouped):
-        """Edges (upper, lower, least track distance, soft) of the vertical constraint graph.
-
-        A contact pair's edge is soft, because a Metal2 branch can serve it;
-        a split gate's edge is not.
-        """
+        """Edges (upper, lower, least track distance) of the vertical constraint graph."""
         edges = []
         close = self.rules.M1_b + self.wire
         gate_gap = -(-(self.poly_pad + self.rules.Gat_b) // self.pitch) if self.pitch else 1
@@ -269,7 +264,7 @@ class Router:
         for top in tops:
             for bottom in bottoms:
                 if top.net != bottom.net and abs(top.x - bottom.x) < close:
-                    edges.append((top.net, bottom.net, 1, True))
+                    edges.append((top.net, bottom.net, 1))
         halves = {}
         for ts in grouped.values():
             for terminal in ts:
@@ -277,7 +272,7 @@ class Router:
                     halves.setdefault(terminal.x, {})[terminal.half] = terminal.net
         for x, pair in sorted(halves.items()):
             if "p" in pair and "n" in pair and pair["p"] != pair["n"]:
-                edges.append((pair["p"], pair["n"], gate_gap, False))
+                edges.append((pair["p"], pair["n"], gate_gap))
         return edges
 
     @staticmethod
@@ -325,7 +320,7 @@ class Router:
     def assign(self, trunks, grouped, edges):
         """Left-edge: fill tracks from the top, each net only below its upper neighbours."""
         above = {}
-        for upper, lower, gap, _ in edges:
+        for upper, lower, gap in edges:
             above.setdefault(lower, []).append((upper, gap))
         placed = {}
         order = list(trunks)
@@ -343,7 +338,7 @@ class Router:
                         ready = False
                 if not ready:
                     continue
-                if any(trunk.left <= other.right + line_end and other.left <= trunk.right + line_end
+                if any(trunk.left < other.right + line_end and other.left < trunk.right + line_end
                        for other in row):
                     continue
                 if self.blocked(trunk.net, y, trunk.left, trunk.right):
@@ -394,26 +389,19 @@ class Router:
         trunks = [Trunk(net, ts, self.rules.M1_a // 2) for net, ts in sorted(grouped.items())]
         density = self.check_density(trunks, [t.x for t in terminals])
 
-        # doglegs break cycles; where a net has no middle column, a pair's
-        # edge is dropped and its terminals are left to Metal2 branches
+        # doglegs break cycles, each at a middle column of a net in the cycle
         edges = self.constraints(grouped)
-        relaxed = []
         for _ in range(2 * len(terminals)):
             loop = self.cycle(edges)
             if loop is None:
                 break
-            split = next((net for net in loop
-                          if len({t.x for t in grouped[net]}) >= 3), None)
-            if split is not None:
-                self.dogleg(grouped, [split])
-                edges = [edge for edge in self.constraints(grouped) if edge[:2] not in relaxed]
-                continue
-            soft = [edge for edge in edges if edge[3] and edge[0] in loop and edge[1] in loop]
-            if not soft:
-                raise RouterError(f"constraint cycle {' > '.join(loop)} between split gates")
-            relaxed.append(soft[0][:2])
-            edges.remove(soft[0])
-        else:
+            split = next((net for net in loop if len({t.x for t in grouped[net]}) >= 3), None)
+            if split is None:
+                raise RouterError(f"constraint cycle {' > '.join(loop)} and no net in it has "
+                                  f"a middle column to dogleg at")
+            self.dogleg(grouped, [split])
+            edges = self.constraints(grouped)
+        if self.cycle(edges):
             raise RouterError("constraint cycles remain after every dogleg")
         trunks = [Trunk(net, ts, self.rules.M1_a // 2) for net, ts in sorted(grouped.items())]
 
@@ -428,7 +416,6 @@ class Router:
                 continue
             route.density = density
             route.tries = len(failures) + 1
-            route.relaxed = relaxed
             return route
         reasons = sorted(set(failures), key=failures.index)
         raise RouterError(f"no route in {len(failures)} track orders, for {len(reasons)} "
@@ -674,8 +661,9 @@ class Router:
                 if other.layer != rect.layer:
                     continue
                 if rect.layer == "Via1":
-                    if other is not rect and distance(rect, other) < space and \
-                            distance(rect, other) > 0:
+                    same = (rect.x0, rect.y0, rect.x1, rect.y1) == (other.x0, other.y0,
+                                                                    other.x1, other.y1)
+                    if not same and distance(rect, other) < space:
                         raise RouterError(self.where("Via1 spacing", rect, other))
                     continue
                 if other_net != net and distance(rect, other) < space:

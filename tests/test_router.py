@@ -1,0 +1,419 @@
+# ----------------------------------------------------------------------
+# test_router.py    Channel router against track rules T1 to T8
+# ----------------------------------------------------------------------
+
+import copy
+import importlib.util
+import os
+import re
+
+import pytest
+
+from glean.cell import nm
+from glean.place import Diff, RowCell
+from glean.primitives import Rect
+from glean.router import Route, Router, RouterError, Terminal, pieces, union_area
+
+CELLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells")
+
+# synthetic channel, in nanometres
+SITES          = 12
+WIDTH          = 5760
+GRID           = 5
+CONTACT_HALF   = 80
+TOP_CONTACT    = (3230, 3490)
+BOTTOM_CONTACT = (290, 550)
+
+# known misses
+BETWEEN_COLUMNS = pytest.mark.xfail(strict=True, reason="density is counted at terminal columns "
+                                    "only, not where an obstacle lies between them")
+
+
+def top(net, x):
+    low, high = TOP_CONTACT
+    return Terminal(net, x, "top", Rect("Metal1", x - CONTACT_HALF, low, x + CONTACT_HALF, high))
+
+
+def bottom(net, x):
+    low, high = BOTTOM_CONTACT
+    return Terminal(net, x, "bottom", Rect("Metal1", x - CONTACT_HALF, low, x + CONTACT_HALF, high))
+
+
+def router(rules, rows, columns, terminals, *others, pins=()):
+    """A router over the given tracks, with contact Metal1 and other shapes as obstacles."""
+    obstacles = [(terminal.net, terminal.metal) for terminal in terminals] + list(others)
+    return Router(rules, rows, columns, WIDTH, obstacles, pins)
+
+
+def tracks(route):
+    return {trunk.net: trunk.track for trunk in route.trunks}
+
+
+def cap(rules, x, y):
+    """The Metal2 of a Via1 at an access point, long along the vertical Metal2 track."""
+    long, short = rules.via1_metal2
+    return Rect("Metal2", x - short // 2, y - long // 2, x + short // 2, y + long // 2)
+
+
+# ----------------------------------------------------------------------
+# Channels built for the module
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def channel(template):
+    """Metal1 rows and Metal2 columns of an empty twelve-site row cell."""
+    return RowCell("router_channel", SITES, [Diff()], 0, [], template).channel()
+
+
+@pytest.fixture(scope="module")
+def xor2(template):
+    spec = importlib.util.spec_from_file_location("glean_xor2_1",
+                                                  os.path.join(CELLS, "glean_xor2_1.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    cell = RowCell("glean_xor2_1", module.SITES, module.SLOTS, module.START, ["A", "B", "X"],
+                   template)
+    cell.build()
+    return cell
+
+
+# ----------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("make", [
+    lambda: Terminal("A", 480, "side", Rect("Metal1", 400, 3230, 560, 3490)),
+    lambda: Terminal("A", 480, "top"),
+    lambda: Terminal("A", 480, "gate"),
+], ids=["garbled_kind", "contact_without_metal1", "gate_without_pad_range"])
+def test_garbled_terminal_is_refused(make):
+    with pytest.raises(RouterError):
+        make()
+
+
+def test_pin_without_terminal_fails(rules, channel):
+    rows, columns = channel
+    terminals = [top("A", 480), top("A", 1440)]
+    with pytest.raises(RouterError, match="pin Q has no access point"):
+        router(rules, rows, columns, terminals, pins=["Q"]).route(terminals)
+
+
+# ----------------------------------------------------------------------
+# T1  trunks on the template's Metal1 tracks
+# ----------------------------------------------------------------------
+
+def test_t1_channel_of_the_kit_template(template, channel):
+    rows, _ = channel
+    pitch = nm(template["tracks"]["Metal1"]["pitch"])
+    offset = nm(template["tracks"]["Metal1"]["offset"])
+    assert rows == [840, 1260, 1680, 2100, 2520, 2940]
+    assert all((y - offset) % pitch == 0 for y in rows)
+
+
+@pytest.mark.parametrize("rail, closer, kept", [
+    ("vdd_y", 0,    True),
+    pytest.param("vdd_y", GRID, False),
+    ("vss_y", 0,    True),
+    pytest.param("vss_y", GRID, False),
+])
+def test_t1_track_next_to_a_rail(template, rules, channel, rail, closer, kept):
+    rows, _ = channel
+    trunk = rules.via1_metal1[1] // 2
+    rail_half = nm(template["rails"]["width"]) // 2
+
+    # rail at M1.b from the outer trunk
+    if rail == "vdd_y":
+        track = rows[-1]
+        centre = track + trunk + rules.M1_b + rail_half - closer
+    else:
+        track = rows[0]
+        centre = track - trunk - rules.M1_b - rail_half + closer
+    moved = copy.deepcopy(template)
+    moved["rails"][rail] = centre / 1000
+
+    found, _ = RowCell("router_rail", SITES, [Diff()], 0, [], moved).channel()
+    assert (track in found) == kept
+
+
+def test_t1_xor2_trunks_on_tracks(xor2):
+    rows, _ = xor2.channel()
+    assert xor2.route.trunks
+    assert all(trunk.track in rows for trunk in xor2.route.trunks)
+
+
+# ----------------------------------------------------------------------
+# T2  branches on the template's Metal2 tracks
+# ----------------------------------------------------------------------
+
+# a foreign Metal1 bar between the trunk and the contacts forces a branch
+BAR = ("Z", Rect("Metal1", 400, 1600, 1200, 1760))
+
+
+@pytest.mark.parametrize("x, nearest", [(680, 480), (760, 960)])
+def test_t2_branch_takes_nearest_metal2_track(rules, channel, x, nearest):
+    rows, columns = channel
+    terminals = [top("N", x), top("N", 2880)]
+    route = router(rules, rows[:2], columns, terminals, BAR).route(terminals)
+
+    assert [(net, x_track) for net, x_track, _ in route.branches] == [("N", nearest)]
+    wires = [rect for net, rect in route.layer("Metal2") if rect.height > rules.via1_metal2[0]]
+    assert [(rect.x0 + rect.x1) // 2 for rect in wires] == [nearest]
+    assert nearest in columns
+
+
+@pytest.mark.parametrize("farther, routes", [(0, True), (GRID, False)])
+def test_t2_jog_limit(rules, channel, farther, routes):
+    rows, columns = channel
+    jog = rules.via1_metal1[0] // 2 + rules.M1_a
+    x = 480 + jog + farther
+
+    # foreign Metal2 on the 0.96 um track
+    blocker = ("Y", Rect("Metal2", 860, 1000, 1060, 3600))
+    terminals = [top("N", x), top("N", 2880)]
+    channel_router = router(rules, rows[:2], columns, terminals, BAR, blocker)
+    if routes:
+        route = channel_router.route(terminals)
+        assert [x_track for _, x_track, _ in route.branches] == [480]
+    else:
+        with pytest.raises(RouterError, match="no Metal2 track within"):
+            channel_router.route(terminals)
+
+
+def test_t2_xor2_branches_on_tracks(xor2):
+    _, columns = xor2.channel()
+    assert xor2.route.branches
+    assert all(x in columns for _, x, _ in xor2.route.branches)
+
+
+# ----------------------------------------------------------------------
+# T3  line-end spacing on a shared track
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("closer, shared", [
+    pytest.param(0, True),
+    (GRID, False),
+])
+def test_t3_line_end_spacing(rules, channel, closer, shared):
+    rows, columns = channel
+
+    # a trunk end may carry a Via1 landing, half its long side past the column
+    apart = rules.M1_b + rules.via1_metal1[0] - closer
+    terminals = [top("A", 480), top("A", 980), top("B", 980 + apart), top("B", 1980 + apart)]
+    route = router(rules, rows, columns, terminals).route(terminals)
+
+    found = tracks(route)
+    assert (found["A"] == found["B"]) == shared
+
+
+# ----------------------------------------------------------------------
+# T4  top terminals above bottom terminals
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("first", ["T", "B"])
+def test_t4_pair_on_one_column(rules, channel, first):
+    rows, columns = channel
+    if first == "B":
+        terminals = [bottom("B", 480), bottom("B", 1480), top("T", 1480), top("T", 2980)]
+    else:
+        terminals = [top("T", 480), top("T", 1480), bottom("B", 1480), bottom("B", 2980)]
+    found = tracks(router(rules, rows, columns, terminals).route(terminals))
+    assert found["T"] > found["B"]
+
+
+@pytest.mark.parametrize("farther, constrained", [(-GRID, True), (0, False)])
+def test_t4_pair_distance(rules, channel, farther, constrained):
+    rows, columns = channel
+
+    # a contact pair closer than M1.b and a trunk's width constrains its nets
+    close = rules.M1_b + rules.via1_metal1[1]
+    x = 1480 + close + farther
+    terminals = [bottom("B", 480), bottom("B", 1480), top("T", x), top("T", 2980)]
+    channel_router = router(rules, rows, columns, terminals)
+    edges = channel_router.constraints(channel_router.nets(terminals))
+    found = tracks(channel_router.route(terminals))
+
+    # unconstrained, the left-edge order puts the leftmost net B on top
+    assert [edge[:2] for edge in edges] == ([("T", "B")] if constrained else [])
+    assert (found["T"] > found["B"]) == constrained
+
+
+@pytest.mark.parametrize("split, other", [("A", "B"), ("B", "A")])
+def test_t4_cycle_broken_by_dogleg(rules, channel, split, other):
+    rows, columns = channel
+
+    # split is above other at 0.48 um and below it at 2.48 um
+    terminals = [top(split, 480), bottom(other, 480), top(split, 1440),
+                 top(other, 2480), bottom(split, 2480)]
+    channel_router = router(rules, rows, columns, terminals)
+    loop = Router.cycle(channel_router.constraints(channel_router.nets(terminals)))
+    found = tracks(channel_router.route(terminals))
+
+    assert sorted(loop) == ["A", "B"]
+    assert sorted(found) == sorted([f"{split}~0", f"{split}~1", other])
+    assert found[f"{split}~0"] > found[other] > found[f"{split}~1"]
+
+
+# ----------------------------------------------------------------------
+# T5  Via1 spacing
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("along", ["x", "y"])
+@pytest.mark.parametrize("closer, passes", [
+    (0,    True),
+    (GRID, False),
+    pytest.param("touching", False),
+])
+def test_t5_via1_spacing(rules, channel, along, closer, passes):
+    rows, columns = channel
+    cut = rules.via1_cut
+    gap = 0 if closer == "touching" else rules.V1_b - closer
+    step = cut + gap
+    dx, dy = (step, 0) if along == "x" else (0, step)
+    route = Route()
+    route.add("A", Rect("Via1", 480, 1260, 480 + cut, 1260 + cut))
+    route.add("A", Rect("Via1", 480 + dx, 1260 + dy, 480 + dx + cut, 1260 + dy + cut))
+
+    channel_router = Router(rules, rows, columns, WIDTH)
+    if passes:
+        channel_router.check(route)
+    else:
+        with pytest.raises(RouterError, match="Via1 spacing"):
+            channel_router.check(route)
+
+
+# ----------------------------------------------------------------------
+# T6  Metal1 least area
+# ----------------------------------------------------------------------
+
+def test_t6_branch_jog_grown_to_least_area(rules, channel):
+    rows, columns = channel
+
+    # contact and landing alone fall short
+    terminals = [top("N", 960), top("N", 2880)]
+    route = router(rules, rows[:2], columns, terminals, BAR).route(terminals)
+    metal = terminals[0].metal
+    long, short = rules.via1_metal1
+    middle = (metal.y0 + metal.y1) // 2
+    landing = Rect("Metal1", 960 - long // 2, middle - short // 2,
+                   960 + long // 2, middle + short // 2)
+
+    own = [rect for net, rect in route.layer("Metal1") if net == "N"] + [metal]
+    (piece,) = [group for group in pieces(own) if metal in group]
+    assert union_area([metal, landing]) < rules.area("M1_d")
+    assert union_area(piece) >= rules.area("M1_d")
+
+
+@pytest.mark.parametrize("shape", ["bar", "ell"])
+@pytest.mark.parametrize("short, passes", [(0, True), (GRID, False)])
+def test_t6_least_area_check(rules, channel, shape, short, passes):
+    rows, columns = channel
+
+    # 0.2 by 0.45 um, or two overlapping bars whose union is 0.09 um2
+    if shape == "bar":
+        rects = [Rect("Metal1", 0, 0, 200, 450 - short)]
+    else:
+        rects = [Rect("Metal1", 0, 0, 200, 300), Rect("Metal1", 0, 0, 500 - short, 100)]
+    route = Route()
+    for rect in rects:
+        route.add("A", rect)
+
+    channel_router = Router(rules, rows, columns, WIDTH)
+    if passes:
+        channel_router.check(route)
+    else:
+        with pytest.raises(RouterError, match="below the least area"):
+            channel_router.check(route)
+
+
+# ----------------------------------------------------------------------
+# T7  pin access points clear of cell Metal2
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("side, closer, access", [
+    ("left",  0,    480),
+    ("left",  GRID, 960),
+    ("below", 0,    480),
+    ("below", GRID, 960),
+    ("right", 0,    480),
+    ("right", GRID, None),
+])
+def test_t7_metal2_beside_access_point(rules, channel, side, closer, access):
+    rows, columns = channel
+    space = rules.Mn_b - closer
+    width = rules.Mn_a
+
+    # foreign Metal2 beside the 0.48 um cap
+    # On the right it also covers the 0.96 um cap, so no access point is left.
+    near = cap(rules, 480, rows[-1])
+    if side == "left":
+        blocker = Rect("Metal2", near.x0 - space - width, 0, near.x0 - space, 3780)
+    elif side == "below":
+        blocker = Rect("Metal2", near.x0, 0, near.x1, near.y0 - space)
+    else:
+        blocker = Rect("Metal2", near.x1 + space, 0, near.x1 + space + width, 3780)
+    terminals = [top("P", 480), top("P", 960)]
+    channel_router = router(rules, rows, columns, terminals, ("Y", blocker), pins=["P"])
+
+    if access is None:
+        with pytest.raises(RouterError, match="pin P has no access point"):
+            channel_router.route(terminals)
+    else:
+        assert channel_router.route(terminals).access["P"] == (access, rows[-1])
+
+
+# ----------------------------------------------------------------------
+# T8  channel capacity
+# ----------------------------------------------------------------------
+
+def nets_over(extra):
+    """A and B both cross 0.98 to 2.98 um, and C adds a third trunk from 1.48 to 2.48 um."""
+    terminals = [top("A", 480), top("A", 3480), bottom("B", 980), bottom("B", 2980)]
+    if extra:
+        terminals += [top("C", 1480), top("C", 2480)]
+    return terminals
+
+
+@pytest.fixture
+def drawn(monkeypatch):
+    """Every entry into Router.draw, recorded before it draws."""
+    calls = []
+    original = Router.draw
+
+    def spy(self, *args):
+        calls.append(args)
+        return original(self, *args)
+    monkeypatch.setattr(Router, "draw", spy)
+    return calls
+
+
+def test_t8_channel_at_capacity_routes(rules, channel, drawn):
+    rows, columns = channel
+    terminals = nets_over(False)
+    found = tracks(router(rules, rows[:2], columns, terminals).route(terminals))
+    assert sorted(found.values()) == rows[:2]
+    assert drawn
+
+
+def test_t8_channel_over_capacity_fails_undrawn(rules, channel, drawn):
+    rows, columns = channel
+    terminals = nets_over(True)
+    with pytest.raises(RouterError, match=r"column x = (1\.480|2\.480) um"):
+        router(rules, rows[:2], columns, terminals).route(terminals)
+    assert not drawn
+
+
+@pytest.mark.parametrize("extra, blocked", [
+    (True,  1480),
+    (True,  2480),
+    pytest.param(False, 1980, marks=BETWEEN_COLUMNS),
+])
+def test_t8_error_names_the_densest_column(rules, channel, drawn, extra, blocked):
+    rows, columns = channel
+
+    # a foreign Metal1 pad on the lower track leaves one free track at blocked
+    half = CONTACT_HALF
+    pad = ("Z", Rect("Metal1", blocked - half, rows[0] - half, blocked + half, rows[0] + half))
+    terminals = nets_over(extra)
+    with pytest.raises(RouterError, match=re.escape(f"column x = {blocked / 1000:.3f} um")):
+        router(rules, rows[:2], columns, terminals, pad).route(terminals)
+    assert not drawn
