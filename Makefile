@@ -51,6 +51,7 @@ unit:
 
 probes:
 	$(PYTHON) probes/xor_diffusion_input.py
+	$(PYTHON) probes/fa_inputs.py
 
 pending:
 	@echo "open items (signoff/pending):"

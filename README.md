@@ -35,14 +35,32 @@ The cells drawn so far are listed in the following table. Every other cell of th
 | glean_fill_1 | rails, wells and ties | 1 | none |
 | glean_decap_4 | capacitance between the rails, each gate held through the other device's channel | 4 | 2 |
 | glean_tiehl | H = 1 and L = 0 from a cross-coupled pair | 4 | 2 |
+| glean_xor2_1 | X = A ^ B from a 4T full-swing XNOR core, the B_N inverter and an output inverter | 7 | 8 |
+
+glean_fa_1 is placed (28 devices at the rule pitch) but not routed. `make` prints its channel density by column. Its densest columns need 6 trunks against 4 free Metal1 tracks, and the router lays no trunk on Metal2 yet, so the cell stays open in signoff/pending.
 
 Every cell is drawn on the template's frame: Metal1 rails 0.44 um wide on y = 0 and 3.78 um, the NWell band from 1.75 to 4.17 um, the pSD bands, and a tie strip under each rail with one contact at the centre of each site. These figures are read from the kit into build/template.json, each with the file it came from. One exception is made on purpose. A pSD band that extends the template's 0.07 um past each side of a one-site cell covers 0.62 by 0.36 um, or 0.223 um2, which misses the kit's rule pSD.k (0.25 um2), so the frame widens such a band to 0.11 um past each side. A neighbour's band covers the extra width in a row.
 
-## 4 Repository
+## 4 Logic cells
+
+A logic cell is one P row over one N row. Its generator lists the diffusion and gate columns from left to right, and glean/place.py places them at the rule pitch (0.51 um between contacted diffusions), with each source and drain contact at the outer end of its diffusion. The channel router in glean/router.py then wires the signal nets in the following steps.
+
+1. Each net that spans more than one column gets a trunk on a Metal1 track of the template (0.84 to 2.94 um). The density of every column is compared with its free tracks before anything is drawn, and a column over capacity is an error that names it.
+2. Tracks are assigned by the left-edge algorithm from the top track down. A net whose contact lies above another net's contact in the same column must take a higher track, and so must the P half of a split gate. A cycle of such constraints is broken by a dogleg at a middle column.
+3. A contact reaches its trunk by a Metal1 stub where the stub crosses no other net, and otherwise by a Metal2 branch on the nearest Metal2 track, joined by Via1 at both ends.
+4. Each gate gets its contact pad on its net's trunk, shifted along x where it must clear another net.
+5. Each pin gets an access point where a Metal2 track crosses its trunk and no cell Metal2 lies within the Metal2 spacing.
+6. The drawn shapes are checked for Metal1, Metal2, Via1 and poly spacing between nets and for the least Metal1 and Metal2 areas.
+
+Where a step fails, the next priority order of the nets is tried, up to 720 orders, and the error names the first failure. The generator prints the density table, the trunks, the Metal2 branches and the cell's Metal2 length.
+
+## 5 Repository
+
+The folders are listed in the following table.
 
 | path | contents |
 |---|---|
-| glean/ | template reader, drawing primitives, row-cell frame, LEF writer |
+| glean/ | template reader, drawing primitives, row-cell frame, device placement, channel router, LEF writer |
 | cells/ | one generator (CELL.py) and one schematic written apart from the layout (CELL.spice) for each cell |
 | lef/, verilog/ | committed views |
 | signoff/ | glean.toml, the locked glean.limits.toml and the pending list |

@@ -2,18 +2,30 @@
 
 ## 1 Purpose
 
-A probe answers one question of the design review with the shortest simulation that can settle it. Probes run on schematics written inside the probe, before any layout exists, at one corner. They are not benches, and signoff does not run them.
+A probe answers one question of the design review with the shortest simulation that can settle it. Probes run on schematics before any layout exists, either a cell's schematic from the cells folder or a test form written inside the probe. They are not benches, and signoff does not run them.
 
-Each probe writes its decks and logs under build/probes/NAME/, with one folder and one single-threaded ngspice run for each deck. It writes a short report under reports/ that names the command which made its figures. A run that fails, a measure that fails or a result that cannot be read makes the probe exit non-zero with the name of the deck.
+Each probe writes its decks and logs under build/probes/NAME/, with one folder and one single-threaded ngspice run for each deck. A pool of as many workers as the machine has processors runs the decks, one ngspice process each. Each probe writes a short report under reports/ that names the command which made its figures. A run that fails, a measure that fails, a result that cannot be read or a missing simulator or kit makes the probe exit non-zero with the name of the deck. A probe also exits non-zero when a simulated figure and its hand calculation differ by more than a factor of 2, or when a GLEAN cell misses a bound that the probe checks.
+
+The corners are the tt and ss sections of the kit's cornerMOSlv.lib, at 1.20 V and 25 C and at 1.08 V and 125 C. A hand calculation is made at tt only.
 
 ## 2 Probes
 
 The probes are listed in the following table.
 
-| probe | question | report |
-|---|---|---|
-| xor_diffusion_input.py | input load, static input disturbance and internal energy of the 4T full-swing XOR, whose inputs A and B reach diffusion | reports/probe_xor_diffusion_input.md |
+| probe | question | cells | report |
+|---|---|---|---|
+| xor_diffusion_input.py | input load, static input disturbance and internal energy of the 4T full-swing XOR, whose inputs A and B reach diffusion, and the static-input excursion in every state at both corners | the unbuffered 6-device form and glean_xor2_1 | reports/probe_xor_diffusion_input.md |
+| fa_inputs.py | logic of every node in every input state, and the static-input excursion in every state at both corners | glean_fa_1 | reports/probe_fa_inputs.md |
+
+The helpers that both probes use (deck runs, log parsing, cell reading, kit figures for hand calculations) are in common.py.
 
 ## 3 Running
 
-A probe needs ngspice on PATH and PDK_ROOT pointing at the folder that holds ihp-sg13g2. It is run from the repository root, for example `python3 probes/xor_diffusion_input.py`.
+A probe needs ngspice on PATH and PDK_ROOT pointing at the folder that holds ihp-sg13g2. It is run from the repository root, for example `python3 probes/fa_inputs.py`.
+
+Run times on two processors, measured with `taskset -c 0,1` in front of each command, are given in the following table.
+
+| command | decks | time |
+|---|---|---|
+| `python3 probes/xor_diffusion_input.py` | 32 | 8 s |
+| `python3 probes/fa_inputs.py` | 64 | 28 s |
