@@ -10,7 +10,7 @@ GLEAN design review: findings table
 1 Scope
 =======
 
-The findings R1 to R9 below come from the review of the plan that preceded any design work. A second review of the plan, by reading only, raised four cases, which are entered in section 3. For each finding the table names the test or run that covers it today, or the pending row that stands until that test exists. Pending rows are those of signoff/pending, which ``make test`` prints on every run.
+The findings R1 to R9 below come from the review of the plan that preceded any design work. A second review of the plan, by reading only, raised four cases, which are entered in section 3, and the findings that followed from them are in section 4. For each finding the table names the test or run that covers it today, or the pending row that stands until that test exists. Pending rows are those of signoff/pending, which ``make test`` prints on every run.
 
 2 First review
 ==============
@@ -29,8 +29,8 @@ The findings of the first review are given in the following table.
    * - R1
      - The 2T GDI carry mux of the published Design 2 adder passes a threshold-dropped level at (A, B, CI) = (0, 0, 1) and (1, 1, 0), so CO creeps for microseconds and the A and B to CO arcs cannot be characterised.
      - high
-     - glean_fa_1 makes the carry mux a transmission-gate pair (24 devices). The published 22-device adder becomes a test case that must miss the swing bound in those two states.
-     - Pending until the adder is drawn: ``glean:spec:swing_fa_co``, ``glean:spec:swing_fa_s``, ``glean:logic:glean_fa_1/*``, ``glean:arcs`` and ``case:fa_design2``.
+     - glean_fa_1 makes the carry mux a transmission-gate pair, with output inverters on S and CO (28 devices). The published 22-device adder becomes a test case that must miss the swing bound in those two states.
+     - The schematic's logic settles within 0.001 % of each rail in all 8 states at both corners (reports/probe_fa_inputs.md). Pending until the adder is drawn: ``glean:spec:swing_fa_co``, ``glean:spec:swing_fa_s``, ``glean:logic:glean_fa_1/*``, ``glean:arcs`` and ``case:fa_design2``.
    * - R2
      - A diffusion input's charge over swing grows with the output load, so a pin capacitance taken at the largest load fails signoff's arcs check.
      - high
@@ -40,12 +40,12 @@ The findings of the first review are given in the following table.
      - At kit device sizes only one Metal1 track is free between the diffusions, and the adder needs four to five trunks.
      - high
      - The channel is every Metal1 track between the rail clearances, contacts sit at the outer end of each diffusion, and the router checks density before drawing.
-     - The primitives test the contact packing (``tests/test_primitives.py``, packing against the top and bottom ends). The router and its density test are pending: ``part:router``, ``glean:drc:glean_fa_1`` and ``glean:lvs:glean_fa_1``.
+     - The primitives test the contact packing (``tests/test_primitives.py``). The router's rule T8 has its test at and over capacity (``tests/test_router.py``), and glean_xor2_1 is routed in the open tracks and passes signoff's drc and lvs in CI. The density test on glean_fa_1's placement (``tests/test_fa_density.py``) is a listed miss, ``case:fa_1_density``: its densest columns need 6 trunks against 4 free tracks, so the finding holds for this placement and the Metal2 trunks of architecture section 6 are pending as ``part:metal2_trunks``.
    * - R4
      - Terminal columns on the 0.48 um site grid make glean_xor2_1 25 % larger than sg13g2_xor2_1.
      - high
      - Devices are placed at the rule pitch, which ``Rules.contacted_gap`` derives from the kit's rule values.
-     - The locked rows ``area_xor2`` and ``area_xnor2``, pending as ``glean:spec:area_xor2`` and ``glean:spec:area_xnor2`` until the cells are drawn. Note that signoff measures these rows over the bounding box of every layer, so the NWell overhang counts.
+     - The locked row ``area_xor2`` passes in CI: glean_xor2_1 is 7 sites wide against the kit cell's 8 (16.86 um2 against 18.96 um2, both measured over the bounding box of every layer). ``area_xnor2`` is pending as ``glean:spec:area_xnor2`` until the cell is drawn.
    * - R5
      - Views written straight into the committed folders make each rebuilt pair name one file twice.
      - high
@@ -72,16 +72,16 @@ The findings of the first review are given in the following table.
      - The limit is the template's contact-per-site policy, which the template reader takes from the kit's tie contacts.
      - The policy is tested (``tests/test_template.py``). The check is pending: ``qa:taps`` and ``fault:taps``.
 
-3 Second review
-===============
+3 Cases of the second review
+============================
 
-The second review raised four cases by reading the plan. Cases 1 to 3 were simulated by the probe ``python3 probes/xor_diffusion_input.py`` on the schematic of the planned glean_xor2_1 (the 4T full-swing core and one inverter, every NMOS 0.74/0.13 um and every PMOS 1.12/0.13 um, tt, 1.20 V, 25 C). Its report is reports/probe_xor_diffusion_input.md. No layout of the cell exists yet, so the figures are of the schematic alone.
+The second review of the plan raised four cases by reading it. Cases 1 to 3 held for the plan, whose glean_xor2_1 drove X from the pass network, so every logic output of a GLEAN cell now ends in an output inverter after its core. The probe ``python3 probes/xor_diffusion_input.py`` runs the cases on the unbuffered 6-device XOR (every device at the kit inverter's widths) and on the schematic of glean_xor2_1 as now drawn (core and B_N inverter 0.30 and 0.45 um, output inverter 0.74 and 1.12 um). Its report is reports/probe_xor_diffusion_input.md. The figures are of the schematics alone, with no extracted netlist.
 
 The cases and their state are given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 10 50
+   :widths: 6 30 10 54
 
    * - case
      - failing case
@@ -90,16 +90,76 @@ The cases and their state are given in the following table.
    * - 1
      - Liberty gives A's driver only the light-load pin capacitance, while X is charged through A, so STA times a heavily loaded XOR too fast.
      - yes
-     - With sg13g2_inv_1 driving A and 300 fF on X, the driver's input to X took 1305 ps, against 602 ps for the sum that STA forms from the 6.6 fF pin capacitance and an ideal-ramp arc (probe run above). Charge over swing on A was 301 fF at that load. Not built yet: the rule is that every diffusion input gets a max_capacitance on its output and a cascade limit set from simulations with real drivers, and the STA error is gated at those limits. Pending as ``review:input_load``.
+     - Fixed by the output inverter. On the unbuffered form the driver's input to X took 1305 ps against 602.2 ps from STA, and A's charge over swing was 301.3 fF at 300 fF. On glean_xor2_1 it took 920.3 ps against 916.8 ps, and A's charge was 2.073 fF at 1 fF and 2.072 fF at 300 fF (tt). The locked rows ``inputs_*_charge`` and ``chain_sta`` will hold it, and are pending until the inputs and chain benches exist.
    * - 2
      - A switching output disturbs a static diffusion input, which no bench reads.
      - yes
-     - With A held low by sg13g2_inv_1, B falling and 300 fF on X, A rose to 32.8 % of VDD, and to 13.6 % with four sg13g2_inv_1 inputs on X (probe run above). Not built yet: a bench with sg13g2_inv_1 drivers will bound the peak on each static input at the largest allowed load, and max_capacitance is lowered or the output buffered until it passes. Pending as ``review:input_disturbance``.
+     - Fixed by the output inverter and the core sizes. With A held low, B falling and 300 fF on X, A rose by 32.82 % of VDD on the unbuffered form and by 1.916 % on glean_xor2_1. Over every state at both corners the worst excursion on glean_xor2_1 is 7.892 % (tt) and 7.282 % (ss), with A held high and B rising, and on glean_fa_1 8.77 % (tt) and 8.09 % (ss), with B and CI held high and A falling (reports/probe_fa_inputs.md). The locked rows ``inputs_*_bump`` will hold it, and are pending until the inputs bench exists.
    * - 3
      - Internal energy taken as supply charge less the load's CV2 goes negative when the load is charged through an input.
      - yes
-     - The plan's formula gave -429.9 fJ at 300 fF, because 361.5 fC came through pin A and 1.76 fC from the cell's VDD (probe run above). Not built yet: internal energy will add the charge delivered through inputs that are high or rising, then subtract the load's energy and the energy of the listed pin capacitance. Pending as ``review:internal_energy`` with ``part:characteriser``.
+     - Fixed by the output inverter, which charges the load from the cell's supply. The same formula gave -429.9 fJ on the unbuffered form and +4.681 fJ on glean_xor2_1 at 300 fF (tt). The suggested fix of adding the charge delivered through inputs is not taken, because signoff's arcs check compares the supply definition (finding R13). Pending as ``review:internal_energy`` with ``part:characteriser``.
    * - 4
      - The spare cell has no input pins, so no metal-only change can use its gates.
      - not simulated
-     - Not built yet. The rule is that glean_spare brings every spare gate's inputs out as pins, the block ties them with tie cells, and the block test reconnects one spare gate by routing alone. glean.toml gives glean_spare no port list until its gates are chosen. Pending as ``review:spare_pins``.
+     - Not built yet. The rule is that glean_spare brings every spare gate's inputs out as pins, the block ties them with glean_tiehl, and the block test reconnects one spare gate by routing alone. glean.toml gives glean_spare no port list until its gates are chosen. Pending as ``review:spare_pins``.
+
+4 Findings on the output stage
+==============================
+
+The findings S1 to S4 and R10 to R14 came from the second review and from checking the locked limits against signoff's report. They are given in the following table with what covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - STA times a diffusion input's path too fast, because the output load is charged through the input's driver.
+     - high
+     - An output inverter after every core.
+     - The probe above (case 1) on both forms. The locked rows ``inputs_xor2_charge`` and ``chain_sta`` are pending until their benches exist.
+   * - S2
+     - A switching output disturbs a static input.
+     - high
+     - The output inverter, and core devices sized on the schematic over every state at both corners.
+     - The probe above (case 2 and the excursion table) and reports/probe_fa_inputs.md. The locked rows ``inputs_*_bump`` are pending until the inputs bench exists.
+   * - S3
+     - Internal energy goes negative when an input charges the load.
+     - high
+     - The output inverter charges the load from the supply.
+     - The probe above (case 3). signoff's arcs check and the inputs bench's energy figure are pending with ``part:characteriser`` and ``glean:arcs``.
+   * - S4
+     - The spare cell's gates cannot be reached by a repair.
+     - medium
+     - Every spare gate's inputs and output are pins, tied in the block by glean_tiehl.
+     - Pending as ``review:spare_pins`` and the ``glean_spare`` rows.
+   * - R10
+     - The area rows compared signoff's bounding box of every layer with the kit cells' outlines.
+     - high
+     - The locked bounds are the kit cells measured the same way.
+     - signoff's spec check on ``area_xor2`` (16.86 um2 against 18.96 um2) and ``area_tiehl`` (10.54 um2 against 18.96 um2) in CI. The other area rows wait for their cells.
+   * - R11
+     - The block flow deletes the spare gates, their ties and the antenna cell.
+     - high
+     - A structural netlist, dont_touch on every GLEAN instance, and a test that finds every row cell in the placement and the final database.
+     - Pending as ``glean:routed``.
+   * - R12
+     - The disturbance bound fails at kit widths in states the plan had not simulated.
+     - high
+     - Core devices sized on the schematic before layout.
+     - At the sizes drawn, the worst excursions are 7.892 % on glean_xor2_1 and 8.77 % on glean_fa_1, against 10 % (the probes above). At kit widths the same probes gave 12.7 % and 16.06 % in runs that are not part of the committed reports.
+   * - R13
+     - The plan's energy definition differed from the one signoff's arcs check compares.
+     - medium
+     - Liberty uses the supply definition, and the inputs bench states the energy that static inputs deliver.
+     - Pending with ``part:characteriser``, ``glean:arcs`` and the inputs bench rows.
+   * - R14
+     - A locked row pending under a project key makes signoff fail.
+     - medium
+     - Every locked row without its bench is pending under its own key.
+     - ``signoff run`` in CI, which ends SIGNOFF OPEN with ``glean:spec:inputs_*`` and ``glean:spec:chain_sta`` pending.
