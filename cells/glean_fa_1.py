@@ -13,42 +13,43 @@ from glean.router import RouterError
 # ----------------------------------------------------------------------
 # Devices, in nanometres, as in cells/glean_fa_1.spice (28 devices)
 # ----------------------------------------------------------------------
-SITES     = 21
+SITES     = 25
 START     = 330
 CORE_P    = 450
 CORE_N    = 300
 OUT_P     = 1120
 OUT_N     = 740
 
-# carry: CO inverter, F2 and its restore, the mux, F1 and its restore
-# sum, first part: B_N and CI_N inverters and the H core
-# sum, second part: S inverter, H_N inverter and the S_N core
+# sub-gate order from probes/fa_order.py: CI_N inverter, carry mux, CO
+# inverter, F1, F2, H core, B_N inverter, H_N inverter, S inverter, S_N core
 SLOTS = [
-    Diff("VDD", "VSS"),
-    Gate("CON", "CON", OUT_P, OUT_N),
-    Diff(("CO", "NAND"), ("CO", "NOR")),
-    Gate("A", "A", CORE_P, CORE_N),
-    Diff("VDD", "VSS"),
-    Gate("B", "B", CORE_P, CORE_N),
-    Diff("NAND", "NOR"),
+    Diff("CIN", "CIN"),
     Gate("CI", "CI", CORE_P, CORE_N),
-    Diff("CON", "CON"),
+    Diff(("VDD", "NOR"), ("VSS", "NAND")),
     Gate("CIN", "CIN", CORE_P, CORE_N),
-    Diff("NOR", "NAND"),
-    Gate("A", "A", CORE_P, CORE_N),
-    Diff("BN", "BN"),
-    Gate("B", "B", CORE_P, CORE_N),
-    Diff("VDD", "VSS"),
+    Diff("CON", "CON"),
     Gate("CI", "CI", CORE_P, CORE_N),
-    Diff(("CIN", "B"), ("CIN", "BN")),
-    Gate("A", "A", CORE_P, CORE_N),
-    Diff("H", "H"),
-    Gate("B", "BN", CORE_P, CORE_N),
-    Diff(("A", "S"), ("A", "S")),
-    Gate("SN", "SN", OUT_P, OUT_N),
+    Diff(("NAND", "CO"), ("NOR", "CO")),
+    Gate("CON", "CON", OUT_P, OUT_N),
     Diff("VDD", "VSS"),
+    Gate(None, "B", None, CORE_N),
+    Diff("NOR", "NOR"),
+    Gate("A", "A", CORE_P, CORE_N),
+    Diff(("BN", "VDD"), "VSS"),
+    Gate("B", None, CORE_P, None),
+    Diff("NAND", "NAND"),
+    Gate("A", "A", CORE_P, CORE_N),
+    Diff(("VDD", "A"), ("BN", "A")),
+    Gate("B", "BN", CORE_P, CORE_N),
+    Diff("H", "H"),
+    Gate("A", "A", CORE_P, CORE_N),
+    Diff(("B", "BN"), "BN"),
+    Gate("B", "B", CORE_P, CORE_N),
+    Diff(("VDD", "HN"), ("VSS", "HN")),
     Gate("H", "H", CORE_P, CORE_N),
-    Diff("HN", ("HN", "H")),
+    Diff("VDD", "VSS"),
+    Gate("SN", "SN", OUT_P, OUT_N),
+    Diff(("S", "HN"), ("S", "H")),
     Gate("CI", "CI", CORE_P, CORE_N),
     Diff("SN", "SN"),
     Gate("HN", "H", CORE_P, CORE_N),

@@ -51,24 +51,32 @@ def test_placement_fits_the_outline(fa):
 # ----------------------------------------------------------------------
 
 def test_density_at_the_carry_mux_by_hand(table):
-    # The CON contact between the CI and CIN gates of the mux lies at
-    # 0.33 + 0.34 + 0.89 + 4 x 0.13 + 2 x 0.38 + 0.19 = 3.03 um. A, B and
-    # CI have gates on both sides of it, NAND and NOR have contacts on both
-    # sides, and CON ends there. The four middle tracks are free, and CON's own
-    # contacts block 0.84 and 2.94 um, one of which CON may take.
-    crossing, capacity = table[3030]
-    assert crossing == ["A", "B", "CI", "CON", "NAND", "NOR"]
+    # The CON contact between the CIN and CI gates of the mux lies at
+    # 0.33 + 0.34 + 0.13 + 0.89 + 0.13 + 0.19 = 2.01 um. CI has gates on both
+    # sides of it, NAND and NOR have contacts on both sides, CON runs on to the
+    # CO inverter's gate, and CIN ends at the mux's CIN gate to its left. The
+    # four middle tracks are free, and CON's own contacts block 0.84 and
+    # 2.94 um, one of which CON may take.
+    crossing, capacity = table[2010]
+    assert crossing == ["CI", "CON", "NAND", "NOR"]
     assert capacity == 5
 
 
-def test_report_marks_columns_over_capacity(fa):
+def test_report_names_the_outcome(fa):
     report = fa[0].density_report(fa[1])
-    assert "3.030  6 / 5  over" in report
-    assert "2 trunks over the free Metal1 tracks" in report
+    assert "2.010  4 / 5  CI CON NAND NOR" in report
+    assert report.endswith("every column fits the free Metal1 tracks")
 
 
-@pytest.mark.xfail(strict=True, reason="the densest columns need 6 trunks against 4 free "
-                                       "Metal1 tracks, and the router has no Metal2 trunks yet")
+def test_report_marks_a_column_over_capacity(fa, monkeypatch):
+    def crowded():
+        return [(1000, ["A", "B", "C"], 2), (2000, ["A"], 4)]
+    monkeypatch.setattr(fa[1], "density", crowded)
+    report = fa[0].density_report(fa[1])
+    assert "1.000  3 / 2  over  A B C" in report
+    assert "1 trunks over the free Metal1 tracks" in report
+
+
 def test_every_column_fits_the_free_tracks(table):
     over = {x: crossing for x, (crossing, capacity) in table.items() if len(crossing) > capacity}
     assert not over

@@ -37,7 +37,7 @@ The cells drawn so far are listed in the following table. Every other cell of th
 | glean_tiehl | H = 1 and L = 0 from a cross-coupled pair | 4 | 2 |
 | glean_xor2_1 | X = A ^ B from a 4T full-swing XNOR core, the B_N inverter and an output inverter | 7 | 8 |
 
-glean_fa_1 is placed (28 devices at the rule pitch) but not routed. `make` prints its channel density by column. Its densest columns need 6 trunks against 4 free Metal1 tracks, and the router lays no trunk on Metal2 yet, so the cell stays open in signoff/pending.
+glean_fa_1 is placed (28 devices at the rule pitch, 25 sites) but not yet routed and drawn. `make` prints its channel density by column, and every column fits the free Metal1 tracks (at most 5 trunks where 5 tracks are free). The order of its sub-gates was found by the search `python3 probes/fa_order.py`, whose report is reports/probe_fa_order.md.
 
 Every cell is drawn on the template's frame: Metal1 rails 0.44 um wide on y = 0 and 3.78 um, the NWell band from 1.75 to 4.17 um, the pSD bands, and a tie strip under each rail with one contact at the centre of each site. These figures are read from the kit into build/template.json, each with the file it came from. One exception is made on purpose. A pSD band that extends the template's 0.07 um past each side of a one-site cell covers 0.62 by 0.36 um, or 0.223 um2, which misses the kit's rule pSD.k (0.25 um2), so the frame widens such a band to 0.11 um past each side. A neighbour's band covers the extra width in a row.
 

@@ -2,9 +2,9 @@
 
 ## 1 Purpose
 
-A probe answers one question of the design review with the shortest simulation that can settle it. Probes run on schematics before any layout exists, either a cell's schematic from the cells folder or a test form written inside the probe. They are not benches, and signoff does not run them.
+A probe answers one question of the design review with the shortest simulation or search that can settle it. The simulating probes run on schematics, either a cell's schematic from the cells folder or a test form written inside the probe, and fa_order.py runs the project's placement and density table without simulating. They are not benches, and signoff does not run them.
 
-Each probe writes its decks and logs under build/probes/NAME/, with one folder and one single-threaded ngspice run for each deck. A pool of as many workers as the machine has processors runs the decks, one ngspice process each. Each probe writes a short report under reports/ that names the command which made its figures. A run that fails, a measure that fails, a result that cannot be read or a missing simulator or kit makes the probe exit non-zero with the name of the deck. A probe also exits non-zero when a simulated figure and its hand calculation differ by more than a factor of 2, or when a GLEAN cell misses a bound that the probe checks.
+Each simulating probe writes its decks and logs under build/probes/NAME/, with one folder and one single-threaded ngspice run for each deck. A pool of as many workers as the machine has processors runs the decks, one ngspice process each. Each probe writes a short report under reports/ that names the command which made its figures. A run that fails, a measure that fails, a result that cannot be read or a missing simulator or kit makes the probe exit non-zero with the name of the deck. A probe also exits non-zero when a simulated figure and its hand calculation differ by more than a factor of 2, or when a GLEAN cell misses a bound that the probe checks.
 
 The corners are the tt and ss sections of the kit's cornerMOSlv.lib, at 1.20 V and 25 C and at 1.08 V and 125 C. A hand calculation is made at tt only.
 
@@ -16,8 +16,9 @@ The probes are listed in the following table.
 |---|---|---|---|
 | xor_diffusion_input.py | input load, static input disturbance and internal energy of the 4T full-swing XOR, whose inputs A and B reach diffusion, and the static-input excursion in every state at both corners | the unbuffered 6-device form and glean_xor2_1 | reports/probe_xor_diffusion_input.md |
 | fa_inputs.py | logic of every node in every input state, and the static-input excursion in every state at both corners | glean_fa_1 | reports/probe_fa_inputs.md |
+| fa_order.py | the least channel density over orders of the adder's sub-gates, with the project's placement and density table and no simulation | glean_fa_1 | reports/probe_fa_order.md |
 
-The helpers that both probes use (deck runs, log parsing, cell reading, kit figures for hand calculations) are in common.py.
+The helpers that the two simulating probes use (deck runs, log parsing, cell reading, kit figures for hand calculations) are in common.py.
 
 ## 3 Running
 
@@ -29,3 +30,5 @@ Run times on two processors, measured with `taskset -c 0,1` in front of each com
 |---|---|---|
 | `python3 probes/xor_diffusion_input.py` | 32 | 8 s |
 | `python3 probes/fa_inputs.py` | 64 | 28 s |
+
+fa_order.py scores 12,040 orders in about 4.5 minutes on one processor, so `make probes` and CI do not run it. Its result is the slot list in cells/glean_fa_1.py, which tests/test_fa_density.py checks on every run.
