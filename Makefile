@@ -44,6 +44,26 @@ views: all
 	cp $(LEF) lef/
 
 # ----------------------------------------------------------------------
+# Test cases, drawn and extracted like cells
+# ----------------------------------------------------------------------
+CASES     := gdi_xor2 xor4t_out
+CASES_GDS := $(CASES:%=build/cases/gds/%.gds)
+CASES_LEF := $(CASES:%=build/cases/lef/%.lef)
+
+.PHONY: cases
+
+build/cases/gds/%.gds: tests/cases/%.py $(LIBRARY) $(TEMPLATE)
+	$(PYTHON) tests/cases/$*.py $@
+
+# signoff's drc and lvs read a row cell's LEF, so the cases get one too
+build/cases/lef/%.lef: build/cases/gds/%.gds tests/cases/%.spice glean/lef.py $(TEMPLATE)
+	$(PYTHON) -m glean.lef $< tests/cases/$*.spice $@
+
+cases: $(CASES_GDS) $(CASES_LEF)
+	signoff extract signoff/cases.toml
+	signoff run signoff/cases.toml --only drc,lvs
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 unit:
@@ -60,7 +80,7 @@ pending:
 signoff: all
 	signoff run signoff/glean.toml
 
-test: all unit probes pending signoff
+test: all unit probes cases pending signoff
 
 clean:
 	rm -rf build

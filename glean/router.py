@@ -435,7 +435,8 @@ class Router:
         for trunk in trunks:
             x0 = trunk.left - half + (self.shift if trunk.gate_ends[0] else 0)
             x1 = trunk.right + half - (self.shift if trunk.gate_ends[1] else 0)
-            drawn.append((self.base(trunk.net), self.wire_rect(trunk.track, x0, max(x0, x1))))
+            if x1 > x0:
+                drawn.append((self.base(trunk.net), self.wire_rect(trunk.track, x0, x1)))
 
         for net, ts in sorted(straps.items()):
             self.strap(route, drawn, net, ts)

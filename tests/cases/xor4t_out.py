@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# xor4t_out.py    Test case: 4T XOR with X on the pass network
+# ----------------------------------------------------------------------
+
+import sys
+
+from glean.cell import build
+from glean.place import Diff, Gate, RowCell
+
+# ----------------------------------------------------------------------
+# Devices, in nanometres, as in tests/cases/xor4t_out.spice
+# ----------------------------------------------------------------------
+SITES     = 7
+START     = 255
+P_WIDTH   = 450
+N_WIDTH   = 300
+
+# The P row breaks twice, so that X's contacts lie in three columns. With
+# X in one column between the GDI gate and the transmission gate, which
+# fits six sites, the router finds no route at any start, mostly because
+# pin X is left with no access point.
+# P row: VDD | B | BN, break, X | A | B, break, X | B | A
+# N row: VSS | B | BN | A | X | BN | A
+SLOTS = [
+    Diff("VDD", "VSS"),
+    Gate("B", "B", P_WIDTH, N_WIDTH),
+    Diff(("BN", "X"), "BN"),
+    Gate("A", "A", P_WIDTH, N_WIDTH),
+    Diff(("B", "X"), "X"),
+    Gate("B", "BN", P_WIDTH, N_WIDTH),
+    Diff("A", "A"),
+]
+
+
+def draw(template=None):
+    cell = RowCell("xor4t_out", SITES, SLOTS, START, ["A", "B", "X"], template)
+    cell.build()
+    print(cell.report())
+    return cell.cell
+
+
+if __name__ == "__main__":
+    sys.exit(build(draw(), sys.argv))

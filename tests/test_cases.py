@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------
+# test_cases.py    Test-case generators against their schematics
+# ----------------------------------------------------------------------
+
+import importlib.util
+import pathlib
+import re
+
+import pytest
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+PINS  = {"A", "B", "X", "VDD", "VSS"}
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def schematic_devices(name):
+    text = (CASES / f"{name}.spice").read_text()
+    return re.findall(r"^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_\w+)", text, re.M)
+
+
+def channels(cell):
+    """Gate regions: GatPoly crossing an Activ from its bottom to its top edge."""
+    actives = [shape for shape in cell.shapes if shape.layer == "Activ"]
+    polys = [shape for shape in cell.shapes if shape.layer == "GatPoly"]
+    found = set()
+    for poly in polys:
+        for active in actives:
+            if active.x0 < poly.x0 and poly.x1 < active.x1 and \
+                    poly.y0 < active.y0 and active.y1 < poly.y1:
+                found.add((poly.x0, active.y0, poly.x1, active.y1))
+    return found
+
+
+@pytest.fixture(scope="module", params=[("gdi_xor2", 4), ("xor4t_out", 6)], ids=lambda p: p[0])
+def case(request, template):
+    name, devices = request.param
+    return name, devices, load(name).draw(template)
+
+
+# ----------------------------------------------------------------------
+# Pins and devices
+# ----------------------------------------------------------------------
+
+def test_pins(case):
+    name, _, cell = case
+    assert cell.name == name
+    assert {net for net, _, _ in cell.pins} == PINS
+
+
+def test_device_count_matches_schematic(case):
+    name, devices, cell = case
+    assert len(schematic_devices(name)) == devices
+    assert len(channels(cell)) == devices

@@ -9,7 +9,7 @@ The library is built and tested with the two commands in the following table, ru
 | command | what it does |
 |---|---|
 | `make` | reads the template from the kit and builds every view of the library from source into build/ |
-| `make test` | builds, runs the unit tests and the probes, prints the open items of signoff/pending and ends with `signoff run signoff/glean.toml` |
+| `make test` | builds, runs the unit tests and the probes, draws and extracts the test cases, prints the open items of signoff/pending and ends with `signoff run signoff/glean.toml` |
 
 `make views` copies the views just built into the committed folders (lef/). CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
 
@@ -64,6 +64,6 @@ The folders are listed in the following table.
 | cells/ | one generator (CELL.py) and one schematic written apart from the layout (CELL.spice) for each cell |
 | lef/, verilog/ | committed views |
 | signoff/ | glean.toml, the locked glean.limits.toml and the pending list |
-| tests/ | unit tests; tests/cases/ holds inputs the project writes |
+| tests/ | unit tests; tests/cases/ holds inputs the project writes, among them the test cases gdi_xor2 (the plain 2T GDI XOR) and xor4t_out (the 4T XOR with its output on the pass network), which `make cases` draws and `signoff extract signoff/cases.toml` extracts into build/extracted/ |
 | doc/ | design_review.rst, the project's table of review findings |
 | probes/ | short simulations that check a claim of the plan |
