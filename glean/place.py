@@ -5,7 +5,7 @@
 from glean import primitives
 from glean.cell import Cell, CellError, nm
 from glean.primitives import Rect
-from glean.router import Router, RouterError, Terminal
+from glean.router import Router, Terminal
 
 POWER = {"p": "VDD", "n": "VSS"}
 
@@ -305,7 +305,7 @@ class RowCell:
             active = Rect("Activ", device["x0"], device["y0"], device["x1"], device["y1"])
             cell.add(active)
             obstacles.append((None, active))
-        router = Router(rules, rows, columns, cell.width, [], self.pins)
+        router = Router(rules, rows, columns, [], self.pins)
         for gate in placement.gates:
             low, high = placement.pad_range(gate)
             lines = {}

@@ -148,17 +148,15 @@ class Router:
     and joined by Via1 at both ends. A gate's pad sits on its net's trunk.
     """
 
-    def __init__(self, rules, tracks, metal2_tracks, width, obstacles=(), pin_nets=(), tries=720):
+    def __init__(self, rules, tracks, metal2_tracks, obstacles=(), pin_nets=(), tries=720):
         self.rules = rules
         self.tries = tries
         self.tracks = sorted(tracks)
         self.metal2_tracks = sorted(metal2_tracks)
-        self.width = width
         self.obstacles = list(obstacles)
         self.pin_nets = list(pin_nets)
         self.pitch = self.tracks[1] - self.tracks[0] if len(self.tracks) > 1 else 0
 
-        # wire and landing sizes
         # trunks as tall as a Via1 landing, so landings and pads add no notch
         self.wire = rules.via1_metal1[1]
         self.space1 = rules.M1_b
@@ -167,7 +165,6 @@ class Router:
         self.land_long, self.land_short = rules.via1_metal1
         self.cap_long, self.cap_short = rules.via1_metal2
         self.reach = rules.via1_metal1[0] // 2
-        self.pad_metal = rules.Cnt_a // 2 + rules.M1_c1
         self.poly_pad = rules.gate_pad
         self.jog = self.land_long // 2 + rules.M1_a
         self.shift = self.poly_pad // 2 + rules.Gat_a // 2 - rules.grid * 3
@@ -181,10 +178,6 @@ class Router:
         for terminal in terminals:
             grouped.setdefault(terminal.net, []).append(terminal)
         return grouped
-
-    def span(self, terminals):
-        xs = [terminal.x for terminal in terminals]
-        return min(xs), max(xs)
 
     def trunk_rect(self, y, left, right):
         half = self.wire // 2
@@ -603,19 +596,9 @@ class Router:
     def pin(self, route, drawn, net, trunks):
         """An access point where a Metal2 track crosses the net's trunk, clear of cell Metal2."""
         own = [trunk for trunk in trunks if self.base(trunk.net) == net]
-        strap = [rect for other, rect in route.shapes if other == net and rect.layer == "Metal1"]
-        candidates = []
-        for trunk in own:
-            for x in self.metal2_tracks:
-                if trunk.x0 - self.reach <= x <= trunk.x1 + self.reach:
-                    candidates.append((trunk.track, x, trunk))
-        if not own:
-            for rect in strap:
-                for x in self.metal2_tracks:
-                    for y in self.tracks:
-                        if rect.x0 - self.jog <= x <= rect.x1 + self.jog and rect.y0 <= y <= rect.y1:
-                            candidates.append((y, x, None))
-        for y, x, trunk in sorted(candidates, key=lambda c: (c[2] is None, c[1])):
+        candidates = [(trunk.track, x, trunk) for trunk in own for x in self.metal2_tracks
+                      if trunk.x0 - self.reach <= x <= trunk.x1 + self.reach]
+        for y, x, trunk in sorted(candidates, key=lambda c: c[1]):
             landing = Rect("Metal1", x - self.land_long // 2, y - self.land_short // 2,
                            x + self.land_long // 2, y + self.land_short // 2)
             cap = self.via(x, y)[2]
@@ -623,27 +606,13 @@ class Router:
                 continue
             if any(distance(cap, rect) < self.space2 for _, rect in drawn if rect.layer == "Metal2"):
                 continue
-            if trunk is None:
-                bridge = self.bridge(net, strap, landing)
-                if bridge is None or clash(bridge, net, drawn, self.space1):
-                    continue
-                route.add(net, bridge)
-                drawn.append((net, bridge))
-            else:
-                trunk.grow(landing.x0, landing.x1)
+            trunk.grow(landing.x0, landing.x1)
             route.add(net, landing)
             drawn.append((net, landing))
             route.access[net] = (x, y)
             return
-        raise RouterError(f"pin {net} has no access point: no Metal2 track crosses its Metal1 "
+        raise RouterError(f"pin {net} has no access point: no Metal2 track crosses its trunk "
                           f"on a Metal1 track clear of cell Metal2")
-
-    def bridge(self, net, strap, landing):
-        for rect in strap:
-            if rect.y0 <= landing.y0 and rect.y1 >= landing.y1:
-                return Rect("Metal1", min(rect.x0, landing.x0), landing.y0,
-                            max(rect.x1, landing.x1), landing.y1)
-        return None
 
     # ------------------------------------------------------------------
     # Rule checks on what was drawn

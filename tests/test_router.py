@@ -18,7 +18,6 @@ CELLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # synthetic channel, in nanometres
 SITES          = 12
-WIDTH          = 5760
 GRID           = 5
 CONTACT_HALF   = 80
 TOP_CONTACT    = (3230, 3490)
@@ -42,7 +41,7 @@ def bottom(net, x):
 def router(rules, rows, columns, terminals, *others, pins=()):
     """A router over the given tracks, with contact Metal1 and other shapes as obstacles."""
     obstacles = [(terminal.net, terminal.metal) for terminal in terminals] + list(others)
-    return Router(rules, rows, columns, WIDTH, obstacles, pins)
+    return Router(rules, rows, columns, obstacles, pins)
 
 
 def tracks(route):
@@ -273,7 +272,7 @@ def test_t5_via1_spacing(rules, channel, along, closer, passes):
     route.add("A", Rect("Via1", 480, 1260, 480 + cut, 1260 + cut))
     route.add("A", Rect("Via1", 480 + dx, 1260 + dy, 480 + dx + cut, 1260 + dy + cut))
 
-    channel_router = Router(rules, rows, columns, WIDTH)
+    channel_router = Router(rules, rows, columns)
     if passes:
         channel_router.check(route)
     else:
@@ -317,7 +316,7 @@ def test_t6_least_area_check(rules, channel, shape, short, passes):
     for rect in rects:
         route.add("A", rect)
 
-    channel_router = Router(rules, rows, columns, WIDTH)
+    channel_router = Router(rules, rows, columns)
     if passes:
         channel_router.check(route)
     else:
