@@ -2,6 +2,7 @@
 # conftest.py    Shared kit, template and case fixtures
 # ----------------------------------------------------------------------
 
+import importlib
 import os
 
 import pytest
@@ -9,7 +10,8 @@ import pytest
 from glean import template as kit_template
 from glean.primitives import Rules
 
-CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+CASES  = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+PROBES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "probes")
 
 # kit paths, independently joined
 KIT_FILES = {
@@ -52,3 +54,9 @@ def case():
         assert os.path.isfile(found), f"test case missing: {found}"
         return found
     return path
+
+
+@pytest.fixture
+def common(monkeypatch):
+    monkeypatch.syspath_prepend(PROBES)
+    return importlib.import_module("common")

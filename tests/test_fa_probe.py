@@ -9,19 +9,12 @@ import pathlib
 import pytest
 
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
-PROBES = ROOT / "probes"
 
 # A B CI against S CO, written out by hand
 TRUTH = {
     (0, 0, 0): (0, 0), (0, 0, 1): (1, 0), (0, 1, 0): (1, 0), (0, 1, 1): (0, 1),
     (1, 0, 0): (1, 0), (1, 0, 1): (0, 1), (1, 1, 0): (0, 1), (1, 1, 1): (1, 1),
 }
-
-
-@pytest.fixture
-def common(monkeypatch):
-    monkeypatch.syspath_prepend(str(PROBES))
-    return importlib.import_module("common")
 
 
 @pytest.fixture

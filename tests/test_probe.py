@@ -9,7 +9,6 @@ import pathlib
 import pytest
 
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
-PROBES = ROOT / "probes"
 KIT    = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 RC_DECK = """* rc step
@@ -29,12 +28,6 @@ XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 {line}
 .ends pair
 """
-
-
-@pytest.fixture
-def common(monkeypatch):
-    monkeypatch.syspath_prepend(str(PROBES))
-    return importlib.import_module("common")
 
 
 @pytest.fixture
