@@ -88,7 +88,6 @@ def main(argv):
     if args.density:
         return 0
     try:
-        cell = placed()
         cell.build()
     except RouterError as error:
         print(f"glean_fa_1: {error}", file=sys.stderr)

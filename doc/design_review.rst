@@ -152,7 +152,7 @@ The findings S1 to S4 and R10 to R14 came from the second review and from checki
      - The disturbance bound fails at kit widths in states the plan had not simulated.
      - high
      - Core devices sized on the schematic before layout.
-     - At the sizes drawn, the worst excursions are 7.892 % on glean_xor2_1 and 8.77 % on glean_fa_1, against 10 % (the probes above). At kit widths the same probes gave 12.7 % and 16.06 % in runs that are not part of the committed reports.
+     - At the sizes drawn, the worst excursions are 7.892 % on glean_xor2_1 and 8.77 % on glean_fa_1, against 10 % (the probes above). The kit inverter's widths were not rerun for the committed reports, so the figures at those widths are the review's own (14.6 % and 16.0 %).
    * - R13
      - The plan's energy definition differed from the one signoff's arcs check compares.
      - medium

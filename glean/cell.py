@@ -44,10 +44,7 @@ class Cell:
         self.add(Rect("prBoundary.boundary", 0, 0, width, height))
 
         # rails with their pins
-        rails = t["rails"]
-        half = nm(rails["width"]) // 2
-        for net, centre in (("VSS", nm(rails["vss_y"])), ("VDD", nm(rails["vdd_y"]))):
-            rail = Rect("Metal1", 0, centre - half, width, centre + half)
+        for net, rail in self.rails():
             self.add(rail)
             self.pin(net, rail)
 
@@ -71,6 +68,13 @@ class Cell:
         for kind, strip in (("ptap1", taps["vss_strip"]), ("ntap1", taps["vdd_strip"])):
             for shape in primitives.tie(rules, kind, 0, width, nm(strip[0]), nm(strip[1]), centres):
                 self.add(shape)
+
+    def rails(self):
+        """The VSS and VDD rails across the cell, from the template."""
+        rails = self.template["rails"]
+        half = nm(rails["width"]) // 2
+        return [(net, Rect("Metal1", 0, nm(rails[key]) - half, self.width, nm(rails[key]) + half))
+                for net, key in (("VSS", "vss_y"), ("VDD", "vdd_y"))]
 
     # ------------------------------------------------------------------
     # Drawing

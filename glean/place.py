@@ -255,40 +255,33 @@ class RowCell:
         tracks = t["tracks"]
         pitch1, offset1 = nm(tracks["Metal1"]["pitch"]), nm(tracks["Metal1"]["offset"])
         pitch2, offset2 = nm(tracks["Metal2"]["pitch"]), nm(tracks["Metal2"]["offset"])
-        half = nm(t["rails"]["width"]) // 2
+        (_, vss), (_, vdd) = self.cell.rails()
         trunk = rules.via1_metal1[1] // 2
-        low = nm(t["rails"]["vss_y"]) + half + rules.M1_b + trunk
-        high = nm(t["rails"]["vdd_y"]) - half - rules.M1_b - trunk
+        low = vss.y1 + rules.M1_b + trunk
+        high = vdd.y0 - rules.M1_b - trunk
         first = -(-(low - offset1) // pitch1)
         rows = [offset1 + k * pitch1 for k in range(first, (high - offset1) // pitch1 + 1)]
         columns = [offset2 + k * pitch2 for k in range(1, (self.cell.width - offset2) // pitch2 + 1)
                    if offset2 + k * pitch2 < self.cell.width]
         return rows, columns
 
-    def terminals(self):
-        """The router, its terminals and the obstacles, with Activ, contacts and poly drawn."""
+    def layout(self):
+        """The router and its terminals, and the shapes that routing leaves as they are."""
         cell, rules, placement = self.cell, self.rules, self.placement
         rows, columns = self.channel()
-        obstacles = []
+        shapes = []
         terminals = []
-
-        # rails
-        t = cell.template
-        half = nm(t["rails"]["width"]) // 2
-        for net, key in (("VSS", "vss_y"), ("VDD", "vdd_y")):
-            centre = nm(t["rails"][key])
-            obstacles.append((net, Rect("Metal1", 0, centre - half, cell.width, centre + half)))
 
         # contacts, with power straps to the rails
         for contact in placement.contacts:
             device = next(d for d in placement.devices if d["row"] == contact["row"] and
                           d["x0"] <= contact["x"] <= d["x1"])
             end = "top" if contact["row"] == "p" else "bottom"
-            shapes, metal = primitives.contact_column(rules, contact["x"], device["y0"], device["y1"],
-                                                      contact["count"], end)
-            cell.add([shape for shape in shapes if shape.layer == "Cont"])
+            cuts, metal = primitives.contact_column(rules, contact["x"], device["y0"], device["y1"],
+                                                    contact["count"], end)
+            shapes.extend((None, cut) for cut in cuts if cut.layer == "Cont")
             net = contact["net"]
-            obstacles.append((net, metal))
+            shapes.append((net, metal))
             if net in POWER.values():
                 if net != POWER[contact["row"]]:
                     raise CellError(f"{cell.name}: {net} on a {contact['row'].upper()} diffusion")
@@ -296,16 +289,14 @@ class RowCell:
                     strap = Rect("Metal1", metal.x0, metal.y0, metal.x1, cell.height)
                 else:
                     strap = Rect("Metal1", metal.x0, 0, metal.x1, metal.y1)
-                obstacles.append((net, strap))
+                shapes.append((net, strap))
             else:
                 terminals.append(Terminal(net, contact["x"], end, metal))
 
         # Activ and gate poly over it
         for device in placement.devices:
-            active = Rect("Activ", device["x0"], device["y0"], device["x1"], device["y1"])
-            cell.add(active)
-            obstacles.append((None, active))
-        router = Router(rules, rows, columns, [], self.pins)
+            shapes.append((None, Rect("Activ", device["x0"], device["y0"],
+                                      device["x1"], device["y1"])))
         for gate in placement.gates:
             low, high = placement.pad_range(gate)
             lines = {}
@@ -315,9 +306,8 @@ class RowCell:
                                   if d["row"] == row and d["index"] == gate["index"])
                     lines[row] = (device["y0"] - rules.Gat_c, device["y1"] + rules.Gat_c)
             if gate["p"] is not None and gate["p"] == gate["n"]:
-                line = Rect("GatPoly", gate["x0"], lines["n"][0], gate["x1"], lines["p"][1])
-                obstacles.append((gate["p"], line))
-                cell.add(line)
+                shapes.append((gate["p"], Rect("GatPoly", gate["x0"], lines["n"][0],
+                                               gate["x1"], lines["p"][1])))
                 terminals.append(Terminal(gate["p"], gate["x"], "gate", half="shared",
                                           pad_range=(low, high)))
                 continue
@@ -325,30 +315,25 @@ class RowCell:
                 if gate[row] is None:
                     continue
                 y0, y1 = lines[row]
-                line = Rect("GatPoly", gate["x0"], y0, gate["x1"], y1)
-                obstacles.append((gate[row], line))
-                cell.add(line)
+                shapes.append((gate[row], Rect("GatPoly", gate["x0"], y0, gate["x1"], y1)))
                 reach = y0 if row == "p" else y1
                 terminals.append(Terminal(gate[row], gate["x"], "gate", half=row,
                                           pad_range=(low, high),
                                           line=(gate["x0"], gate["x1"], reach)))
 
-        router.obstacles = obstacles
-        return router, terminals, obstacles
+        router = Router(rules, rows, columns, cell.rails() + shapes, self.pins)
+        return router, terminals, shapes
 
     def density(self):
         """The density table of the placed channel, before any routing."""
-        router, terminals, _ = self.terminals()
+        router, terminals, _ = self.layout()
         return router.density_table(terminals)
 
     def build(self):
         cell, rules = self.cell, self.rules
-        router, terminals, obstacles = self.terminals()
+        router, terminals, shapes = self.layout()
         self.route = route = router.route(terminals)
-
-        for net, rect in obstacles[2:] + route.shapes:
-            if rect.layer not in ("GatPoly", "Activ") or (net, rect) in route.shapes:
-                cell.add(rect)
+        cell.add([rect for _, rect in shapes + route.shapes])
 
         # pins on the trunk's track, labelled at the access point
         for net in self.pins:

@@ -345,14 +345,10 @@ class Router:
                               f"outside its gates' pad range, or below no free track")
         return placed
 
-    def dogleg(self, grouped, loop):
-        """Split the first net of a cycle at its middle terminal column."""
-        net = loop[0]
+    def dogleg(self, grouped, net):
+        """Split a net at its middle terminal column into two nets on their own tracks."""
         terminals = sorted(grouped[net], key=lambda t: t.x)
         columns = sorted({t.x for t in terminals})
-        if len(columns) < 3:
-            raise RouterError(f"constraint cycle {' > '.join(loop)} and {net} has no "
-                              f"middle terminal to dogleg at")
         middle = columns[len(columns) // 2]
         left = [t for t in terminals if t.x <= middle]
         right = [t for t in terminals if t.x >= middle]
@@ -392,14 +388,13 @@ class Router:
             if split is None:
                 raise RouterError(f"constraint cycle {' > '.join(loop)} and no net in it has "
                                   f"a middle column to dogleg at")
-            self.dogleg(grouped, [split])
+            self.dogleg(grouped, split)
             edges = self.constraints(grouped)
         if self.cycle(edges):
             raise RouterError("constraint cycles remain after every dogleg")
-        trunks = [Trunk(net, ts, self.rules.M1_a // 2) for net, ts in sorted(grouped.items())]
 
         # left-edge order first, then other priorities, up to a fixed count
-        nets = [trunk.net for trunk in sorted(trunks, key=lambda trunk: (trunk.left, trunk.net))]
+        nets = sorted(grouped, key=lambda net: (min(t.x for t in grouped[net]), net))
         failures = []
         for order in itertools.islice(itertools.permutations(nets), self.tries):
             try:
