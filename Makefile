@@ -17,10 +17,10 @@ GDS      := $(DRAWN:%=build/gds/%.gds)
 LEF      := $(DRAWN:%=build/lef/%.lef)
 LIBRARY  := glean/__init__.py glean/cell.py glean/primitives.py glean/place.py glean/router.py
 
-.PHONY: all density views unit probes pending signoff test clean
+.PHONY: all density measure views unit probes pending signoff test clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(LEF) density
+all: $(GDS) $(LEF) density measure
 
 # ----------------------------------------------------------------------
 # Template, layout and abstract
@@ -37,6 +37,10 @@ build/lef/%.lef: build/gds/%.gds cells/%.spice glean/lef.py $(TEMPLATE)
 # glean_fa_1 is placed but not yet routed, so only its density is reported
 density: $(TEMPLATE) cells/glean_fa_1.py $(LIBRARY)
 	$(PYTHON) cells/glean_fa_1.py --density
+
+# cell Metal2 costs the block router tracks, so each cell's is printed with its area
+measure: $(GDS) glean/measure.py
+	$(PYTHON) -m glean.measure $(GDS)
 
 # committed views are refreshed only on request, so that the rebuilt
 # check compares them with a fresh build

@@ -20,8 +20,10 @@ CORE_N    = 300
 OUT_P     = 1120
 OUT_N     = 740
 
-# sub-gate order from probes/fa_order.py: CI_N inverter, carry mux, CO
-# inverter, F1, F2, H core, B_N inverter, H_N inverter, S inverter, S_N core
+# sub-gate order from an earlier form of probes/fa_order.py that scored the
+# density at terminal columns only: CI_N inverter, carry mux, CO inverter, F1,
+# F2, H core, B_N inverter, H_N inverter, S inverter, S_N core. The router
+# finds no route for it; the probe's report names the orders it routes furthest.
 SLOTS = [
     Diff("CIN", "CIN"),
     Gate("CI", "CI", CORE_P, CORE_N),

@@ -66,7 +66,8 @@ def region(layout, cell, template, name):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def read_gds(path, template):
+def open_top(path):
+    """The layout of a GDS and its one top cell."""
     layout = db.Layout()
     try:
         layout.read(path)
@@ -75,7 +76,11 @@ def read_gds(path, template):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise LefError(f"{path}: {len(tops)} top cells, one expected")
-    cell = tops[0]
+    return layout, tops[0]
+
+
+def read_gds(path, template):
+    layout, cell = open_top(path)
     dbu = layout.dbu
 
     frame = region(layout, cell, template, "prBoundary.boundary").bbox()

@@ -239,7 +239,7 @@ class Placement:
 class RowCell:
     """A routed row cell: frame, placement, router and pins."""
 
-    def __init__(self, name, sites, slots, start, pins, template=None):
+    def __init__(self, name, sites, slots, start, pins, template=None, bridges=0, sample=1):
         self.cell = Cell(name, sites, template)
         self.rules = self.cell.rules
         self.placement = Placement(self.cell, slots, start)
@@ -247,6 +247,8 @@ class RowCell:
             raise CellError(f"{name}: the devices end at {self.placement.right / 1000:.3f} um, "
                             f"past the {self.cell.width / 1000:.3f} um outline")
         self.pins = list(pins)
+        self.bridges = bridges
+        self.sample = sample
         self.route = None
 
     def channel(self):
@@ -321,7 +323,8 @@ class RowCell:
                                           pad_range=(low, high),
                                           line=(gate["x0"], gate["x1"], reach)))
 
-        router = Router(rules, rows, columns, cell.rails() + shapes, self.pins)
+        router = Router(rules, rows, columns, cell.rails() + shapes, self.pins,
+                        bridge_tries=self.bridges, sample=self.sample)
         return router, terminals, shapes
 
     def density(self):
@@ -335,11 +338,16 @@ class RowCell:
         self.route = route = router.route(terminals)
         cell.add([rect for _, rect in shapes + route.shapes])
 
-        # pins on the trunk's track, labelled at the access point
+        # pins on the trunk's track, or on the strap that carries the access point,
+        # labelled at the access point
         for net in self.pins:
             x, y = route.access[net]
-            found = [rect for other, rect in route.shapes if other == net and rect.layer == "Metal1"
-                     and rect.y0 <= y <= rect.y1 and rect.y1 - rect.y0 <= rules.via1_metal1[1]]
+            metal = [rect for other, rect in route.shapes if other == net and rect.layer == "Metal1"]
+            found = [rect for rect in metal
+                     if rect.y0 <= y <= rect.y1 and rect.y1 - rect.y0 <= rules.via1_metal1[1]]
+            found += [rect for rect in metal if rect not in found and rect.x0 <= x + rules.via1_metal1[0] // 2
+                      and x - rules.via1_metal1[0] // 2 <= rect.x1 and rect.y0 <= y <= rect.y1
+                      and route.strapped(net)]
             for rect in found:
                 cell.pin(net, rect, (x, y) if rect.x0 <= x <= rect.x1 else None)
         return cell
@@ -356,6 +364,12 @@ class RowCell:
         for net, x, terminal_x in route.branches:
             lines.append(f"  branch {net} on Metal2 x = {x / 1000:.2f} um for the contact at "
                          f"{terminal_x / 1000:.3f} um")
-        lines.append(f"  Metal2 length {route.metal2_length() / 1000:.3f} um, "
-                     f"no Metal2 trunk")
+        _, tracks = self.channel()
+        cuts = [("jumper" if x0 == x1 else "bridge", net, x0, x1) for net, x0, x1, _ in route.jumpers]
+        cuts += [("piece", net, x0, x1) for net, x0, x1, _ in route.pieces]
+        for what, net, x0, x1 in cuts:
+            crossed = sum(1 for x in tracks if min(x0, x1) <= x <= max(x0, x1))
+            lines.append(f"  Metal2 {what} of {net} from x = {min(x0, x1) / 1000:.2f} to "
+                         f"{max(x0, x1) / 1000:.2f} um, on {crossed} Metal2 tracks")
+        lines.append(f"  Metal2 length {route.metal2_length() / 1000:.3f} um")
         return "\n".join(lines)

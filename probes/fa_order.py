@@ -1,36 +1,50 @@
 # ----------------------------------------------------------------------
-# fa_order.py    Least channel density over glean_fa_1 sub-gate orders
+# fa_order.py    Searched sub-gate orders of the full adders
 # ----------------------------------------------------------------------
 
+import argparse
+import multiprocessing
+import os
 import pathlib
 import random
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from glean import template as kit_template    # noqa: E402
+from glean.cell import CellError, nm          # noqa: E402
 from glean.place import Diff, Gate, RowCell    # noqa: E402
+from glean.router import RouterError           # noqa: E402
 
-REPORT  = ROOT / "reports" / "probe_fa_order.md"
 COMMAND = "python3 probes/fa_order.py"
 
 # ----------------------------------------------------------------------
 # Search settings
 # ----------------------------------------------------------------------
 
-SEED      = 1
-STARTS    = 40
-MOVES     = 300
-SITES     = 28
+SEEDS     = (51, 52, 53, 54)
+STARTS    = 2
+MOVES     = 100
+SITES     = 40
 START     = 330
+CUTS      = 6
+TRIES     = 40
+SAMPLE    = 400
 PINS      = ["A", "B", "CI", "S", "CO"]
 
+# the carry mux's inputs, whose contacts cross in two of its columns
+CROSSING  = {"glean_fa_1": {"NOR", "NAND"}}
+
 CORE_P, CORE_N = 450, 300
+
+# an empty stretch of row over which a Metal2 bridge meets no branch, in two widths
+SPACER = [{"spacer": width} for width in (960, 1440)]
 OUT_P, OUT_N   = 1120, 740
 
 # ----------------------------------------------------------------------
-# Sub-gates of cells/glean_fa_1.spice
+# Sub-gates of the schematics
 # ----------------------------------------------------------------------
 # Each row is a list of diffusion nets and gate nets, alternating and
 # starting with a diffusion. None marks a row with no device there.
@@ -41,18 +55,35 @@ def inverter(gate, out, wide=False):
 
 
 SUBGATES = {
-    "inv_bn":  [inverter("B", "BN")],
-    "inv_hn":  [inverter("H", "HN")],
-    "inv_cin": [inverter("CI", "CIN")],
-    "out_s":   [inverter("SN", "S", wide=True)],
-    "out_co":  [inverter("CON", "CO", wide=True)],
-    "core_h":  [{"p": ["B", "A", "H", "B", "A"], "n": ["BN", "A", "H", "BN", "A"]}],
-    "core_s":  [{"p": ["HN", "CI", "SN", "HN", "CI"], "n": ["H", "CI", "SN", "H", "CI"]}],
-    "f1_nor":  [{"p": ["BN", "A", "NOR", None, None], "n": ["VSS", "A", "NOR", "B", "VSS"]},
-                {"p": ["NOR", "A", "BN", None, None], "n": ["NOR", "A", "VSS", "B", "NOR"]}],
-    "f2_nand": [{"p": ["VDD", "A", "NAND", "B", "VDD"], "n": ["BN", "A", "NAND", None, None]},
-                {"p": ["NAND", "A", "VDD", "B", "NAND"], "n": ["NAND", "A", "BN", None, None]}],
-    "mux":     [{"p": ["NOR", "CIN", "CON", "CI", "NAND"], "n": ["NAND", "CIN", "CON", "CI", "NOR"]}],
+    "glean_fa_1": {
+        "inv_bn":  [inverter("B", "BN")],
+        "inv_hn":  [inverter("H", "HN")],
+        "inv_cin": [inverter("CI", "CIN")],
+        "out_s":   [inverter("SN", "S", wide=True)],
+        "out_co":  [inverter("CON", "CO", wide=True)],
+        "core_h":  [{"p": ["B", "A", "H", "B", "A"], "n": ["BN", "A", "H", "BN", "A"]}],
+        "core_s":  [{"p": ["HN", "CI", "SN", "HN", "CI"], "n": ["H", "CI", "SN", "H", "CI"]}],
+        "f1_nor":  [{"p": ["BN", "A", "NOR", None, None], "n": ["VSS", "A", "NOR", "B", "VSS"]},
+                    {"p": ["NOR", "A", "BN", None, None], "n": ["NOR", "A", "VSS", "B", "NOR"]}],
+        "f2_nand": [{"p": ["VDD", "A", "NAND", "B", "VDD"], "n": ["BN", "A", "NAND", None, None]},
+                    {"p": ["NAND", "A", "VDD", "B", "NAND"], "n": ["NAND", "A", "BN", None, None]}],
+        "mux":     [{"p": ["NOR", "CIN", "CON", "CI", "NAND"],
+                     "n": ["NAND", "CIN", "CON", "CI", "NOR"]}],
+        "spacer":  SPACER,
+    },
+    "fa_design2": {
+        "inv_bn":  [inverter("B", "BN")],
+        "inv_hn":  [inverter("H", "HN")],
+        "inv_cin": [inverter("CI", "CIN")],
+        "xor_h":   [{"p": ["B", "A", "H", "B", "A"], "n": ["BN", "A", "H", "BN", "A"]}],
+        "xor_s":   [{"p": ["H", "CI", "S", "H", "CI"], "n": ["HN", "CI", "S", "HN", "CI"]}],
+        "f1_and":  [{"p": ["A", "BN", "AND", None, None], "n": ["VSS", "BN", "AND", "H", "VSS"]},
+                    {"p": ["AND", "BN", "A", None, None], "n": ["AND", "BN", "VSS", "H", "AND"]}],
+        "f2_or":   [{"p": ["VDD", "BN", "OR", "HN", "VDD"], "n": ["A", "BN", "OR", None, None]},
+                    {"p": ["OR", "BN", "VDD", "HN", "OR"], "n": ["OR", "BN", "A", None, None]}],
+        "mux":     [{"p": ["OR", "CIN", "CO"], "n": ["AND", "CIN", "CO"]}],
+        "spacer":  SPACER,
+    },
 }
 
 
@@ -61,26 +92,43 @@ def widths(block):
 
 
 def flipped(block):
+    if "spacer" in block:
+        return block
     return {"p": block["p"][::-1], "n": block["n"][::-1], "w": widths(block)[::-1]}
 
 
 def join(blocks):
-    """Slots of blocks placed left to right, sharing or breaking the diffusion between them."""
+    """Slots of blocks placed left to right, sharing or breaking the diffusion between them.
+
+    A spacer block breaks the diffusion where it stands and widens that
+    column by its width.
+    """
+    blocks = list(blocks)
+    while blocks and "spacer" in blocks[0]:
+        blocks.pop(0)
     rows = {"p": list(blocks[0]["p"]), "n": list(blocks[0]["n"])}
     sizes = list(widths(blocks[0]))
+    pads = {}
+    space = 0
     for block in blocks[1:]:
+        if "spacer" in block:
+            space += block["spacer"]
+            continue
         for row in ("p", "n"):
             left, right = rows[row][-1], block[row][0]
-            if left is None or right is None or left == right:
+            if left is None or right is None or (left == right and not space):
                 rows[row][-1] = left if right is None else right
             else:
                 rows[row][-1] = (left, right)
             rows[row].extend(block[row][1:])
+        if space:
+            pads[len(rows["p"]) - len(block["p"])] = space
+            space = 0
         sizes.extend(widths(block))
     slots = []
     for index, (p, n) in enumerate(zip(rows["p"], rows["n"])):
         if index % 2 == 0:
-            slots.append(Diff(p, n))
+            slots.append(Diff(p, n, pad=pads.get(index, 0)))
         else:
             wp, wn = sizes[index // 2]
             slots.append(Gate(p, n, wp if p else None, wn if n else None))
@@ -88,20 +136,135 @@ def join(blocks):
 
 
 # ----------------------------------------------------------------------
+# Pads that bring every contact within a branch's reach of a Metal2 track
+# ----------------------------------------------------------------------
+
+def reach(template):
+    """Farthest a contact may lie from a Metal2 track for a branch beside a neighbour
+    contact at the contacted pitch: the pitch less half a contact's Metal1, the Metal1
+    spacing and half a Via1 landing's short side."""
+    rules = RowCell("reach", 2, [Diff()], 0, [], template).rules
+    pitch = rules.contacted_gap + rules.Gat_a
+    return pitch - rules.M1_a // 2 - rules.M1_b - rules.via1_metal1[1] // 2
+
+
+def padded(slots, template, name):
+    """The slots with diffusions widened until every contact lies within a branch's
+    reach of a Metal2 track, and each column where the carry mux's two inputs cross
+    can branch both ways.
+
+    The contacts are taken left to right. A contact is moved by the pad of
+    its own diffusion where that pad moves it, and otherwise, as for the
+    left contact of a break, by the pad of the diffusion before it. A
+    crossing column lies between two tracks, so that its top contact can
+    branch to one and its bottom contact to the other, with its neighbours
+    far enough for both jogs.
+    """
+    rules = RowCell("reach", 2, [Diff()], 0, [], template).rules
+    pitch = nm(template["tracks"]["Metal2"]["pitch"])
+    offset = nm(template["tracks"]["Metal2"]["offset"])
+    limit = reach(template)
+    jog = rules.via1_metal1[0] // 2 + rules.M1_a
+    clear = rules.via1_metal1[1] // 2 + rules.M1_b + rules.M1_a // 2
+    step = 10
+    pads = [slot.pad if isinstance(slot, Diff) else 0 for slot in slots]
+
+    def build():
+        return [Diff(slot.p, slot.n, pad=pads[index]) if isinstance(slot, Diff) else slot
+                for index, slot in enumerate(slots)]
+
+    def shift(placement, contact):
+        """How a contact moves with its own diffusion's pad: not, half or whole."""
+        x, index, row = contact[:3]
+        kind = placement.kind(index, row)
+        if kind == "break":
+            first = min(c["x"] for c in placement.contacts if c["index"] == index)
+            return 1 if x > first else 0
+        return {"mid": 0.5, "right": 1, "left": 0}[kind]
+
+    def spread(placement, a, b):
+        """A diffusion whose pad moves contact b farther from contact a on its left."""
+        between = [index for index in range(a[1] + 1, b[1]) if isinstance(slots[index], Diff)]
+        if between:
+            return between[0]
+        if shift(placement, a) < 1:
+            return a[1]
+        return b[1]
+
+    def problem(placement):
+        """The first contact out of place, with the slot whose pad moves it."""
+        contacts = sorted((c["x"], c["index"], c["row"], c["net"]) for c in placement.contacts)
+        for contact in contacts:
+            x, index, row, net = contact
+            nets = {c[3] for c in contacts if c[0] == x}
+            left = (x - offset) % pitch
+            owner = index if shift(placement, contact) > 0 else index - 2
+            if len(nets) == 2 and nets <= CROSSING.get(name, set()):
+                before = [c for c in contacts if c[0] < x]
+                after = [c for c in contacts if c[0] > x]
+                if not pitch - jog <= left <= jog:
+                    return owner
+                if before and x - before[-1][0] < left + clear:
+                    return spread(placement, before[-1], contact)
+                if after and after[0][0] - x < pitch - left + clear:
+                    return spread(placement, contact, after[0])
+                continue
+            if min(left, pitch - left) > limit:
+                return owner
+        return None
+
+    for _ in range(len(slots) * pitch // step):
+        placement = RowCell(name, SITES, build(), START, [], template).placement
+        owner = problem(placement)
+        if owner is None:
+            return build()
+        if owner < 0:
+            raise CellError(f"{name}: the first contact lies out of place, and no pad moves it")
+        pads[owner] += step
+    raise CellError(f"{name}: no pads bring every contact within a branch's reach of a "
+                    f"Metal2 track")
+
+
+# ----------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------
 
-def score(order, template):
-    """Largest and summed trunks over the free tracks, then the width of the placement."""
-    blocks = [SUBGATES[name][variant] for name, variant, _ in order]
+def placed(name, order, template, sites=SITES):
+    """The cell of one order: its sub-gates joined, padded and placed."""
+    gates = SUBGATES[name]
+    blocks = [gates[sub][variant] for sub, variant, _ in order]
     blocks = [flipped(block) if flip else block for block, (_, _, flip) in zip(blocks, order)]
-    cell = RowCell("glean_fa_1", SITES, join(blocks), START, PINS, template)
-    table = cell.density()
-    over = [len(crossing) - capacity for _, crossing, capacity in table]
-    return (max(over), sum(value for value in over if value > 0), cell.placement.right), cell
+    return RowCell(name, sites, padded(join(blocks), template, name), START, PINS, template,
+                   bridges=CUTS, sample=SAMPLE)
 
 
-def neighbour(order, generator):
+def score(name, order, template):
+    """Router stage reached, the fewest connections left undrawn, channel overflow,
+    then the placement's width.
+
+    The stages are: 0 routed, 1 assigned but some connections not drawn, 2 no
+    track assignment after the cuts, 3 a cycle or other error before assignment.
+    """
+    cell = placed(name, order, template)
+    width = cell.placement.right
+    router, terminals, _ = cell.layout()
+    router.tries = TRIES
+    router.tolerant = True
+    try:
+        grouped, _, _, _ = router.prepare(terminals)
+        overflow = router.overflow(grouped)
+    except RouterError:
+        return (3, 99, 99, 99, width), cell
+    try:
+        router.route(terminals)
+        return (0, 0, *overflow, width), cell
+    except RouterError:
+        if router.fewest is None:
+            return (2, 99, *overflow, width), cell
+        return (1, router.fewest, *overflow, width), cell
+
+
+def neighbour(name, order, generator):
     order = list(order)
     move = generator.randrange(3)
     if move == 0:
@@ -109,80 +272,130 @@ def neighbour(order, generator):
         order[i], order[j] = order[j], order[i]
     elif move == 1:
         i = generator.randrange(len(order))
-        name, variant, flip = order[i]
-        order[i] = (name, variant, not flip)
+        sub, variant, flip = order[i]
+        order[i] = (sub, variant, not flip)
     else:
         i = generator.randrange(len(order))
-        name, variant, flip = order[i]
-        order[i] = (name, (variant + 1) % len(SUBGATES[name]), flip)
+        sub, variant, flip = order[i]
+        order[i] = (sub, (variant + 1) % len(SUBGATES[name][sub]), flip)
     return order
 
 
-def search(template):
-    generator = random.Random(SEED)
+def search(name, seed, template):
+    """Hill climbing from shuffled orders; the first routed order ends the search."""
+    generator = random.Random(seed)
     best = None
     evaluated = 0
-    for _ in range(STARTS):
-        order = [(name, generator.randrange(len(SUBGATES[name])), generator.random() < 0.5)
-                 for name in SUBGATES]
+    for start in range(STARTS):
+        order = [(sub, generator.randrange(len(variants)), generator.random() < 0.5)
+                 for sub, variants in SUBGATES[name].items()]
         generator.shuffle(order)
-        current, _ = score(order, template)
+        current, _ = score(name, order, template)
         evaluated += 1
         for _ in range(MOVES):
-            candidate = neighbour(order, generator)
-            value, _ = score(candidate, template)
+            if current[0] == 0:
+                break
+            candidate = neighbour(name, order, generator)
+            value, _ = score(name, candidate, template)
             evaluated += 1
             if value <= current:
                 order, current = candidate, value
         if best is None or current < best[0]:
             best = (current, order)
+        print(f"fa_order: {name} seed {seed} start {start + 1}/{STARTS}: score {current}, "
+              f"best {best[0]}, {evaluated} orders: {describe(name, best[1])}", flush=True)
+        if current[0] == 0:
+            break
     return best, evaluated
 
 
-def describe(order):
-    return ", ".join(f"{name}{' flipped' if flip else ''}"
-                     + (f" (variant {variant + 1})" if len(SUBGATES[name]) > 1 else "")
-                     for name, variant, flip in order)
+def describe(name, order):
+    return ", ".join(f"{sub}{' flipped' if flip else ''}"
+                     + (f" (variant {variant + 1})" if len(SUBGATES[name][sub]) > 1 else "")
+                     for sub, variant, flip in order)
 
 
-def main():
-    template = kit_template.load()
-    (value, order), evaluated = search(template)
-    worst, total, right = value
-    _, cell = score(order, template)
-    lines = ["<!-- generated by probes/fa_order.py, which rewrites this file on every run -->", "",
-             "# Probe of the glean_fa_1 sub-gate orders", "",
+def slots_text(slots):
+    """The slots as the generator's SLOTS list."""
+    lines = []
+    for slot in slots:
+        if isinstance(slot, Diff):
+            pad = f", pad={slot.pad}" if slot.pad else ""
+            lines.append(f"    Diff({slot.p!r}, {slot.n!r}{pad}),")
+        else:
+            wp = "None" if slot.w["p"] is None else slot.w["p"]
+            wn = "None" if slot.w["n"] is None else slot.w["n"]
+            lines.append(f"    Gate({slot.p!r}, {slot.n!r}, {wp}, {wn}),")
+    return "\n".join(lines)
+
+
+def report(name, results, seconds, template):
+    """The probe report of one cell's search, written over the last one."""
+    value, seed, order, _ = min(results)
+    cell = placed(name, order, template)
+    stages = {0: "routed", 1: "assigned, with connections left undrawn",
+              2: "no track assignment", 3: "stopped before assignment"}
+    lines = [f"<!-- generated by probes/fa_order.py, which rewrites this file on every run -->", "",
+             f"# Probe of the {name} sub-gate orders", "",
              "## 1 Question", "",
-             "The first design review found a least channel density of four to five trunks for "
-             "the adder's sub-gates in any order. This probe searches the orders of the sub-gates "
-             "of glean_fa_1's schematic with the project's own placement and density table, and "
-             "reports the least overflow it finds.", "",
+             f"Which order of {name}'s sub-gates does the channel router wire? The probe places "
+             f"each order with the project's own placement, widens diffusions so that every "
+             f"contact lies within a branch's reach of a Metal2 track, and routes it with up to "
+             f"{CUTS} Metal2 cuts and {TRIES} track assignments.", "",
              "## 2 Search", "",
-             f"The ten sub-gates (three inverters, two output inverters, two 4T cores, F1, F2 and "
-             f"the carry mux) are placed left to right in an order, each either way round and, "
-             f"for F1 and F2, in one of two device orders. Neighbouring sub-gates share a diffusion "
-             f"where their end nets agree. The search starts from {STARTS} shuffled orders "
-             f"(seed {SEED}) and makes {MOVES} moves from each (swap two sub-gates, turn one "
-             f"round, or change its device order), keeping a move that does not worsen the "
-             f"score. The score is the largest overflow of trunks over free tracks at any column, "
-             f"then the summed overflow, then the placement's width. {evaluated} orders were "
-             f"scored.", "",
-             "## 3 Result", "",
-             f"The best order found is {describe(order)}. Its largest overflow is {worst} "
-             f"trunks, its summed overflow {total}, and its devices end at "
-             f"{right / 1000:.3f} um.", "",
-             "The density of that order is given in the following table.", "",
-             "| x (um) | trunks | free tracks | nets |", "|---|---|---|---|"]
-    for x, crossing, capacity in cell.density():
-        lines.append(f"| {x / 1000:.3f} | {len(crossing)} | {capacity} | {' '.join(crossing)} |")
-    lines += ["", "## 4 Run", "",
-              f"The figures were made by the command `{COMMAND}`. It simulates nothing, and "
-              f"a search from other seeds or with more moves was not run."]
-    REPORT.write_text("\n".join(lines) + "\n")
-    print(f"fa_order: largest overflow {worst}, summed {total}, {evaluated} orders scored")
-    print(f"fa_order: {describe(order)}")
-    return 0
+             f"From each seed, {STARTS} shuffled orders are each improved by up to {MOVES} moves "
+             f"(swap two sub-gates, turn one round, or change its device order), keeping a move "
+             f"that does not worsen the score. The score is the router's stage, then the fewest "
+             f"connections left undrawn, then the overflow of trunks over free tracks, then the "
+             f"width. A seed stops at its first routed order.", "",
+             "The following table gives each seed's best order.", "",
+             "| seed | stage | undrawn | orders scored | order |", "|---|---|---|---|---|"]
+    for value_, seed_, order_, evaluated in sorted(results, key=lambda r: r[1]):
+        undrawn = "" if value_[1] == 99 else str(value_[1])
+        lines.append(f"| {seed_} | {value_[0]} ({stages[value_[0]]}) | {undrawn} | {evaluated} | "
+                     f"{describe(name, order_)} |")
+    lines += ["", "## 3 Result", "",
+              f"The best order is {describe(name, order)} (seed {seed}), at stage {value[0]} "
+              f"({stages[value[0]]}), with its devices ending at "
+              f"{cell.placement.right / 1000:.3f} um.", "",
+              "## 4 Run", "",
+              f"The figures were made by `{COMMAND} {name}` with the seeds in the table, in "
+              f"{seconds:.0f} s. It simulates nothing."]
+    path = ROOT / "reports" / f"probe_fa_order_{name}.md"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Search sub-gate orders of a full adder.")
+    parser.add_argument("cell", choices=sorted(SUBGATES))
+    parser.add_argument("--seed", type=int, action="append", help="seeds to run (default all)")
+    parser.add_argument("--report", action="store_true", help="write the probe report")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                        help="worker processes, one seed each (default: every core)")
+    args = parser.parse_args(argv[1:])
+    template = kit_template.load()
+    started = time.monotonic()
+
+    # one worker a seed; each seed's search is the same whatever the worker count
+    seeds = args.seed or list(SEEDS)
+    with multiprocessing.Pool(min(args.jobs, len(seeds))) as pool:
+        found = pool.starmap(search, [(args.cell, seed, template) for seed in seeds])
+    results = []
+    for seed, ((value, order), evaluated) in zip(seeds, found):
+        results.append((value, seed, order, evaluated))
+        print(f"fa_order: {args.cell} seed {seed}: stage {value[0]}, undrawn {value[1]}, "
+              f"{evaluated} orders, {describe(args.cell, order)}", flush=True)
+    value, seed, order, evaluated = min(results)
+    cell = placed(args.cell, order, template)
+    seconds = time.monotonic() - started
+    print(f"fa_order: best {describe(args.cell, order)} (seed {seed}), stage {value[0]}, "
+          f"devices end at {cell.placement.right / 1000:.3f} um, {seconds:.0f} s")
+    print(slots_text(cell.placement.slots))
+    if args.report:
+        print(f"fa_order: wrote {report(args.cell, results, seconds, template)}")
+    return 0 if value[0] == 0 else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -12,7 +12,7 @@ import pytest
 from glean.cell import nm
 from glean.place import Diff, RowCell
 from glean.primitives import Rect
-from glean.router import Route, Router, RouterError, Terminal, pieces, union_area
+from glean.router import Route, Router, RouterError, Terminal, distance, pieces, union_area
 
 CELLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells")
 
@@ -195,13 +195,18 @@ def test_t2_xor2_branches_on_tracks(xor2):
 def test_t3_line_end_spacing(rules, channel, closer, shared):
     rows, columns = channel
 
-    # a trunk end may carry a Via1 landing, half its long side past the column
-    apart = rules.M1_b + rules.via1_metal1[0] - closer
+    # a trunk end at a contact is planned a stub's half width past the column
+    apart = rules.M1_b + rules.M1_a - closer
     terminals = [top("A", 480), top("A", 980), top("B", 980 + apart), top("B", 1980 + apart)]
-    route = router(rules, rows, columns, terminals).route(terminals)
+    channel_router = router(rules, rows, columns, terminals)
+    if shared:
+        found = tracks(channel_router.route(terminals))
+        assert found["A"] == found["B"]
+        return
 
-    found = tracks(route)
-    assert (found["A"] == found["B"]) == shared
+    # closer, the stubs are too near for one track and, with no branch, for two
+    with pytest.raises(RouterError, match="constraint cycle (A > B|B > A)"):
+        channel_router.route(terminals)
 
 
 # ----------------------------------------------------------------------
@@ -334,7 +339,7 @@ def test_t6_least_area_check(rules, channel, shape, short, passes):
     ("below", 0,    480),
     ("below", GRID, 960),
     ("right", 0,    480),
-    ("right", GRID, None),
+    ("right", GRID, 1440),
 ])
 def test_t7_metal2_beside_access_point(rules, channel, side, closer, access):
     rows, columns = channel
@@ -342,7 +347,7 @@ def test_t7_metal2_beside_access_point(rules, channel, side, closer, access):
     width = rules.Mn_a
 
     # foreign Metal2 beside the 0.48 um cap
-    # On the right it also covers the 0.96 um cap, so no access point is left.
+    # On the right it also covers the 0.96 um cap, so the trunk runs on to 1.44 um.
     near = cap(rules, 480, rows[-1])
     if side == "left":
         blocker = Rect("Metal2", near.x0 - space - width, 0, near.x0 - space, 3780)
@@ -353,11 +358,7 @@ def test_t7_metal2_beside_access_point(rules, channel, side, closer, access):
     terminals = [top("P", 480), top("P", 960)]
     channel_router = router(rules, rows, columns, terminals, ("Y", blocker), pins=["P"])
 
-    if access is None:
-        with pytest.raises(RouterError, match="pin P has no access point"):
-            channel_router.route(terminals)
-    else:
-        assert channel_router.route(terminals).access["P"] == (access, rows[-1])
+    assert channel_router.route(terminals).access["P"] == (access, rows[-1])
 
 
 # ----------------------------------------------------------------------
@@ -416,3 +417,142 @@ def test_t8_error_names_the_densest_column(rules, channel, drawn, extra, blocked
     with pytest.raises(RouterError, match=re.escape(f"column x = {blocked / 1000:.3f} um")):
         router(rules, rows[:2], columns, terminals, pad).route(terminals)
     assert not drawn
+
+
+# ----------------------------------------------------------------------
+# Cuts on Metal2: pieces, jumpers and bridges
+# ----------------------------------------------------------------------
+
+def crossed(left, right):
+    """A above B at the left column and below it at the right: a cycle with no middle."""
+    return [top("A", left), bottom("B", left), bottom("A", right), top("B", right)]
+
+
+def test_cycle_broken_by_a_metal2_piece(rules, channel):
+    rows, columns = channel
+    terminals = crossed(480, 1440)
+    route = router(rules, rows, columns, terminals).route(terminals)
+
+    # one net is laid wholly on Metal2 and takes no trunk
+    assert len(route.pieces) == 1
+    pieced = route.pieces[0][0]
+    assert pieced in ("A", "B")
+    assert all(Router.base(trunk.net) != pieced for trunk in route.trunks)
+
+
+def test_cycle_with_no_cut_fails(rules, channel):
+    rows, columns = channel
+
+    # foreign contacts beside every column keep each from a branch, and no
+    # Metal2 track lies between the columns for a jumper
+    terminals = crossed(500, 940)
+    beside = [("Z", Rect("Metal1", x - CONTACT_HALF, low, x + CONTACT_HALF, high))
+              for x in (160, 1260) for low, high in (TOP_CONTACT, BOTTOM_CONTACT)]
+    with pytest.raises(RouterError, match="constraint cycle"):
+        router(rules, rows, columns, terminals, *beside).route(terminals)
+
+
+@pytest.mark.parametrize("cuts, routes", [(0, False), (1, True)])
+def test_metal2_cut_relieves_a_channel_over_capacity(rules, channel, cuts, routes):
+    rows, columns = channel
+
+    # a third net on gates crosses A and B on two tracks
+    gates = [Terminal("C", x, "gate", pad_range=(rows[0], rows[1])) for x in (1000, 4000)]
+    terminals = nets_over(False) + gates
+    channel_router = Router(rules, rows[:2], columns,
+                            [(t.net, t.metal) for t in terminals if t.metal], bridge_tries=cuts)
+    if not routes:
+        with pytest.raises(RouterError, match="channel over capacity"):
+            channel_router.route(terminals)
+        return
+
+    # one cut, a bridge on Metal2 tracks or a piece between two contacts
+    route = channel_router.route(terminals)
+    bridges = [jumper for jumper in route.jumpers if jumper[1] != jumper[2]]
+    assert len(bridges) + len(route.pieces) == 1
+    assert all(x in columns for _, x0, x1, _ in bridges + route.pieces for x in (x0, x1))
+
+
+# ----------------------------------------------------------------------
+# Contacts that cannot branch, and pin straps
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("closer, edge", [(0, False), (GRID, True), (-GRID, False)])
+def test_contact_out_of_branch_reach_orders_its_net(rules, channel, closer, edge):
+    rows, columns = channel
+    channel_router = router(rules, rows, columns, [])
+
+    # a foreign contact whose Metal1 begins at a Via1 landing's half width and the
+    # Metal1 spacing past the track at 0.96 um leaves A's contact there one branch
+    edge_x = 960 + rules.via1_metal1[1] // 2 + rules.M1_b - closer
+    terminals = [top("A", 960), top("A", 1900), bottom("B", 100), bottom("B", 2500)]
+    channel_router.obstacles = [(t.net, t.metal) for t in terminals] + [
+        ("Z", Rect("Metal1", edge_x, TOP_CONTACT[0], edge_x + 2 * CONTACT_HALF, TOP_CONTACT[1]))]
+    channel_router.reachable = {}
+    edges = channel_router.constraints(channel_router.nets(terminals))
+    assert (("A", "B", 1) in edges) == edge
+
+
+@pytest.mark.parametrize("covered", [False, True])
+def test_single_column_pin_takes_a_strap_where_no_trunk_passes(rules, channel, covered):
+    rows, columns = channel
+    terminals = [top("X", 1440), bottom("X", 1440)]
+    if covered:
+        terminals += [top("A", 100), top("A", 2400)]
+    route = router(rules, rows, columns, terminals, pins=["X"]).route(terminals)
+    trunks = [trunk.net for trunk in route.trunks]
+    assert ("X" in trunks) == covered
+    assert "X" in route.access
+
+
+def test_pin_with_every_track_covered_fails(rules, channel):
+    rows, columns = channel
+    blocker = Rect("Metal2", 0, 0, SITES * 480, 3780)
+    terminals = [top("P", 480), top("P", 960)]
+    channel_router = router(rules, rows, columns, terminals, ("Y", blocker), pins=["P"])
+    with pytest.raises(RouterError, match="pin P has no access point"):
+        channel_router.route(terminals)
+
+
+@pytest.mark.parametrize("left, right, crossed", [(720, 1680, True), (480, 1440, False)])
+def test_cycle_broken_where_a_column_branches_both_ways(rules, channel, left, right, crossed):
+    rows, columns = channel
+
+    # between two Metal2 tracks, a column's top contact can branch to one track and its
+    # bottom contact to the other, so the pair there orders nothing; on a track, the
+    # other track lies beyond a jog, and a Metal2 piece breaks the cycle instead
+    terminals = [top("A", left), bottom("B", left), bottom("A", right), top("B", right)]
+    route = router(rules, rows, columns, terminals).route(terminals)
+    assert bool(route.pieces) != crossed
+    if crossed:
+        assert len({x for _, x, _ in route.branches}) >= 2
+
+
+# ----------------------------------------------------------------------
+# Metal2 paths of bridges and pieces
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("reach, wall, layers", [
+    (2100, False, {"Metal2"}),
+    (3780, False, {"Metal1", "Metal2", "Via1"}),
+    (3780, True,  None),
+], ids=["over_the_branch", "under_it_on_metal1", "walled"])
+def test_metal2_path_goes_round_a_branch(rules, channel, reach, wall, layers):
+    rows, columns = channel
+    channel_router = router(rules, rows, columns, [])
+    channel_router.via_rows = []
+
+    # a foreign branch on the 1.44 um track from the bottom up to reach, and a
+    # foreign Metal1 wall over the whole channel beside it
+    shapes = [("Y", Rect("Metal2", 1340, 0, 1540, reach))]
+    if wall:
+        shapes.append(("Y", Rect("Metal1", 1340, 0, 1540, 3780)))
+    path = channel_router.maze("N", shapes, [(960, 1260)], [(1920, 1260)])
+    if layers is None:
+        assert path is None
+        return
+    first, last, drawn = path
+    assert (first, last) == ((960, 1260), (1920, 1260))
+    assert {rect.layer for rect in drawn} == layers
+    assert all(distance(rect, other) >= channel_router.spacing(rect)
+               for rect in drawn for _, other in shapes if other.layer == rect.layer)

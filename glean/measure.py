@@ -1,0 +1,139 @@
+# ----------------------------------------------------------------------
+# measure.py    Cell area and Metal2 use from the GDS
+# ----------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+import tomllib
+
+import klayout.db as db
+
+from glean import template as kit_template
+from glean.lef import LefError, open_top
+
+LIMITS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                      "signoff", "glean.limits.toml")
+
+
+class MeasureError(ValueError):
+    """A GDS or limits file that gives no true figure."""
+
+
+# ----------------------------------------------------------------------
+# Figures of one cell
+# ----------------------------------------------------------------------
+
+class Figures:
+    """Area inside the outline and over every layer, and the Metal2 a block router loses."""
+
+    def __init__(self, name, area, box_area, metal2_area, metal2_length, blocked, tracks):
+        self.name = name
+        self.area = area
+        self.box_area = box_area
+        self.metal2_area = metal2_area
+        self.metal2_length = metal2_length
+        self.blocked = blocked
+        self.tracks = tracks
+
+    def line(self):
+        return (f"{self.name}: area {self.area:.4f} um2 inside the prBoundary "
+                f"({self.box_area:.4f} um2 over the bounding box of every layer); "
+                f"Metal2 {self.metal2_length:.3f} um long ({self.metal2_area:.4f} um2), "
+                f"blocking {self.blocked} of {self.tracks} Metal2 tracks")
+
+
+def measure(path, template):
+    """Figures of the one top cell of a GDS.
+
+    The area is the prBoundary's, which is the figure signoff gives a drawn
+    cell's area rows. Metal2 length is the merged Metal2 area over the track width, which is
+    the centreline length of wires drawn at that width. A Metal2 track is
+    blocked where a wire of the track width on it would come closer than
+    the Metal2 spacing to the cell's Metal2 anywhere in the cell's height.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such GDS")
+    try:
+        layout, cell = open_top(path)
+    except LefError as error:
+        raise MeasureError(str(error)) from None
+    box = cell.dbbox()
+    if box.empty():
+        raise MeasureError(f"{path}: the cell {cell.name} is empty")
+
+    layer, datatype = template["layers"]["Metal2.drawing"]
+    index = layout.find_layer(layer, datatype)
+    metal2 = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+    unit = layout.dbu
+    track = template["tracks"]["Metal2"]
+    width, pitch, offset = track["width"], track["pitch"], track["offset"]
+    space = template["rules"]["Mn_b"]
+    area = metal2.area() * unit * unit
+
+    # tracks from the outline's left edge up to its right, each probed by a wire of the
+    # track width; the track on the right edge belongs to the neighbour
+    outline = db.Region()
+    for name in ("prBoundary.boundary", "prBoundary.drawing"):
+        layer, datatype = template["layers"][name]
+        found = layout.find_layer(layer, datatype)
+        if found is not None:
+            outline += db.Region(cell.begin_shapes_rec(found))
+    if outline.is_empty():
+        raise MeasureError(f"{path}: the cell {cell.name} has no prBoundary")
+    edge = outline.bbox().to_dtype(unit)
+    first = -int(-(edge.left - offset) // pitch)
+    xs = [offset + k * pitch for k in range(first, int((edge.right - offset) // pitch) + 1)
+          if edge.left - 1e-6 <= offset + k * pitch < edge.right - 1e-6]
+    blocked = 0
+    for x in xs:
+        probe = db.DBox(x - width / 2 - space, box.bottom, x + width / 2 + space, box.top)
+        hit = metal2 & db.Region(probe.to_itype(unit))
+        if not hit.is_empty():
+            blocked += 1
+    return Figures(cell.name, edge.width() * edge.height(), box.width() * box.height(), area,
+                   area / width, blocked, len(xs))
+
+
+# ----------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------
+
+def area_rows(path, name):
+    """The locked rows on the cell's area, as (row, limit, stretch)."""
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read the limits ({error})") from None
+    rows = []
+    for row in limits.get("spec", []):
+        if row.get("figure") == f"{name}.area_um2":
+            if "max" not in row:
+                raise MeasureError(f"{path}: row {row.get('name')} gives no max")
+            rows.append((row["name"], row["max"], bool(row.get("stretch", False))))
+    return rows
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Print each cell's area and Metal2 use.")
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--limits", default=LIMITS)
+    args = parser.parse_args(argv[1:])
+    try:
+        template = kit_template.load()
+        for path in args.gds:
+            figures = measure(path, template)
+            print(figures.line())
+            for row, limit, stretch in area_rows(args.limits, figures.name):
+                verdict = "within" if figures.area <= limit else "over"
+                print(f"  {row}: {figures.area:.4f} um2 against {limit} um2"
+                      f"{' (stretch)' if stretch else ''}, {verdict}")
+    except (MeasureError, kit_template.TemplateError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

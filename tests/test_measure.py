@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------
+# test_measure.py    Cell area and Metal2 figures against hand values
+# ----------------------------------------------------------------------
+
+import klayout.db as db
+import pytest
+
+from glean.measure import MeasureError, area_rows, measure
+
+# a three-track cell, in micrometres
+WIDTH, HEIGHT = 1.44, 3.78
+WELL          = (-0.1, 1.8, 1.54, 3.9)
+WIRE          = (0.38, 1.0, 0.58, 3.0)
+
+
+def write(path, template, wires=(WIRE,), outline=True, tops=1):
+    """A GDS of one cell with an NWell past its outline and Metal2 wires."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layers = template["layers"]
+
+    def layer(name):
+        return layout.layer(*layers[name])
+
+    for index in range(tops):
+        cell = layout.create_cell(f"probe{index}")
+        if outline:
+            cell.shapes(layer("prBoundary.boundary")).insert(db.DBox(0, 0, WIDTH, HEIGHT))
+        cell.shapes(layer("NWell.drawing")).insert(db.DBox(*WELL))
+        for wire in wires:
+            cell.shapes(layer("Metal2.drawing")).insert(db.DBox(*wire))
+    layout.write(str(path))
+    return str(path)
+
+
+# ----------------------------------------------------------------------
+# Hand values
+# ----------------------------------------------------------------------
+
+def test_area_and_metal2_by_hand(template, tmp_path):
+    figures = measure(write(tmp_path / "cell.gds", template), template)
+
+    # the outline is 1.44 um by 3.78 um, and the NWell sets the box: 1.64 um by 3.90 um
+    assert figures.area == pytest.approx(1.44 * 3.78, abs=1e-9)
+    assert figures.box_area == pytest.approx(1.64 * 3.90, abs=1e-9)
+
+    # one 0.20 um wire, 2.0 um long, on the track at 0.48 um of three
+    assert figures.metal2_area == pytest.approx(0.40, abs=1e-9)
+    assert figures.metal2_length == pytest.approx(2.0, abs=1e-9)
+    assert (figures.blocked, figures.tracks) == (1, 3)
+
+
+@pytest.mark.parametrize("left, blocked", [(1.27, 1), (1.265, 2)])
+def test_track_blocked_just_inside_the_spacing(template, tmp_path, left, blocked):
+    # the track at 0.96 um: a wire there would reach 1.06 um, plus 0.21 um spacing
+    second = (left, 1.0, left + 0.2, 3.0)
+    figures = measure(write(tmp_path / "cell.gds", template, (WIRE, second)), template)
+    assert figures.blocked == blocked
+
+
+# ----------------------------------------------------------------------
+# Missing and garbled input
+# ----------------------------------------------------------------------
+
+def test_missing_gds_fails(template, tmp_path):
+    with pytest.raises(MeasureError, match="no such GDS"):
+        measure(str(tmp_path / "absent.gds"), template)
+
+
+def test_garbled_gds_fails(template, tmp_path):
+    path = tmp_path / "cell.gds"
+    path.write_text("not a GDS stream\n")
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure(str(path), template)
+
+
+def test_two_top_cells_fail(template, tmp_path):
+    with pytest.raises(MeasureError, match="2 top cells"):
+        measure(write(tmp_path / "cell.gds", template, tops=2), template)
+
+
+def test_cell_without_outline_fails(template, tmp_path):
+    with pytest.raises(MeasureError, match="no prBoundary"):
+        measure(write(tmp_path / "cell.gds", template, outline=False), template)
+
+
+def test_area_rows(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "area_a"\nfigure = "a.area_um2"\nmax = 2.5\nstretch = true\n'
+                    '[[spec]]\nname = "area_b"\nfigure = "b.area_um2"\nmax = 1.0\n')
+    assert area_rows(str(path), "a") == [("area_a", 2.5, True)]
+    assert area_rows(str(path), "c") == []
+
+
+@pytest.mark.parametrize("text, match", [
+    (None, "cannot read"),
+    ("[[spec]\nname = ", "cannot read"),
+    ('[[spec]]\nname = "area_a"\nfigure = "a.area_um2"\n', "gives no max"),
+], ids=["missing", "garbled", "no_max"])
+def test_bad_limits_fail(tmp_path, text, match):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasureError, match=match):
+        area_rows(str(path), "a")

@@ -2,7 +2,7 @@
 
 ## 1 Purpose
 
-A probe answers one question of the design review with the shortest simulation or search that can settle it. The simulating probes run on schematics, either a cell's schematic from the cells folder or a test form written inside the probe, and fa_order.py runs the project's placement and density table without simulating. They are not benches, and signoff does not run them.
+A probe answers one question of the design review with the shortest simulation or search that can settle it. The simulating probes run on schematics, either a cell's schematic from the cells folder or a test form written inside the probe, and fa_order.py runs the project's placement and channel router without simulating. They are not benches, and signoff does not run them.
 
 Each simulating probe writes its decks and logs under build/probes/NAME/, with one folder and one single-threaded ngspice run for each deck. A pool of as many workers as the machine has processors runs the decks, one ngspice process each. Each probe writes a short report under reports/ that names the command which made its figures. A run that fails, a measure that fails, a result that cannot be read or a missing simulator or kit makes the probe exit non-zero with the name of the deck. A probe also exits non-zero when a simulated figure and its hand calculation differ by more than a factor of 2, or when a GLEAN cell misses a bound that the probe checks.
 
@@ -16,7 +16,7 @@ The probes are listed in the following table.
 |---|---|---|---|
 | xor_diffusion_input.py | input load, static input disturbance and internal energy of the 4T full-swing XOR, whose inputs A and B reach diffusion, and the static-input excursion in every state at both corners | the unbuffered 6-device form and glean_xor2_1 | reports/probe_xor_diffusion_input.md |
 | fa_inputs.py | logic of every node in every input state, and the static-input excursion in every state at both corners | glean_fa_1 | reports/probe_fa_inputs.md |
-| fa_order.py | the least channel density over orders of the adder's sub-gates, with the project's placement and density table and no simulation | glean_fa_1 | reports/probe_fa_order.md |
+| fa_order.py | orders of an adder's sub-gates, each placed with branch pads and routed by the project's channel router, with no simulation | glean_fa_1, fa_design2 | reports/probe_fa_order_glean_fa_1.md, reports/probe_fa_order_fa_design2.md |
 
 The helpers that the two simulating probes use (deck runs, log parsing, cell reading, kit figures for hand calculations) are in common.py.
 
@@ -31,4 +31,4 @@ Run times on two processors, measured with `taskset -c 0,1` in front of each com
 | `python3 probes/xor_diffusion_input.py` | 32 | 8 s |
 | `python3 probes/fa_inputs.py` | 64 | 28 s |
 
-fa_order.py scores 12,040 orders in about 4.5 minutes on one processor, so `make probes` and CI do not run it. Its result is the slot list in cells/glean_fa_1.py, which tests/test_fa_density.py checks on every run.
+fa_order.py runs one worker for each seed and takes tens of minutes, so `make probes` and CI do not run it. Its best order for glean_fa_1 is the slot list in cells/glean_fa_1.py, whose placement tests/test_fa_density.py checks on every run.
