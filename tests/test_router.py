@@ -12,7 +12,8 @@ import pytest
 from glean.cell import nm
 from glean.place import Diff, RowCell
 from glean.primitives import Rect
-from glean.router import Route, Router, RouterError, Terminal, distance, pieces, union_area
+from glean.router import (Conflict, Route, Router, RouterError, Terminal, distance, pieces,
+                          union_area)
 
 CELLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells")
 
@@ -556,3 +557,55 @@ def test_metal2_path_goes_round_a_branch(rules, channel, reach, wall, layers):
     assert {rect.layer for rect in drawn} == layers
     assert all(distance(rect, other) >= channel_router.spacing(rect)
                for rect in drawn for _, other in shapes if other.layer == rect.layer)
+
+
+# ----------------------------------------------------------------------
+# Lessons from failed stubs
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("lesson, apart, above", [
+    (None,                  False, None),
+    (("apart", "A", "B"),   True,  None),
+    (("above", "B", "A"),   True,  "B"),
+], ids=["none", "apart", "above"])
+def test_assignment_keeps_a_lesson(rules, channel, lesson, apart, above):
+    rows, columns = channel
+
+    # A and B can share the top track, as the left-edge order puts them
+    terminals = [top("A", 480), top("A", 960), top("B", 1920), top("B", 2880)]
+    channel_router = router(rules, rows, columns, terminals)
+    grouped = channel_router.nets(terminals)
+    first = next(channel_router.assignments(grouped, [], [lesson] if lesson else []))
+    assert (first["A"] != first["B"]) == apart
+    if above:
+        assert first[above] > first["A" if above == "B" else "B"]
+
+
+def test_failed_stub_teaches_an_order(rules, channel):
+    rows, columns = channel
+
+    # A's contact at 0.96 um has foreign contacts too near for a branch, and B's
+    # trunk above it crosses its stub
+    terminals = [top("A", 960), top("A", 2400), top("B", 100), top("B", 2880)]
+    beside = [("Z", Rect("Metal1", x - CONTACT_HALF, TOP_CONTACT[0], x + CONTACT_HALF,
+                         TOP_CONTACT[1])) for x in (960 - 340, 960 + 340)]
+    channel_router = router(rules, rows, columns, terminals, *beside)
+    grouped = channel_router.nets(terminals)
+    with pytest.raises(Conflict) as caught:
+        channel_router.draw(grouped, {}, {"A": rows[0], "B": rows[-1]})
+    assert ("above", "A", "B") in caught.value.learned
+
+
+def test_tolerant_draw_counts_what_it_left(rules, channel):
+    rows, columns = channel
+    terminals = [top("A", 960), top("A", 2400), top("B", 100), top("B", 2880)]
+    beside = [("Z", Rect("Metal1", x - CONTACT_HALF, TOP_CONTACT[0], x + CONTACT_HALF,
+                         TOP_CONTACT[1])) for x in (960 - 340, 960 + 340)]
+    channel_router = router(rules, rows, columns, terminals, *beside)
+    channel_router.tolerant = True
+    with pytest.raises(Conflict) as caught:
+        channel_router.draw(channel_router.nets(terminals), {}, {"A": rows[0], "B": rows[-1]})
+    # both of A's stubs cross B's trunk on the top track, and neither can branch
+    assert caught.value.count == len(caught.value.failures) == 2
+    assert [failure.split(":")[0] for failure in caught.value.failures] == [
+        "top terminal of A at x = 0.960 um", "top terminal of A at x = 2.400 um"]
