@@ -37,7 +37,7 @@ The cells drawn so far are listed in the following table. Every other cell of th
 | glean_tiehl | H = 1 and L = 0 from a cross-coupled pair | 4 | 2 |
 | glean_xor2_1 | X = A ^ B from a 4T full-swing XNOR core, the B_N inverter and an output inverter | 7 | 8 |
 
-glean_fa_1 is placed (28 devices at the rule pitch, with pads that bring every contact within a branch's reach of a Metal2 track) but not yet drawn, because the router leaves at least one connection undrawn in every sub-gate order searched so far. `make` prints its channel density by column. The search is `python3 probes/fa_order.py glean_fa_1 --report`, whose report is reports/probe_fa_order_glean_fa_1.md, and the same search for the published 22-device adder is reports/probe_fa_order_fa_design2.md.
+glean_fa_1's generator holds an earlier placement (28 devices at the rule pitch) whose channel density `make` prints. The cell is not yet drawn, because the router leaves at least one connection undrawn in every sub-gate order searched so far, each placed with pads that bring every contact within a branch's reach of a Metal2 track. The search is `python3 probes/fa_order.py glean_fa_1 --report`, whose report is reports/probe_fa_order_glean_fa_1.md, and the same search for the published 22-device adder is reports/probe_fa_order_fa_design2.md.
 
 Every cell is drawn on the template's frame: Metal1 rails 0.44 um wide on y = 0 and 3.78 um, the NWell band from 1.75 to 4.17 um, the pSD bands, and a tie strip under each rail with one contact at the centre of each site. These figures are read from the kit into build/template.json, each with the file it came from. One exception is made on purpose. A pSD band that extends the template's 0.07 um past each side of a one-site cell covers 0.62 by 0.36 um, or 0.223 um2, which misses the kit's rule pSD.k (0.25 um2), so the frame widens such a band to 0.11 um past each side. A neighbour's band covers the extra width in a row.
 
@@ -49,7 +49,7 @@ A logic cell is one P row over one N row. Its generator lists the diffusion and 
 2. A net whose contact lies above another net's contact in the same column must take a higher track, and so must the P half of a split gate. A contact with no Metal2 track within a branch's reach must see no other trunk between it and its own, so its net is ordered against every trunk that passes its column.
 3. A cycle of these constraints is broken by a dogleg at a middle column of a net, or by letting a column's top and bottom contacts branch to two different Metal2 tracks, or by laying a net wholly on Metal2 between two of its contacts (a piece), or by a Metal2 jumper between two parts of a net.
 4. Where a cell allows it, a channel over capacity or with no assignment is relieved by Metal2 cuts, up to a count set by the generator: a bridge carries a net on Metal2 over a gap between its columns, or a piece carries it between two contacts. The cuts that leave the least overflow are tried first.
-5. Tracks are assigned by a depth-first search that takes the nets in order of their left column and each net's tracks from the top down, so that its first answer is the left-edge one. Two nets share a track only where their least drawn ends (half a stub at a contact, half a pad at a gate) keep the Metal1 spacing. Among the first assignments found, those with the fewest stubs that would cross another trunk are drawn first.
+5. Tracks are assigned by a depth-first search that takes the nets in order of their left column and each net's tracks from the top down, so that its first answer is the left-edge one. Two nets share a track only where their least drawn ends (half a stub at a contact, half a pad at a gate) keep the Metal1 spacing. Where the generator asks for a sample of the first assignments found, those with the fewest stubs that would cross another trunk are drawn first.
 6. A contact reaches its trunk by a Metal1 stub where the stub crosses no other net, and otherwise by a Metal2 branch on a Metal2 track within a jog, joined by Via1 at both ends. Each gate gets its contact pad on its net's trunk, shifted along x where it must clear another net. Each pin gets an access point where a Metal2 track crosses its trunk or strap, clear of cell Metal2, and a trunk may run on by up to two Metal2 pitches to reach one.
 7. Jumpers, bridges and pieces are drawn last, each as the cheapest path on Metal2 (vertical on Metal2 tracks, horizontal at any height over the channel) or, where Metal2 is taken, on Metal1 along its tracks, clear of every pin's access point.
 8. The drawn shapes are checked for Metal1, Metal2, Via1 and poly spacing between nets and for the least Metal1 and Metal2 areas.
