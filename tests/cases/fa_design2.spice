@@ -20,11 +20,11 @@ XN_ST S HN CI VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 * CI_N inverter
 XP_CIN CIN CI VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XN_CIN CIN CI VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-* F1 on B_N and A gives AND; its weak low, at A = 0 and B = 1, is pulled down by H, which is 1 there
+* F1 on B_N and A gives AND, and H, which is 1 at A = 0 and B = 1, pulls its weak low down
 XP_AND AND BN A VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XN_AND AND BN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XN_ANDR AND H VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-* F2 on B_N and A gives OR; its weak high, at A = 1 and B = 0, is pulled up by H_N, which is 0 there
+* F2 on B_N and A gives OR, and H_N, which is 0 at A = 1 and B = 0, pulls its weak high up
 XP_OR OR BN VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XN_OR OR BN A VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XP_ORR OR HN VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
