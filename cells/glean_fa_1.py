@@ -67,10 +67,7 @@ def placed(template=None):
 def density_report(cell):
     """The channel density by column, and the worst column against its free tracks."""
     table = cell.density()
-    lines = [f"glean_fa_1: channel density by column (x um: trunks / free tracks)"]
-    for x, crossing, capacity in table:
-        mark = "  over" if len(crossing) > capacity else ""
-        lines.append(f"  {x / 1000:7.3f}  {len(crossing)} / {capacity}{mark}  {' '.join(crossing)}")
+    lines = cell.density_lines(table)
     worst = max(len(crossing) - capacity for _, crossing, capacity in table)
     if worst > 0:
         lines.append(f"glean_fa_1: {worst} trunks over the free Metal1 tracks at the densest "

@@ -40,7 +40,7 @@ The findings of the first review are given in the following table.
      - At kit device sizes only one Metal1 track is free between the diffusions, and the adder needs four to five trunks.
      - high
      - The channel is every Metal1 track between the rail clearances, contacts sit at the outer end of each diffusion, and the router checks density before drawing.
-     - The primitives test the contact packing (``tests/test_primitives.py``). The router's rule T8 has its test at and over capacity (``tests/test_router.py``), and glean_xor2_1 is routed in the open tracks and passes signoff's drc and lvs in CI. The density test on glean_fa_1's placement (``tests/test_fa_density.py``) passes: every column fits its free Metal1 tracks. That count holds at terminal columns only. Where two trunks end and start within the Metal1 spacing of each other they cannot share a track, and counted so every order searched needs a fifth track somewhere, so the router was given Metal2 bridges and pieces and Metal2 paths for them (``tests/test_router.py``). In every order searched so far (reports/probe_fa_order_glean_fa_1.md) at least one connection is still left undrawn. In the best orders the connection left is a Metal2 bridge that finds no path clear of the other contacts' branches, as the router's messages for those orders say. glean_fa_1 is not yet drawn, which stays pending as ``glean:drc:glean_fa_1`` and ``glean:lvs:glean_fa_1``.
+     - The primitives test the contact packing (``tests/test_primitives.py``). The router's rule T8 has its test at and over capacity (``tests/test_router.py``), and glean_xor2_1 is routed in the open tracks and passes signoff's drc and lvs in CI. The density test on glean_fa_1's placement (``tests/test_fa_density.py``) passes: every column fits its free Metal1 tracks. That count holds at terminal columns only. Where two trunks end and start within the Metal1 spacing of each other they cannot share a track, and counted so every order searched needs a fifth track somewhere, so the router was given Metal2 bridges and pieces and Metal2 paths for them (``tests/test_router.py``). In every order searched so far (reports/probe_fa_order_glean_fa_1.md) at least one connection is still left undrawn. Routing the best orders of that run again with the router's messages printed (a scratch run, not committed) showed that the connection left is a Metal2 bridge that finds no path clear of the other contacts' branches. glean_fa_1 is not yet drawn, which stays pending as ``glean:drc:glean_fa_1`` and ``glean:lvs:glean_fa_1``.
    * - R4
      - Terminal columns on the 0.48 um site grid make glean_xor2_1 25 % larger than sg13g2_xor2_1.
      - high

@@ -10,7 +10,7 @@ import tomllib
 import klayout.db as db
 
 from glean import template as kit_template
-from glean.lef import LefError, open_top
+from glean.lef import LefError, open_top, region
 
 LIMITS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                       "signoff", "glean.limits.toml")
@@ -47,8 +47,8 @@ def measure(path, template):
     """Figures of the one top cell of a GDS.
 
     The area is the prBoundary's, which is the figure signoff gives a drawn
-    cell's area rows. Metal2 length is the merged Metal2 area over the track width, which is
-    the centreline length of wires drawn at that width. A Metal2 track is
+    cell's area rows. Metal2 length is the merged Metal2 area over the
+    track width, which is the centreline length of wires drawn at that width. A Metal2 track is
     blocked where a wire of the track width on it would come closer than
     the Metal2 spacing to the cell's Metal2 anywhere in the cell's height.
     """
@@ -62,9 +62,7 @@ def measure(path, template):
     if box.empty():
         raise MeasureError(f"{path}: the cell {cell.name} is empty")
 
-    layer, datatype = template["layers"]["Metal2.drawing"]
-    index = layout.find_layer(layer, datatype)
-    metal2 = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+    metal2 = region(layout, cell, template, "Metal2.drawing")
     unit = layout.dbu
     track = template["tracks"]["Metal2"]
     width, pitch, offset = track["width"], track["pitch"], track["offset"]
@@ -73,12 +71,8 @@ def measure(path, template):
 
     # tracks from the outline's left edge up to its right, each probed by a wire of the
     # track width; the track on the right edge belongs to the neighbour
-    outline = db.Region()
-    for name in ("prBoundary.boundary", "prBoundary.drawing"):
-        layer, datatype = template["layers"][name]
-        found = layout.find_layer(layer, datatype)
-        if found is not None:
-            outline += db.Region(cell.begin_shapes_rec(found))
+    outline = (region(layout, cell, template, "prBoundary.boundary")
+               + region(layout, cell, template, "prBoundary.drawing"))
     if outline.is_empty():
         raise MeasureError(f"{path}: the cell {cell.name} has no prBoundary")
     edge = outline.bbox().to_dtype(unit)

@@ -342,22 +342,30 @@ class RowCell:
         # labelled at the access point
         for net in self.pins:
             x, y = route.access[net]
-            metal = [rect for other, rect in route.shapes if other == net and rect.layer == "Metal1"]
-            found = [rect for rect in metal
-                     if rect.y0 <= y <= rect.y1 and rect.y1 - rect.y0 <= rules.via1_metal1[1]]
-            found += [rect for rect in metal if rect not in found and rect.x0 <= x + rules.via1_metal1[0] // 2
-                      and x - rules.via1_metal1[0] // 2 <= rect.x1 and rect.y0 <= y <= rect.y1
-                      and route.strapped(net)]
+            metal = [rect for other, rect in route.shapes if other == net and rect.layer == "Metal1"
+                     and rect.y0 <= y <= rect.y1]
+            found = [rect for rect in metal if rect.height <= rules.via1_metal1[1]]
+            if route.strapped(net):
+                reach = rules.via1_metal1[0] // 2
+                found += [rect for rect in metal if rect not in found
+                          and rect.x0 <= x + reach and x - reach <= rect.x1]
             for rect in found:
                 cell.pin(net, rect, (x, y) if rect.x0 <= x <= rect.x1 else None)
         return cell
 
+    def density_lines(self, table):
+        """The density table, a line a column, with each column over capacity marked."""
+        lines = [f"{self.cell.name}: channel density by column (x um: trunks / free tracks)"]
+        for x, crossing, capacity in table:
+            mark = "  over" if len(crossing) > capacity else ""
+            lines.append(f"  {x / 1000:7.3f}  {len(crossing)} / {capacity}{mark}  "
+                         f"{' '.join(crossing)}")
+        return lines
+
     def report(self):
-        """Density, trunks, branches and Metal2 length, one line each."""
+        """Density, trunks, branches and Metal2 cuts, one line each."""
         route = self.route
-        lines = [f"{self.cell.name}: density by column (x um: trunks / free tracks)"]
-        for x, crossing, capacity in route.density:
-            lines.append(f"  {x / 1000:7.3f}  {len(crossing)} / {capacity}  {' '.join(crossing)}")
+        lines = self.density_lines(route.density)
         for trunk in route.trunks:
             lines.append(f"  trunk {trunk.net} on y = {trunk.track / 1000:.2f} um from "
                          f"{trunk.x0 / 1000:.3f} to {trunk.x1 / 1000:.3f} um")
@@ -371,5 +379,4 @@ class RowCell:
             crossed = sum(1 for x in tracks if min(x0, x1) <= x <= max(x0, x1))
             lines.append(f"  Metal2 {what} of {net} from x = {min(x0, x1) / 1000:.2f} to "
                          f"{max(x0, x1) / 1000:.2f} um, on {crossed} Metal2 tracks")
-        lines.append(f"  Metal2 length {route.metal2_length() / 1000:.3f} um")
         return "\n".join(lines)

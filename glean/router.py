@@ -105,9 +105,6 @@ class Route:
         """True where the net is a strap and no trunk."""
         return net in self.straps
 
-    def metal2_length(self):
-        return sum(max(rect.width, rect.height) for _, rect in self.layer("Metal2"))
-
 
 # ----------------------------------------------------------------------
 # Geometry
@@ -118,11 +115,6 @@ def distance(a, b):
     dx = max(a.x0 - b.x1, b.x0 - a.x1, 0)
     dy = max(a.y0 - b.y1, b.y0 - a.y1, 0)
     return math.hypot(dx, dy)
-
-
-def same_layer(rect, shape):
-    """True where rect lies on shape's layer."""
-    return rect.layer == shape.layer
 
 
 def clash(rect, net, shapes, space):
@@ -210,6 +202,7 @@ class Router:
         self.crossed = set()
         self.via_rows = []
         self.free_at = {}
+        self.prepared = None
 
     # ------------------------------------------------------------------
     # Spans, blockage and density
@@ -235,10 +228,9 @@ class Router:
 
     def free_tracks(self, x):
         """Tracks at column x that no obstacle blocks for any net."""
-        key = (x, len(self.obstacles))
-        if key not in self.free_at:
-            self.free_at[key] = self.find_free(x)
-        return self.free_at[key]
+        if x not in self.free_at:
+            self.free_at[x] = self.find_free(x)
+        return self.free_at[x]
 
     def find_free(self, x):
         free = []
@@ -345,16 +337,12 @@ class Router:
         if key not in self.reachable:
             net = self.base(terminal.net)
             found = []
-            for x in self.metal2_tracks:
-                if abs(x - terminal.x) > self.jog:
-                    continue
-                for along, tail in self.FORMS:
-                    shapes = self.branch(net, x, self.tracks[0], terminal, along, tail)
-                    near = [rect for rect in shapes[:-4] if rect.layer == "Metal1"]
-                    if not any(clash(rect, net, self.obstacles, self.space1) for rect in near):
-                        found.append(x)
-                        break
-            self.reachable[key] = found
+            for x, shapes in self.branch_options(net, terminal, self.tracks[0]):
+                near = [rect for rect in shapes[:-4] if rect.layer == "Metal1"]
+                if x not in found and \
+                        not any(clash(rect, net, self.obstacles, self.space1) for rect in near):
+                    found.append(x)
+            self.reachable[key] = sorted(found)
         return self.reachable[key]
 
     def branchable(self, terminal):
@@ -675,7 +663,8 @@ class Router:
             edges = self.constraints(grouped)
         if self.cycle(edges):
             raise RouterError("constraint cycles remain after every dogleg")
-        return grouped, straps, edges, columns
+        self.prepared = (grouped, straps, edges, columns)
+        return self.prepared
 
     def route(self, terminals):
         """Route every signal net and return the Route, or raise RouterError."""
@@ -932,36 +921,27 @@ class Router:
             drawn.append((net, stub))
             trunk.grow(stub.x0, stub.x1)
             return
-        for x in sorted(self.metal2_tracks, key=lambda value: abs(value - terminal.x)):
-            if abs(x - terminal.x) > self.jog:
-                break
-            for along, tail in self.FORMS:
-                shapes = self.branch(net, x, y, terminal, along, tail)
-                if any(clash(rect, net, drawn, self.spacing(rect)) for rect in shapes):
-                    continue
+        # the first branch kept off only by trunks on its own track teaches them apart
+        owned = {id(rect): other for other, rect in self.owners}
+        apart = None
+        for x, shapes in self.branch_options(net, terminal, y):
+            near = [(other, rect) for shape in shapes for other, rect in drawn
+                    if other != net and rect.layer == shape.layer
+                    and distance(shape, rect) < self.spacing(shape)]
+            if not near:
                 for rect in shapes:
                     route.add(net, rect)
                     drawn.append((net, rect))
                 route.branches.append((net, x, terminal.x))
                 trunk.grow(x - self.land_long // 2, x + self.land_long // 2)
                 return
-        # a branch kept off only by trunks on its own track teaches those trunks apart
+            if apart is None and all(id(rect) in owned and owned[id(rect)].track == trunk.track
+                                     for _, rect in near):
+                apart = [("apart", trunk.net, owned[id(rect)].net) for _, rect in near]
+        if apart:
+            raise Conflict(f"{terminal.kind} terminal of {net} at x = {terminal.x / 1000:.3f} um: "
+                           f"its Metal2 branch meets a trunk on its own track", apart)
         learned = []
-        for x in sorted(self.metal2_tracks, key=lambda value: abs(value - terminal.x)):
-            if abs(x - terminal.x) > self.jog:
-                break
-            for along, tail in self.FORMS:
-                shapes = self.branch(net, x, y, terminal, along, tail)
-                near = [(other, rect) for other, rect in drawn for shape in shapes
-                        if other != net and same_layer(rect, shape)
-                        and distance(shape, rect) < self.spacing(shape)]
-                owned = {id(rect): other for other, rect in self.owners}
-                if near and all(id(rect) in owned and owned[id(rect)].track == trunk.track
-                                for _, rect in near):
-                    learned = [("apart", trunk.net, owned[id(rect)].net) for _, rect in near]
-                    raise Conflict(f"{terminal.kind} terminal of {net} at x = "
-                                   f"{terminal.x / 1000:.3f} um: its Metal2 branch meets a trunk "
-                                   f"on its own track", learned)
         for other, rect in self.owners:
             if self.base(other.net) == net or distance(stub, rect) >= self.space1:
                 continue
@@ -979,8 +959,8 @@ class Router:
         """Metal2 between the two parts of each cut net, with Via1 on both trunks.
 
         Parts that meet at one column take a vertical wire. A bridge takes
-        a horizontal wire on the first Metal1 track's height that clears
-        the Metal2 drawn so far, and vertical wires down to both parts.
+        the path that maze() finds between Via1 seats on the two parts'
+        trunks.
         """
         ends = {}
         for trunk in trunks:
@@ -1063,20 +1043,17 @@ class Router:
 
     def piece(self, route, drawn, net, terminals):
         """A net piece wholly on Metal2: a branch's jog and Via1 at both contacts, joined
-        by Metal2 on their tracks and along the first height that clears the Metal2 drawn."""
+        by the path that maze() finds between them."""
         net = self.base(net)
         seats = []
         for terminal in terminals:
             contact = Terminal(net, terminal.x, terminal.half, terminal.metal)
             found = {}
-            for x in sorted(self.metal2_tracks, key=lambda value: abs(value - terminal.x)):
-                if abs(x - terminal.x) > self.jog:
-                    break
-                for along, tail in self.FORMS:
-                    shapes = self.branch(net, x, self.tracks[0], contact, along, tail)[:-4]
-                    if not any(clash(rect, net, drawn, self.spacing(rect)) for rect in shapes):
-                        cut = shapes[0]
-                        found.setdefault((x, (cut.y0 + cut.y1) // 2), shapes)
+            for x, shapes in self.branch_options(net, contact, self.tracks[0]):
+                shapes = shapes[:-4]
+                if not any(clash(rect, net, drawn, self.spacing(rect)) for rect in shapes):
+                    cut = shapes[0]
+                    found.setdefault((x, (cut.y0 + cut.y1) // 2), shapes)
             if not found:
                 raise RouterError(f"the Metal2 piece of {net}: no Metal2 track is free at its "
                                   f"{terminal.half} contact at x = {terminal.x / 1000:.3f} um")
@@ -1216,6 +1193,15 @@ class Router:
 
     # landing orientation and the way a short jog grows, in the order tried
     FORMS = (("x", "channel"), ("y", "channel"), ("x", "side"), ("y", "side"))
+
+    def branch_options(self, net, terminal, track_y):
+        """Each branch a contact may take to track_y, on the Metal2 tracks within a jog,
+        nearest first, and in every form on each track."""
+        for x in sorted(self.metal2_tracks, key=lambda value: abs(value - terminal.x)):
+            if abs(x - terminal.x) > self.jog:
+                return
+            for along, tail in self.FORMS:
+                yield x, self.branch(net, x, track_y, terminal, along, tail)
 
     def branch(self, net, x, track_y, terminal, along, tail="channel"):
         """Jog, Via1, Metal2 wire grown to the least area, Via1 on the trunk.

@@ -6,7 +6,8 @@ import collections
 import itertools
 
 import common
-from common import CORNERS, TYPICAL, ProbeError, show
+from common import (CORNERS, DISTURB_BOUND, EDGE, EDGE_START, HEAVY_LOAD,
+                    LOAD_INVERTERS, SETTLED, TIME_STEP, TYPICAL, ProbeError, show)
 
 PROBE     = "fa_inputs"
 RUNS      = common.ROOT / "build" / "probes" / PROBE
@@ -15,20 +16,11 @@ CELL_FILE = common.ROOT / "cells" / "glean_fa_1.spice"
 COMMAND   = "python3 probes/fa_inputs.py"
 
 # ----------------------------------------------------------------------
-# Conditions
+# Conditions of this probe
 # ----------------------------------------------------------------------
 
-HEAVY_LOAD     = 300e-15
-LOAD_INVERTERS = 4
-
-EDGE_START     = 1e-9
-EDGE           = 50e-12
 WINDOW         = 10e-9
-TIME_STEP      = 10e-12
-
-SETTLED        = 0.01
 LOGIC_BOUND    = 0.10
-DISTURB_BOUND  = 0.10
 HAND_FACTOR    = 2.0
 
 PINS     = ("a", "b", "ci")

@@ -139,13 +139,15 @@ def join(blocks):
 # Pads that bring every contact within a branch's reach of a Metal2 track
 # ----------------------------------------------------------------------
 
-def reach(template):
-    """Farthest a contact may lie from a Metal2 track for a branch beside a neighbour
-    contact at the contacted pitch: the pitch less half a contact's Metal1, the Metal1
-    spacing and half a Via1 landing's short side."""
-    rules = RowCell("reach", 2, [Diff()], 0, [], template).rules
-    pitch = rules.contacted_gap + rules.Gat_a
-    return pitch - rules.M1_a // 2 - rules.M1_b - rules.via1_metal1[1] // 2
+def limits(template):
+    """How far a contact may lie from a Metal2 track for a branch beside a neighbour
+    contact at the contacted pitch, how far a jog reaches, and the room a landing
+    needs before a neighbour contact (half its short side, the Metal1 spacing and
+    half a contact's Metal1)."""
+    router = RowCell("limits", 2, [Diff()], 0, [], template).layout()[0]
+    rules = router.rules
+    clear = rules.via1_metal1[1] // 2 + rules.M1_b + rules.M1_a // 2
+    return rules.contacted_gap + rules.Gat_a - clear, router.jog, clear
 
 
 def padded(slots, template, name):
@@ -160,12 +162,9 @@ def padded(slots, template, name):
     branch to one and its bottom contact to the other, with its neighbours
     far enough for both jogs.
     """
-    rules = RowCell("reach", 2, [Diff()], 0, [], template).rules
     pitch = nm(template["tracks"]["Metal2"]["pitch"])
     offset = nm(template["tracks"]["Metal2"]["offset"])
-    limit = reach(template)
-    jog = rules.via1_metal1[0] // 2 + rules.M1_a
-    clear = rules.via1_metal1[1] // 2 + rules.M1_b + rules.M1_a // 2
+    limit, jog, clear = limits(template)
     step = 10
     pads = [slot.pad if isinstance(slot, Diff) else 0 for slot in slots]
 
@@ -251,17 +250,18 @@ def score(name, order, template):
     router.tries = TRIES
     router.tolerant = True
     try:
-        grouped, _, _, _ = router.prepare(terminals)
-        overflow = router.overflow(grouped)
-    except RouterError:
-        return (3, 99, 99, 99, width), cell
-    try:
         router.route(terminals)
-        return (0, 0, *overflow, width), cell
+        routed = True
     except RouterError:
-        if router.fewest is None:
-            return (2, 99, *overflow, width), cell
-        return (1, router.fewest, *overflow, width), cell
+        routed = False
+    if router.prepared is None:
+        return (3, 99, 99, 99, width), cell
+    overflow = router.overflow(router.prepared[0])
+    if routed:
+        return (0, 0, *overflow, width), cell
+    if router.fewest is None:
+        return (2, 99, *overflow, width), cell
+    return (1, router.fewest, *overflow, width), cell
 
 
 def neighbour(name, order, generator):

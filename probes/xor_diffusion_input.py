@@ -6,7 +6,8 @@ import collections
 import itertools
 
 import common
-from common import CORNERS, TYPICAL, ProbeError, show
+from common import (CORNERS, DISTURB_BOUND, EDGE, EDGE_START, HEAVY_LOAD,
+                    LOAD_INVERTERS, SETTLED, TIME_STEP, TYPICAL, ProbeError, show)
 
 PROBE     = "xor_diffusion_input"
 RUNS      = common.ROOT / "build" / "probes" / PROBE
@@ -15,27 +16,19 @@ CELL_FILE = common.ROOT / "cells" / "glean_xor2_1.spice"
 COMMAND   = "python3 probes/xor_diffusion_input.py"
 
 # ----------------------------------------------------------------------
-# Conditions
+# Conditions of this probe
 # ----------------------------------------------------------------------
 
 LIGHT_LOAD     = 1e-15
-HEAVY_LOAD     = 300e-15
-LOAD_INVERTERS = 4
-
-EDGE_START     = 1e-9
-EDGE           = 50e-12
 STOP           = 21e-9
 WINDOW         = 20e-9
-TIME_STEP      = 10e-12
 
 # kit Liberty slew thresholds
 SLEW_LOW       = 0.2
 SLEW_HIGH      = 0.8
 
-SETTLED        = 0.01
 SLEW_MATCH     = 0.02
 HAND_FACTOR    = 2.0
-DISTURB_BOUND  = 0.10
 CHARGE_BOUND   = 1.10
 
 # ----------------------------------------------------------------------

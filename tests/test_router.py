@@ -581,31 +581,29 @@ def test_assignment_keeps_a_lesson(rules, channel, lesson, apart, above):
         assert first[above] > first["A" if above == "B" else "B"]
 
 
-def test_failed_stub_teaches_an_order(rules, channel):
-    rows, columns = channel
+def drawn_under(rules, channel, tolerant):
+    """A drawn below B, whose trunk on the top track crosses A's stubs.
 
-    # A's contact at 0.96 um has foreign contacts too near for a branch, and B's
-    # trunk above it crosses its stub
+    A's contact at 0.96 um has foreign contacts too near for a branch.
+    """
+    rows, columns = channel
     terminals = [top("A", 960), top("A", 2400), top("B", 100), top("B", 2880)]
     beside = [("Z", Rect("Metal1", x - CONTACT_HALF, TOP_CONTACT[0], x + CONTACT_HALF,
                          TOP_CONTACT[1])) for x in (960 - 340, 960 + 340)]
     channel_router = router(rules, rows, columns, terminals, *beside)
-    grouped = channel_router.nets(terminals)
+    channel_router.tolerant = tolerant
     with pytest.raises(Conflict) as caught:
-        channel_router.draw(grouped, {}, {"A": rows[0], "B": rows[-1]})
-    assert ("above", "A", "B") in caught.value.learned
+        channel_router.draw(channel_router.nets(terminals), {}, {"A": rows[0], "B": rows[-1]})
+    return caught.value
+
+
+def test_failed_stub_teaches_an_order(rules, channel):
+    assert ("above", "A", "B") in drawn_under(rules, channel, False).learned
 
 
 def test_tolerant_draw_counts_what_it_left(rules, channel):
-    rows, columns = channel
-    terminals = [top("A", 960), top("A", 2400), top("B", 100), top("B", 2880)]
-    beside = [("Z", Rect("Metal1", x - CONTACT_HALF, TOP_CONTACT[0], x + CONTACT_HALF,
-                         TOP_CONTACT[1])) for x in (960 - 340, 960 + 340)]
-    channel_router = router(rules, rows, columns, terminals, *beside)
-    channel_router.tolerant = True
-    with pytest.raises(Conflict) as caught:
-        channel_router.draw(channel_router.nets(terminals), {}, {"A": rows[0], "B": rows[-1]})
+    conflict = drawn_under(rules, channel, True)
     # both of A's stubs cross B's trunk on the top track, and neither can branch
-    assert caught.value.count == len(caught.value.failures) == 2
-    assert [failure.split(":")[0] for failure in caught.value.failures] == [
+    assert conflict.count == len(conflict.failures) == 2
+    assert [failure.split(":")[0] for failure in conflict.failures] == [
         "top terminal of A at x = 0.960 um", "top terminal of A at x = 2.400 um"]

@@ -54,7 +54,7 @@ A logic cell is one P row over one N row. Its generator lists the diffusion and 
 7. Jumpers, bridges and pieces are drawn last, each as the cheapest path on Metal2 (vertical on Metal2 tracks, horizontal at any height over the channel) or, where Metal2 is taken, on Metal1 along its tracks, clear of every pin's access point.
 8. The drawn shapes are checked for Metal1, Metal2, Via1 and poly spacing between nets and for the least Metal1 and Metal2 areas.
 
-A stub that fails teaches the assignment, which starts again: two trunks on one track that left a branch no room are kept apart, and a trunk that a stub would cross is ordered past it. The router gives up after a fixed count of track assignments, and the error names the first failure. The generator prints the density table, the trunks, the Metal2 branches, jumpers, bridges and pieces, and the cell's Metal2 length, and `make` prints each drawn cell's area and the Metal2 tracks its Metal2 blocks (glean/measure.py).
+A stub that fails teaches the assignment, which starts again: two trunks on one track that left a branch no room are kept apart, and a trunk that a stub would cross is ordered past it. The router gives up after a fixed count of track assignments, and the error names the first failure. The generator prints the density table, the trunks, and the Metal2 branches, jumpers, bridges and pieces. `make` prints each drawn cell's area, its Metal2 length and the Metal2 tracks its Metal2 blocks, all read from the GDS (glean/measure.py).
 
 ## 5 Repository
 
