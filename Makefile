@@ -10,17 +10,17 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 # ----------------------------------------------------------------------
 # Cells drawn so far
 # ----------------------------------------------------------------------
-DRAWN := glean_fill_1 glean_decap_4 glean_tiehl glean_xor2_1
+DRAWN := glean_fill_1 glean_decap_4 glean_tiehl glean_xor2_1 glean_fa_1
 
 TEMPLATE := build/template.json
 GDS      := $(DRAWN:%=build/gds/%.gds)
 LEF      := $(DRAWN:%=build/lef/%.lef)
 LIBRARY  := glean/__init__.py glean/cell.py glean/primitives.py glean/place.py glean/router.py
 
-.PHONY: all density measure views unit probes pending signoff test clean
+.PHONY: all measure views unit probes pending signoff test clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(LEF) density measure
+all: $(GDS) $(LEF) measure
 
 # ----------------------------------------------------------------------
 # Template, layout and abstract
@@ -34,10 +34,6 @@ build/gds/%.gds: cells/%.py $(LIBRARY) $(TEMPLATE)
 build/lef/%.lef: build/gds/%.gds cells/%.spice glean/lef.py $(TEMPLATE)
 	$(PYTHON) -m glean.lef $< cells/$*.spice $@
 
-# glean_fa_1 is placed but not yet routed, so only its density is reported
-density: $(TEMPLATE) cells/glean_fa_1.py $(LIBRARY)
-	$(PYTHON) cells/glean_fa_1.py --density
-
 # cell Metal2 costs the block router tracks, so each cell's is printed with its area
 measure: $(GDS) glean/measure.py
 	$(PYTHON) -m glean.measure $(GDS)
@@ -50,7 +46,7 @@ views: all
 # ----------------------------------------------------------------------
 # Test cases, drawn and extracted like cells
 # ----------------------------------------------------------------------
-CASES     := gdi_xor2 xor4t_out
+CASES     := gdi_xor2 xor4t_out fa_design2
 CASES_GDS := $(CASES:%=build/cases/gds/%.gds)
 CASES_LEF := $(CASES:%=build/cases/lef/%.lef)
 

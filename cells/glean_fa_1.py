@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# glean_fa_1.py    Design 2 full adder placement and channel density
+# glean_fa_1.py    Design 2 full adder with output inverters, placed and routed
 # ----------------------------------------------------------------------
 
 import argparse
@@ -13,55 +13,60 @@ from glean.router import RouterError
 # ----------------------------------------------------------------------
 # Devices, in nanometres, as in cells/glean_fa_1.spice (28 devices)
 # ----------------------------------------------------------------------
-SITES     = 25
-START     = 330
-CORE_P    = 450
-CORE_N    = 300
-OUT_P     = 1120
-OUT_N     = 740
+# Core devices are 0.45 um (P) and 0.30 um (N) wide, and the S and CO
+# inverters 1.12 um and 0.74 um, as the inputs probe (reports/probe_fa_inputs.md)
+# simulated them. Every gate is 0.13 um long.
+SITES  = 28
+START  = 330
 
-# sub-gate order from an earlier form of probes/fa_order.py that scored the
-# density at terminal columns only: CI_N inverter, carry mux, CO inverter, F1,
-# F2, H core, B_N inverter, H_N inverter, S inverter, S_N core. The router
-# finds no route for it; the probe's report names the orders it routes furthest.
+# Metal2 cuts that the router may lay over a channel past capacity, and the track
+# assignments it sorts by crossing stubs, as in the order search
+CUTS   = 6
+SAMPLE = 400
+
+# the slots of the best order in reports/probe_fa_order_glean_fa_1.md, as that
+# report lists them: H core, B_N inverter, F1, F2, CO inverter, carry mux, CI_N
+# inverter, S inverter, S_N core and H_N inverter, with the diffusion pads that
+# bring every contact within a branch's reach of a Metal2 track
 SLOTS = [
-    Diff("CIN", "CIN"),
-    Gate("CI", "CI", CORE_P, CORE_N),
-    Diff(("VDD", "NOR"), ("VSS", "NAND")),
-    Gate("CIN", "CIN", CORE_P, CORE_N),
-    Diff("CON", "CON"),
-    Gate("CI", "CI", CORE_P, CORE_N),
-    Diff(("NAND", "CO"), ("NOR", "CO")),
-    Gate("CON", "CON", OUT_P, OUT_N),
-    Diff("VDD", "VSS"),
-    Gate(None, "B", None, CORE_N),
-    Diff("NOR", "NOR"),
-    Gate("A", "A", CORE_P, CORE_N),
-    Diff(("BN", "VDD"), "VSS"),
-    Gate("B", None, CORE_P, None),
-    Diff("NAND", "NAND"),
-    Gate("A", "A", CORE_P, CORE_N),
-    Diff(("VDD", "A"), ("BN", "A")),
-    Gate("B", "BN", CORE_P, CORE_N),
-    Diff("H", "H"),
-    Gate("A", "A", CORE_P, CORE_N),
-    Diff(("B", "BN"), "BN"),
-    Gate("B", "B", CORE_P, CORE_N),
-    Diff(("VDD", "HN"), ("VSS", "HN")),
-    Gate("H", "H", CORE_P, CORE_N),
-    Diff("VDD", "VSS"),
-    Gate("SN", "SN", OUT_P, OUT_N),
-    Diff(("S", "HN"), ("S", "H")),
-    Gate("CI", "CI", CORE_P, CORE_N),
-    Diff("SN", "SN"),
-    Gate("HN", "H", CORE_P, CORE_N),
-    Diff("CI", "CI"),
+    Diff('B', 'BN'),
+    Gate('A', 'A', 450, 300),
+    Diff('H', 'H'),
+    Gate('B', 'BN', 450, 300),
+    Diff(('A', 'VDD'), ('A', 'VSS')),
+    Gate('B', 'B', 450, 300),
+    Diff('BN', ('BN', 'VSS'), pad=190),
+    Gate(None, 'B', None, 300),
+    Diff('NOR', 'NOR'),
+    Gate('A', 'A', 450, 300),
+    Diff(('BN', 'VDD'), ('VSS', 'BN')),
+    Gate('A', 'A', 450, 300),
+    Diff('NAND', 'NAND'),
+    Gate('B', None, 450, None),
+    Diff(('VDD', 'CO'), 'CO'),
+    Gate('CON', 'CON', 1120, 740),
+    Diff(('VDD', 'NAND'), ('VSS', 'NOR'), pad=80),
+    Gate('CI', 'CI', 450, 300),
+    Diff('CON', 'CON', pad=420),
+    Gate('CIN', 'CIN', 450, 300),
+    Diff(('NOR', 'CIN'), ('NAND', 'CIN'), pad=160),
+    Gate('CI', 'CI', 450, 300),
+    Diff('VDD', 'VSS'),
+    Gate('SN', 'SN', 1120, 740),
+    Diff(('S', 'HN'), ('S', 'H')),
+    Gate('CI', 'CI', 450, 300),
+    Diff('SN', 'SN'),
+    Gate('HN', 'H', 450, 300),
+    Diff(('CI', 'VDD'), ('CI', 'VSS')),
+    Gate('H', 'H', 450, 300),
+    Diff('HN', 'HN'),
 ]
 PINS = ["A", "B", "CI", "S", "CO"]
 
 
 def placed(template=None):
-    return RowCell("glean_fa_1", SITES, SLOTS, START, PINS, template)
+    return RowCell("glean_fa_1", SITES, SLOTS, START, PINS, template, bridges=CUTS,
+                   sample=SAMPLE)
 
 
 def density_report(cell):
@@ -71,14 +76,14 @@ def density_report(cell):
     worst = max(len(crossing) - capacity for _, crossing, capacity in table)
     if worst > 0:
         lines.append(f"glean_fa_1: {worst} trunks over the free Metal1 tracks at the densest "
-                     f"column; the cell is not routed")
+                     f"column, which the router relieves with up to {CUTS} Metal2 cuts")
     else:
         lines.append("glean_fa_1: every column fits the free Metal1 tracks")
     return "\n".join(lines)
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="Place glean_fa_1 and report its channel density.")
+    parser = argparse.ArgumentParser(description="Place, route and draw glean_fa_1.")
     parser.add_argument("out", nargs="?")
     parser.add_argument("--density", action="store_true", help="print the density report only")
     args = parser.parse_args(argv[1:])

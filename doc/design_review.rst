@@ -30,7 +30,7 @@ The findings of the first review are given in the following table.
      - The 2T GDI carry mux of the published Design 2 adder passes a threshold-dropped level at (A, B, CI) = (0, 0, 1) and (1, 1, 0), so CO creeps for microseconds and the A and B to CO arcs cannot be characterised.
      - high
      - glean_fa_1 makes the carry mux a transmission-gate pair, with output inverters on S and CO (28 devices). The published 22-device adder becomes a test case that must miss the swing bound in those two states.
-     - The schematic's logic settles within 0.001 % of each rail in all 8 states at both corners (reports/probe_fa_inputs.md). Pending until the adder is drawn: ``glean:spec:swing_fa_co``, ``glean:spec:swing_fa_s``, ``glean:logic:glean_fa_1/*``, ``glean:arcs`` and ``case:fa_design2``.
+     - The schematic's logic settles within 0.001 % of each rail in all 8 states at both corners (reports/probe_fa_inputs.md). glean_fa_1 is drawn with the transmission-gate carry mux and both output inverters, and passes signoff's drc, lvs (28 devices and 7 ports match), pex, lef, abutment and original in CI. The 22-device adder is drawn as the test case fa_design2, which passes signoff's drc and lvs in ``make cases``, where ``signoff extract`` writes its netlist. Pending until the swing bench and the characteriser exist: ``glean:spec:swing_fa_co``, ``glean:spec:swing_fa_s``, ``glean:logic:glean_fa_1/*``, ``glean:arcs`` and ``case:fa_design2``.
    * - R2
      - A diffusion input's charge over swing grows with the output load, so a pin capacitance taken at the largest load fails signoff's arcs check.
      - high
@@ -40,7 +40,7 @@ The findings of the first review are given in the following table.
      - At kit device sizes only one Metal1 track is free between the diffusions, and the adder needs four to five trunks.
      - high
      - The channel is every Metal1 track between the rail clearances, contacts sit at the outer end of each diffusion, and the router checks density before drawing.
-     - The primitives test the contact packing (``tests/test_primitives.py``). The router's rule T8 has its test at and over capacity (``tests/test_router.py``), and glean_xor2_1 is routed in the open tracks and passes signoff's drc and lvs in CI. The density test on glean_fa_1's placement (``tests/test_fa_density.py``) passes: every column fits its free Metal1 tracks. That count holds at terminal columns only. Where two trunks end and start within the Metal1 spacing of each other they cannot share a track, and counted so every order searched needs a fifth track somewhere, so the router was given Metal2 bridges and pieces and Metal2 paths for them (``tests/test_router.py``). In every order searched so far (reports/probe_fa_order_glean_fa_1.md) at least one connection is still left undrawn. Routing the best orders of that run again with the router's messages printed (a scratch run, not committed) showed that the connection left is a Metal2 bridge that finds no path clear of the other contacts' branches. glean_fa_1 is not yet drawn, which stays pending as ``glean:drc:glean_fa_1`` and ``glean:lvs:glean_fa_1``.
+     - The primitives test the contact packing (``tests/test_primitives.py``). The router's rule T8 has its test at and over capacity (``tests/test_router.py``). At the adder's density the four middle Metal1 tracks are not enough: in glean_fa_1's order one column, F1's A gate, holds five trunks (``tests/test_fa_density.py``, with a hand count). The router relieves such a column with Metal2 bridges and pieces, which may run on two Metal2 lanes beyond the contact rows, half the Metal2 spacing inside the outline, and it redraws the bridges in another order where one finds no path (``tests/test_router.py``: the lane at the spacing and 5 nm closer, a bridge's run-on seat at its limit and one pitch past it, bridge orders). glean_xor2_1 and glean_fa_1 are routed and pass signoff's drc, lvs and abutment in CI, and the 22-device test case passes drc and lvs in ``make cases``. The sub-gate orders come from the order search (reports/probe_fa_order_glean_fa_1.md and reports/probe_fa_order_fa_design2.md). glean_fa_1's Metal2, 46.475 um that blocks 23 of the 28 Metal2 tracks over it as ``make`` prints, is judged only by the routed block, which is pending as ``glean:routed``.
    * - R4
      - Terminal columns on the 0.48 um site grid make glean_xor2_1 25 % larger than sg13g2_xor2_1.
      - high
@@ -142,7 +142,7 @@ The findings S1 to S4 and R10 to R14 came from the second review and from checki
      - The area rows compared signoff's bounding box of every layer with the kit cells' outlines.
      - high
      - The locked bounds are the kit cells measured the same way.
-     - signoff's spec check on ``area_xor2`` (16.86 um2 against 18.96 um2) and ``area_tiehl`` (10.54 um2 against 18.96 um2) in CI. The other area rows wait for their cells.
+     - signoff's spec check on ``area_xor2`` (16.86 um2 against 18.96 um2), ``area_tiehl`` (10.54 um2 against 18.96 um2) and the stretch row ``area_fa`` (61.1088 um2 against 61.1088 um2, met with nothing to spare) in CI. ``make`` compares the same box areas with the locked rows (``tests/test_measure.py``). The other area rows wait for their cells.
    * - R11
      - The block flow deletes the spare gates, their ties and the antenna cell.
      - high

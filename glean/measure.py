@@ -46,8 +46,9 @@ class Figures:
 def measure(path, template):
     """Figures of the one top cell of a GDS.
 
-    The area is the prBoundary's, which is the figure signoff gives a drawn
-    cell's area rows. Metal2 length is the merged Metal2 area over the
+    The area is the prBoundary's, which is signoff's CELL.area_um2 figure;
+    the box area over every layer is what signoff measures for the area rows
+    of the limits (signoff/glean.limits.toml). Metal2 length is the merged Metal2 area over the
     track width, which is the centreline length of wires drawn at that width. A Metal2 track is
     blocked where a wire of the track width on it would come closer than
     the Metal2 spacing to the cell's Metal2 anywhere in the cell's height.
@@ -109,6 +110,16 @@ def area_rows(path, name):
     return rows
 
 
+def row_lines(figures, rows):
+    """Each area row against the cell's box area, which signoff measures for these rows."""
+    lines = []
+    for row, limit, stretch in rows:
+        verdict = "within" if figures.box_area <= limit + 1e-9 else "over"
+        lines.append(f"  {row}: {figures.box_area:.4f} um2 over the bounding box against "
+                     f"{limit} um2{' (stretch)' if stretch else ''}, {verdict}")
+    return lines
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Print each cell's area and Metal2 use.")
     parser.add_argument("gds", nargs="+")
@@ -119,10 +130,8 @@ def main(argv):
         for path in args.gds:
             figures = measure(path, template)
             print(figures.line())
-            for row, limit, stretch in area_rows(args.limits, figures.name):
-                verdict = "within" if figures.area <= limit else "over"
-                print(f"  {row}: {figures.area:.4f} um2 against {limit} um2"
-                      f"{' (stretch)' if stretch else ''}, {verdict}")
+            for line in row_lines(figures, area_rows(args.limits, figures.name)):
+                print(line)
     except (MeasureError, kit_template.TemplateError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -323,8 +323,12 @@ class RowCell:
                                           pad_range=(low, high),
                                           line=(gate["x0"], gate["x1"], reach)))
 
+        # a horizontal Metal2 wire beyond each contact row, half the Metal2 spacing
+        # inside the outline, so that it clears the same lane of an abutting row
+        margin = rules.Mn_b // 2 + rules.via1_metal2[1] // 2
+        lanes = (margin, cell.height - margin)
         router = Router(rules, rows, columns, cell.rails() + shapes, self.pins,
-                        bridge_tries=self.bridges, sample=self.sample)
+                        bridge_tries=self.bridges, sample=self.sample, lanes=lanes)
         return router, terminals, shapes
 
     def density(self):

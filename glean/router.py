@@ -119,12 +119,40 @@ def distance(a, b):
 
 def clash(rect, net, shapes, space):
     """The first shape of another net on rect's layer closer than space."""
+    layer, x0, y0, x1, y1 = rect.layer, rect.x0, rect.y0, rect.x1, rect.y1
     for other_net, other in shapes:
-        if other.layer != rect.layer or other_net == net:
+        if other.layer != layer or other_net == net:
             continue
-        if distance(rect, other) < space:
+        dx = max(other.x0 - x1, x0 - other.x1, 0)
+        if dx >= space:
+            continue
+        dy = max(other.y0 - y1, y0 - other.y1, 0)
+        if dy < space and dx * dx + dy * dy < space * space:
             return other_net, other
     return None
+
+
+class Index:
+    """Shapes binned along x, so that a clash test reads only the bins near a rectangle."""
+
+    BIN = 1000
+
+    def __init__(self, shapes, reach):
+        self.reach = reach
+        self.bins = {}
+        for net, rect in shapes:
+            for key in range(rect.x0 // self.BIN, rect.x1 // self.BIN + 1):
+                self.bins.setdefault((rect.layer, key), []).append((net, rect))
+
+    def clash(self, rect, net, space):
+        """As clash(), for a space no larger than the index's reach."""
+        if space > self.reach:
+            raise ValueError(f"a spacing of {space} nm exceeds the index's reach of {self.reach} nm")
+        for key in range((rect.x0 - space) // self.BIN, (rect.x1 + space) // self.BIN + 1):
+            found = clash(rect, net, self.bins.get((rect.layer, key), ()), space)
+            if found is not None:
+                return found
+        return None
 
 
 def pieces(rects):
@@ -173,8 +201,9 @@ class Router:
     """
 
     def __init__(self, rules, tracks, metal2_tracks, obstacles=(), pin_nets=(), tries=720,
-                 steps=200000, bridge_tries=0, sample=1):
+                 steps=200000, bridge_tries=0, sample=1, lanes=()):
         self.rules = rules
+        self.lanes = sorted(lanes)
         self.bridge_tries = bridge_tries
         self.tolerant = False
         self.fewest = None
@@ -643,9 +672,8 @@ class Router:
 
         # the heights of the contacts' Via1 rows, where a horizontal Metal2 wire meets
         # only the branches of that row
-        self.via_rows = sorted({t.metal.y1 - self.land_long // 2 if t.kind == "top"
-                                else t.metal.y0 + self.land_long // 2
-                                for t in terminals if t.kind in ("top", "bottom")})
+        self.via_rows = sorted({self.via_row(t, along) for t in terminals
+                                if t.kind in ("top", "bottom") for along in ("x", "y")})
 
         # single-column nets take a strap and no trunk
         straps = {net: ts for net, ts in grouped.items() if self.strapped(net, ts, grouped)}
@@ -797,8 +825,9 @@ class Router:
                 options = []
                 for kind, net, left, right in self.cuts(channel):
                     trial = self.cut(channel, kind, net, left, right)
-                    options.append((self.overflow(trial), right - left, kind, net, left, trial))
-                options.sort(key=lambda option: option[:5])
+                    options.append((self.overflow(trial), self.stacked(trial), right - left,
+                                    kind, net, left, trial))
+                options.sort(key=lambda option: option[:6])
                 tried = 0
                 for *_, trial in options:
                     trial_edges = self.constraints(trial)
@@ -822,6 +851,20 @@ class Router:
             raise RouterError(reasons[0] if not self.bridge_tries else
                               f"{reasons[0]}; no Metal2 bridges and pieces, up to "
                               f"{self.bridge_tries}, helped")
+
+    def stacked(self, grouped):
+        """How many Metal2 cuts longer than a few pitches overlap at the worst column,
+        past the lanes: a long horizontal Metal2 wire meets every branch in its way,
+        so past the lanes it rarely finds a path."""
+        pitch = self.metal2_tracks[1] - self.metal2_tracks[0] if len(self.metal2_tracks) > 1 else 1
+        spans = set()
+        for net, terminals in grouped.items():
+            for t in terminals:
+                if t.kind == "jumper" and abs(t.x - t.partner) > self.SHORT_CUT * pitch:
+                    spans.add((self.base(net), min(t.x, t.partner), max(t.x, t.partner)))
+        points = {x for _, a, b in spans for x in (a, b)}
+        worst = max((sum(1 for _, a, b in spans if a <= x <= b) for x in points), default=0)
+        return max(worst - len(self.lanes), 0)
 
     def draw(self, grouped, straps, placed):
         """Draw every connection on one track assignment."""
@@ -867,16 +910,13 @@ class Router:
             for terminal in grouped[trunk.net]:
                 if terminal.kind == "gate":
                     attempt(self.pad, route, drawn, trunk, terminal)
-        for net in self.pin_nets:
-            attempt(self.pin, route, drawn, net, trunks)
-
-        # Metal2 across the channel last, clear of every pin's access point
-        for x, y in route.access.values():
-            drawn.append((None, self.via(x, y)[2]))
+        # Metal2 across the channel before the pins, whose access points then keep clear of it
         attempt(self.jumpers, route, drawn, trunks, grouped)
         for net, ts in sorted(grouped.items()):
             if net not in placed:
                 attempt(self.piece, route, drawn, net, ts)
+        for net in self.pin_nets:
+            attempt(self.pin, route, drawn, net, trunks)
 
         # the trunks last, stretched over everything they feed
         for trunk in trunks:
@@ -960,7 +1000,9 @@ class Router:
 
         Parts that meet at one column take a vertical wire. A bridge takes
         the path that maze() finds between Via1 seats on the two parts'
-        trunks.
+        trunks. Where a bridge finds no path, what the bridges drew is taken
+        up and they are drawn again with the failed one first, up to a
+        fixed count of orders; the first failure is raised when none fits.
         """
         ends = {}
         for trunk in trunks:
@@ -969,44 +1011,95 @@ class Router:
                     key = (self.base(trunk.net), min(terminal.x, terminal.partner),
                            max(terminal.x, terminal.partner))
                     ends.setdefault(key, []).append((terminal.x, trunk))
-        for (net, x0, x1), pair in sorted(ends.items(), key=lambda item: item[0]):
+        keys = sorted(ends)
+        first_error = None
+        for _ in range(self.BRIDGE_ORDERS):
+            mark = (len(route.shapes), len(drawn), len(route.jumpers),
+                    [(trunk.x0, trunk.x1) for trunk in trunks])
+            try:
+                for key in keys:
+                    self.one_jumper(route, drawn, grouped, key, ends[key])
+                return
+            except RouterError as error:
+                first_error = first_error or error
+                del route.shapes[mark[0]:]
+                del drawn[mark[1]:]
+                del route.jumpers[mark[2]:]
+                for trunk, (x0, x1) in zip(trunks, mark[3]):
+                    trunk.x0, trunk.x1 = x0, x1
+                failed = error.key
+                if keys[0] == failed:
+                    break
+                keys.remove(failed)
+                keys.insert(0, failed)
+        raise first_error
+
+    def one_jumper(self, route, drawn, grouped, key, pair):
+        """One jumper or bridge; a failure carries the key of what failed."""
+        net, x0, _ = key
+        try:
             if len(pair) != 2:
                 raise RouterError(f"the Metal2 jumper of {net} at x = {x0 / 1000:.3f} um has "
                                   f"{len(pair)} ends, not 2")
             (xa, a), (xb, b) = sorted(pair, key=lambda end: (end[0], end[1].track))
             if xa == xb and a.track == b.track:
-                continue
+                return
             if xa == xb:
                 self.vertical_jumper(route, drawn, grouped, net, xa, a, b)
-                continue
-            # a Via1 may sit anywhere on a part's trunk, out to its end at the gap
-            def seats(trunk, lowest, highest):
-                return [(x, trunk.track) for x in self.metal2_tracks if lowest <= x <= highest
-                        and not any(clash(rect, net, drawn, self.spacing(rect))
-                                    for rect in self.via(x, trunk.track))]
+                return
+            self.bridge(route, drawn, grouped, net, (xa, a), (xb, b))
+        except RouterError as error:
+            error.key = key
+            raise
 
-            left = [t.x for t in grouped[a.net] if t.kind != "jumper"]
-            right = [t.x for t in grouped[b.net] if t.kind != "jumper"]
-            path = self.maze(net, drawn, seats(a, min(left + [xa]), xa),
-                             seats(b, xb, max(right + [xb])))
-            if path is None:
-                raise RouterError(f"the Metal2 bridge of {net} from x = {xa / 1000:.3f} to "
-                                  f"{xb / 1000:.3f} um finds no path clear of other Metal2")
-            (xa, _), (xb, _), wires = path
-            shapes, y = self.via(xa, a.track) + self.via(xb, b.track) + wires, a.track
-            for rect in shapes:
-                route.add(net, rect)
-                drawn.append((net, rect))
-            route.jumpers.append((net, xa, xb, y))
-            a.grow(xa - self.land_long // 2, xa + self.land_long // 2)
-            b.grow(xb - self.land_long // 2, xb + self.land_long // 2)
+    def seats(self, net, drawn, trunk, lowest, highest, before=0, after=0):
+        """Metal2 tracks where a Via1 fits on a trunk between lowest and highest,
+        or up to before and after past them, where the trunk's run-on is clear too."""
+        found = []
+        for x in self.metal2_tracks:
+            if not lowest - before <= x <= highest + after:
+                continue
+            shapes = self.via(x, trunk.track)
+            if x < lowest or x > highest:
+                shapes.append(self.wire_rect(trunk.track,
+                                             min(x - self.land_long // 2, trunk.x0),
+                                             max(x + self.land_long // 2, trunk.x1)))
+            if not any(clash(rect, net, drawn, self.spacing(rect)) for rect in shapes):
+                found.append((x, trunk.track))
+        return found
+
+    def bridge(self, route, drawn, grouped, net, left_end, right_end):
+        """The Metal2 path between two parts of a net, seated on both parts' trunks.
+
+        A Via1 may sit anywhere on a part's trunk from the gap out to its
+        far terminal, and the trunk may run on past that terminal by a
+        fixed count of Metal2 pitches.
+        """
+        (xa, a), (xb, b) = left_end, right_end
+        run = self.RUN_ON * (self.metal2_tracks[1] - self.metal2_tracks[0])
+        left = [t.x for t in grouped[a.net] if t.kind != "jumper"]
+        right = [t.x for t in grouped[b.net] if t.kind != "jumper"]
+        path = self.maze(net, drawn, self.seats(net, drawn, a, min(left + [xa]), xa, before=run),
+                         self.seats(net, drawn, b, xb, max(right + [xb]), after=run))
+        if path is None:
+            raise RouterError(f"the Metal2 bridge of {net} from x = {xa / 1000:.3f} to "
+                              f"{xb / 1000:.3f} um finds no path clear of other Metal2")
+        (xa, _), (xb, _), wires = path
+        shapes, y = self.via(xa, a.track) + self.via(xb, b.track) + wires, a.track
+        for rect in shapes:
+            route.add(net, rect)
+            drawn.append((net, rect))
+        route.jumpers.append((net, xa, xb, y))
+        a.grow(xa - self.land_long // 2, xa + self.land_long // 2)
+        b.grow(xb - self.land_long // 2, xb + self.land_long // 2)
 
     def heights(self):
-        """Heights a horizontal Metal2 wire may take: the Via1 rows and every quarter
-        Metal1 pitch over the channel's tracks, since Metal2 keeps no Metal1 track."""
+        """Heights a horizontal Metal2 wire may take: the Via1 rows, every quarter
+        Metal1 pitch over the channel's tracks, since Metal2 keeps no Metal1 track,
+        and the lanes beyond the contact rows."""
         step = self.pitch // 4 if self.pitch else 1
         span = range(self.tracks[0], self.tracks[-1] + 1, step)
-        return sorted(set(self.tracks) | set(self.via_rows) | set(span))
+        return sorted(set(self.tracks) | set(self.via_rows) | set(span) | set(self.lanes))
 
     def vertical_jumper(self, route, drawn, grouped, net, x, a, b):
         """A jumper on the planned Metal2 track, or on another track between the two
@@ -1087,8 +1180,9 @@ class Router:
         low, high = min(x for x, _ in points), max(x for x, _ in points)
         xs = sorted({x for x, _ in points} | {x for x in self.metal2_tracks if low <= x <= high})
         ys = sorted({y for _, y in points} | set(self.heights()))
-        layers = {name: [(other, rect) for other, rect in drawn if rect.layer == name]
-                  for name in ("Metal1", "Metal2", "Via1")}
+        index = Index([(other, rect) for other, rect in drawn
+                       if rect.layer in ("Metal1", "Metal2", "Via1")],
+                      max(self.space1, self.space2, self.space_via))
 
         def wire(layer, a, b):
             (xa, ya), (xb, yb) = a, b
@@ -1099,8 +1193,7 @@ class Router:
                                    max(xa, xb) + self.land_long // 2)]
 
         def clear(shapes):
-            return all(clash(rect, net, layers[rect.layer], self.spacing(rect)) is None
-                       for rect in shapes)
+            return all(index.clash(rect, net, self.spacing(rect)) is None for rect in shapes)
 
         sources = [(xs.index(x), ys.index(y), "Metal2") for x, y in starts]
         targets = {(xs.index(x), ys.index(y), "Metal2") for x, y in ends}
@@ -1187,6 +1280,15 @@ class Router:
     # Metal2 pitches that a bridge or piece may span at most
     LONGEST_CUT = 30
 
+    # Metal2 pitches up to which a bridge is short, and may find a path between branches
+    SHORT_CUT = 2
+
+    # orders in which the bridges are drawn at most, each failed bridge moved first
+    BRIDGE_ORDERS = 8
+
+    # Metal2 pitches that a bridged part's trunk may run on past its last terminal
+    RUN_ON = 3
+
     # cuts tried at each step where a channel has no assignment, and channels at most
     BRANCHING = 3
     CHANNELS  = 40
@@ -1203,21 +1305,44 @@ class Router:
             for along, tail in self.FORMS:
                 yield x, self.branch(net, x, track_y, terminal, along, tail)
 
+    def via_row(self, terminal, along):
+        """The height of a contact's Via1.
+
+        A landing along y keeps its outer edge on the contact Metal1's outer
+        edge, so it reaches no nearer the rail than the contact does and
+        leaves no notch beside it. A landing along x is centred on the
+        contact Metal1, and moves towards the channel until its Metal2 cap
+        keeps the Metal2 spacing from a wire on the lane beyond the contact
+        row, as long as the cut still lies over the contact Metal1;
+        otherwise it stays, and a lane wire keeps clear of it.
+        """
+        metal = terminal.metal
+        if along == "y":
+            if terminal.kind == "top":
+                return metal.y1 - self.land_long // 2
+            return metal.y0 + self.land_long // 2
+        y = (metal.y0 + metal.y1) // 2
+        if not self.lanes:
+            return y
+        clearance = self.cap_short // 2 + self.space2 + self.cap_long // 2
+        if terminal.kind == "top":
+            moved = min(y, self.lanes[-1] - clearance)
+        else:
+            moved = max(y, self.lanes[0] + clearance)
+        cut = self.rules.via1_cut // 2
+        if metal.y0 <= moved - cut and moved + cut <= metal.y1:
+            return moved
+        return y
+
     def branch(self, net, x, track_y, terminal, along, tail="channel"):
         """Jog, Via1, Metal2 wire grown to the least area, Via1 on the trunk.
 
-        A landing along y keeps its outer edge on the contact Metal1's outer
-        edge, so it reaches no nearer the rail than the contact does. A jog
-        below the least Metal1 area grows towards the channel, or with tail
-        "side" along x away from the contact.
+        The Via1 sits where via_row() puts it. A jog below the least Metal1
+        area grows towards the channel, or with tail "side" along x away
+        from the contact.
         """
         metal = terminal.metal
-        if along == "x":
-            contact_y = (metal.y0 + metal.y1) // 2
-        elif terminal.kind == "top":
-            contact_y = metal.y1 - self.land_long // 2
-        else:
-            contact_y = metal.y0 + self.land_long // 2
+        contact_y = self.via_row(terminal, along)
         shapes = self.via(x, contact_y, along)
         landing = shapes[1]
         jog_half = self.land_short // 2

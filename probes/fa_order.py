@@ -24,13 +24,16 @@ COMMAND = "python3 probes/fa_order.py"
 # Search settings
 # ----------------------------------------------------------------------
 
-SEEDS     = (51, 52, 53, 54)
-STARTS    = 2
-MOVES     = 100
+SEEDS     = (61, 62, 63, 64, 65, 66, 67, 68)
+STARTS    = 4       # shuffled orders a seed improves on density alone
+DENSITY   = 300     # moves of each on density alone
+ROUTED    = 1       # of those, the best improved on the router's score
+MOVES     = 60      # moves of it on the router's score
 SITES     = 40
 START     = 330
 CUTS      = 6
-TRIES     = 40
+TRIES     = 12
+ORDERS    = 4       # bridge orders in the search; the cell's generator keeps the router's
 SAMPLE    = 400
 PINS      = ["A", "B", "CI", "S", "CO"]
 
@@ -248,6 +251,7 @@ def score(name, order, template):
     width = cell.placement.right
     router, terminals, _ = cell.layout()
     router.tries = TRIES
+    router.BRIDGE_ORDERS = ORDERS
     router.tolerant = True
     try:
         router.route(terminals)
@@ -281,31 +285,56 @@ def neighbour(name, order, generator):
     return order
 
 
+def density(name, order, template):
+    """Most trunks over the free tracks at any terminal column, their sum over the
+    columns, then the placement's width: a score that routes nothing."""
+    cell = placed(name, order, template)
+    excess = [len(crossing) - capacity for _, crossing, capacity in cell.density()]
+    return (max(excess), sum(value for value in excess if value > 0), cell.placement.right)
+
+
+def climb(name, order, value, measure, moves, generator, stop=None):
+    """Hill climbing: keep a neighbour that does not worsen the score."""
+    for _ in range(moves):
+        if stop is not None and stop(value):
+            break
+        candidate = neighbour(name, order, generator)
+        found = measure(candidate)
+        if found <= value:
+            order, value = candidate, found
+    return order, value
+
+
 def search(name, seed, template):
-    """Hill climbing from shuffled orders; the first routed order ends the search."""
+    """Shuffled orders improved on density alone, then the best few improved on
+    the router's score; a routed order ends a climb."""
     generator = random.Random(seed)
-    best = None
-    evaluated = 0
+    dense = []
     for start in range(STARTS):
         order = [(sub, generator.randrange(len(variants)), generator.random() < 0.5)
                  for sub, variants in SUBGATES[name].items()]
         generator.shuffle(order)
-        current, _ = score(name, order, template)
-        evaluated += 1
-        for _ in range(MOVES):
-            if current[0] == 0:
-                break
-            candidate = neighbour(name, order, generator)
-            value, _ = score(name, candidate, template)
-            evaluated += 1
-            if value <= current:
-                order, current = candidate, value
+        order, value = climb(name, order, density(name, order, template),
+                             lambda o: density(name, o, template), DENSITY, generator)
+        dense.append((value, start, order))
+        print(f"fa_order: {name} seed {seed} start {start + 1}/{STARTS}: density {value}",
+              flush=True)
+    best = None
+    evaluated = 0
+    for value, start, order in sorted(dense)[:ROUTED]:
+        count = [0]
+
+        def measure(candidate):
+            count[0] += 1
+            return score(name, candidate, template)[0]
+
+        order, current = climb(name, order, measure(order), measure, MOVES, generator,
+                               stop=lambda v: v[0] == 0)
+        evaluated += count[0]
         if best is None or current < best[0]:
             best = (current, order)
-        print(f"fa_order: {name} seed {seed} start {start + 1}/{STARTS}: score {current}, "
-              f"best {best[0]}, {evaluated} orders: {describe(name, best[1])}", flush=True)
-        if current[0] == 0:
-            break
+        print(f"fa_order: {name} seed {seed} from start {start + 1}: score {current}, "
+              f"best {best[0]}: {describe(name, best[1])}", flush=True)
     return best, evaluated
 
 
@@ -341,23 +370,30 @@ def report(name, results, seconds, template):
              f"Which order of {name}'s sub-gates does the channel router wire? The probe places "
              f"each order with the project's own placement, widens diffusions so that every "
              f"contact lies within a branch's reach of a Metal2 track, and routes it with up to "
-             f"{CUTS} Metal2 cuts and {TRIES} track assignments.", "",
+             f"{CUTS} Metal2 cuts, {TRIES} track assignments and {ORDERS} bridge orders.", "",
              "## 2 Search", "",
-             f"From each seed, {STARTS} shuffled orders are each improved by up to {MOVES} moves "
-             f"(swap two sub-gates, turn one round, or change its device order), keeping a move "
-             f"that does not worsen the score. The score is the router's stage, then the fewest "
-             f"connections left undrawn, then the overflow of trunks over free tracks, then the "
-             f"width. A seed stops at its first routed order.", "",
-             "The following table gives each seed's best order.", "",
-             "| seed | stage | undrawn | orders scored | order |", "|---|---|---|---|---|"]
+             f"From each seed, {STARTS} shuffled orders are each improved by {DENSITY} moves "
+             f"(swap two sub-gates, turn one round, or change its device order) on density "
+             f"alone, keeping a move that does not worsen it: the most trunks over the free "
+             f"Metal1 tracks at any terminal column, then their sum, then the width. The "
+             f"best of these on density, {ROUTED} from each seed, then take up to {MOVES} "
+             f"more moves on the router's score, "
+             f"which is the router's stage, then the fewest connections left undrawn, then the "
+             f"overflow of trunks over free tracks, then the width. A climb stops at its first "
+             f"routed order.", "",
+             f"The following table gives each seed's best order, with the orders that the "
+             f"router scored; each seed also scored {STARTS * (DENSITY + 1)} on density.", "",
+             "| seed | stage | undrawn | devices end (um) | orders routed | order |",
+             "|---|---|---|---|---|---|"]
     for value_, seed_, order_, evaluated in sorted(results, key=lambda r: r[1]):
         undrawn = "" if value_[1] == 99 else str(value_[1])
-        lines.append(f"| {seed_} | {value_[0]} ({stages[value_[0]]}) | {undrawn} | {evaluated} | "
-                     f"{describe(name, order_)} |")
+        lines.append(f"| {seed_} | {value_[0]} ({stages[value_[0]]}) | {undrawn} | "
+                     f"{value_[-1] / 1000:.3f} | {evaluated} | {describe(name, order_)} |")
     lines += ["", "## 3 Result", "",
               f"The best order is {describe(name, order)} (seed {seed}), at stage {value[0]} "
               f"({stages[value[0]]}), with its devices ending at "
-              f"{cell.placement.right / 1000:.3f} um.", "",
+              f"{cell.placement.right / 1000:.3f} um. Its slots, as a generator lists them:", "",
+              "```", slots_text(cell.placement.slots), "```", "",
               "## 4 Run", "",
               f"The figures were made by `{COMMAND} {name}` with the seeds in the table, in "
               f"{seconds:.0f} s. It simulates nothing."]

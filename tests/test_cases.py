@@ -9,7 +9,8 @@ import re
 import pytest
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
-PINS  = {"A", "B", "X", "VDD", "VSS"}
+PINS  = {"gdi_xor2": {"A", "B", "X", "VDD", "VSS"}, "xor4t_out": {"A", "B", "X", "VDD", "VSS"},
+         "fa_design2": {"A", "B", "CI", "S", "CO", "VDD", "VSS"}}
 
 
 def load(name):
@@ -37,7 +38,8 @@ def channels(cell):
     return found
 
 
-@pytest.fixture(scope="module", params=[("gdi_xor2", 4), ("xor4t_out", 6)], ids=lambda p: p[0])
+@pytest.fixture(scope="module", params=[("gdi_xor2", 4), ("xor4t_out", 6), ("fa_design2", 22)],
+                ids=lambda p: p[0])
 def case(request, template):
     name, devices = request.param
     return name, devices, load(name).draw(template)
@@ -50,7 +52,7 @@ def case(request, template):
 def test_pins(case):
     name, _, cell = case
     assert cell.name == name
-    assert {net for net, _, _ in cell.pins} == PINS
+    assert {net for net, _, _ in cell.pins} == PINS[name]
 
 
 def test_device_count_matches_schematic(case):

@@ -50,22 +50,22 @@ def test_placement_fits_the_outline(fa):
 # Density
 # ----------------------------------------------------------------------
 
-def test_density_at_the_carry_mux_by_hand(table):
-    # The CON contact between the CIN and CI gates of the mux lies at
-    # 0.33 + 0.34 + 0.13 + 0.89 + 0.13 + 0.19 = 2.01 um. CI has gates on both
-    # sides of it, NAND and NOR have contacts on both sides, CON runs on to the
-    # CO inverter's gate, and CIN ends at the mux's CIN gate to its left. The
-    # four middle tracks are free, and CON's own contacts block 0.84 and
-    # 2.94 um, one of which CON may take.
-    crossing, capacity = table[2010]
-    assert crossing == ["CI", "CON", "NAND", "NOR"]
-    assert capacity == 5
+def test_density_at_the_f1_gate_by_hand(table):
+    # F1's A gate lies at 0.33 + 0.34 + 0.13 + 0.38 + 0.13 + 0.89 + 0.13 + 1.08
+    # + 0.13 + 0.38 + 0.065 = 3.985 um. A has gates on both sides of it, B and BN
+    # reach the F2 device and the BN contact beyond it, H runs on to the S_N core,
+    # and NOR runs from its contact just left of it to the carry mux. The contacts
+    # beside the gate block 0.84 and 2.94 um, leaving the four middle tracks.
+    crossing, capacity = table[3985]
+    assert crossing == ["A", "B", "BN", "H", "NOR"]
+    assert capacity == 4
 
 
 def test_report_names_the_outcome(fa):
     report = fa[0].density_report(fa[1])
-    assert "2.010  4 / 5  CI CON NAND NOR" in report
-    assert report.endswith("every column fits the free Metal1 tracks")
+    assert "3.985  5 / 4  over  A B BN H NOR" in report
+    assert report.endswith("1 trunks over the free Metal1 tracks at the densest column, "
+                           "which the router relieves with up to 6 Metal2 cuts")
 
 
 def test_report_marks_a_column_over_capacity(fa, monkeypatch):
@@ -77,6 +77,10 @@ def test_report_marks_a_column_over_capacity(fa, monkeypatch):
     assert "1 trunks over the free Metal1 tracks" in report
 
 
-def test_every_column_fits_the_free_tracks(table):
+def test_only_the_f1_gate_is_over_and_a_cut_spans_it(fa, table):
     over = {x: crossing for x, (crossing, capacity) in table.items() if len(crossing) > capacity}
-    assert not over
+    assert list(over) == [3985]
+    router, terminals, _ = fa[1].layout()
+    route = router.route(terminals)
+    cuts = [(min(x0, x1), max(x0, x1)) for _, x0, x1, _ in route.jumpers + route.pieces]
+    assert any(x0 < 3985 < x1 for x0, x1 in cuts)

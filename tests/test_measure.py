@@ -5,7 +5,7 @@
 import klayout.db as db
 import pytest
 
-from glean.measure import MeasureError, area_rows, measure
+from glean.measure import MeasureError, area_rows, measure, row_lines
 
 # a three-track cell, in micrometres
 WIDTH, HEIGHT = 1.44, 3.78
@@ -103,3 +103,18 @@ def test_bad_limits_fail(tmp_path, text, match):
         path.write_text(text)
     with pytest.raises(MeasureError, match=match):
         area_rows(str(path), "a")
+
+
+# ----------------------------------------------------------------------
+# Area rows, measured over the bounding box as signoff measures them
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("limit, verdict", [(6.396, "within"), (6.395, "over")])
+def test_area_row_takes_the_bounding_box(template, tmp_path, limit, verdict):
+    # the box is 1.64 um by 3.90 um = 6.396 um2, while the outline is only 5.4432 um2,
+    # so a row at the outline's area would pass a cell that signoff fails
+    figures = measure(write(tmp_path / "cell.gds", template), template)
+    lines = row_lines(figures, [("area_a", limit, False), ("area_b", limit, True)])
+    assert lines == [f"  area_a: 6.3960 um2 over the bounding box against {limit} um2, {verdict}",
+                     f"  area_b: 6.3960 um2 over the bounding box against {limit} um2 (stretch), "
+                     f"{verdict}"]

@@ -12,8 +12,8 @@ import pytest
 from glean.cell import nm
 from glean.place import Diff, RowCell
 from glean.primitives import Rect
-from glean.router import (Conflict, Route, Router, RouterError, Terminal, distance, pieces,
-                          union_area)
+from glean.router import (Conflict, Index, Route, Router, RouterError, Terminal, Trunk, clash,
+                          distance, pieces, union_area)
 
 CELLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells")
 
@@ -607,3 +607,230 @@ def test_tolerant_draw_counts_what_it_left(rules, channel):
     assert conflict.count == len(conflict.failures) == 2
     assert [failure.split(":")[0] for failure in conflict.failures] == [
         "top terminal of A at x = 0.960 um", "top terminal of A at x = 2.400 um"]
+
+
+# ----------------------------------------------------------------------
+# Metal2 lanes beyond the contact rows, bridge orders and run-on seats
+# ----------------------------------------------------------------------
+
+# contact Metal1 as the placement draws it in a row cell, and the lanes that
+# RowCell gives the router there
+CELL_TOP    = (3020, 3280)
+CELL_BOTTOM = (500, 760)
+LANES       = (205, 3575)
+
+
+def laned(rules, channel, lanes=LANES):
+    rows, columns = channel
+    return Router(rules, rows, columns, [], lanes=lanes)
+
+
+def test_lanes_keep_half_the_metal2_spacing_inside_the_outline(template, rules, channel):
+    router_ = RowCell("lanes", SITES, [Diff()], 0, [], template).layout()[0]
+    half = rules.via1_metal2[1] // 2
+    height = nm(template["rails"]["vdd_y"])
+    assert router_.lanes == [205, 3575]
+    assert router_.lanes[0] - half == rules.Mn_b // 2
+    assert height - (router_.lanes[1] + half) == rules.Mn_b // 2
+
+
+@pytest.mark.parametrize("kind, along, lanes, expected", [
+    ("top",    "x", LANES, 3120),
+    ("top",    "y", LANES, 3135),
+    ("bottom", "x", LANES, 660),
+    ("bottom", "y", LANES, 645),
+    ("top",    "x", (),    3150),
+    ("top",    "y", (),    3135),
+    ("bottom", "x", (),    630),
+    ("bottom", "y", (),    645),
+])
+def test_via_row_keeps_the_cap_clear_of_the_lane(rules, channel, kind, along, lanes, expected):
+    # hand values: a lane wire's half height 0.10 um, the Metal2 spacing 0.21 um and
+    # half the cap's long side 0.145 um put a landing along x 0.455 um inside the lane;
+    # a landing along y keeps its outer edge on the contact's, so it stays
+    low, high = CELL_TOP if kind == "top" else CELL_BOTTOM
+    contact = Terminal("A", 960, kind, Rect("Metal1", 880, low, 1040, high))
+    assert laned(rules, channel, lanes).via_row(contact, along) == expected
+
+
+@pytest.mark.parametrize("shift, moved", [(0, True), (GRID, False)])
+def test_via_row_stays_where_the_cut_would_leave_the_contact(rules, channel, shift, moved):
+    # at 3.12 um the cut's lower edge lies 5 nm over a contact Metal1 from 3.02 um;
+    # raising the contact by 5 nm more puts it on the edge, and 5 nm past that leaves it
+    low, high = CELL_TOP[0] + GRID + shift, CELL_TOP[1] + GRID + shift
+    contact = Terminal("A", 960, "top", Rect("Metal1", 880, low, 1040, high))
+    y = laned(rules, channel).via_row(contact, "x")
+    assert (y == 3120) == moved
+    if not moved:
+        assert y == (low + high) // 2
+
+
+@pytest.mark.parametrize("lanes, top, path", [
+    (LANES, 3265, True),
+    (LANES, 3270, False),
+    ((),    3265, False),
+], ids=["at_the_spacing", "5nm_closer", "no_lanes"])
+def test_bridge_passes_a_wall_of_branches_on_the_lane(rules, channel, lanes, top, path):
+    channel_router = laned(rules, channel, lanes)
+    channel_router.via_rows = []
+
+    # a foreign branch on the 1.44 um track from the cell's bottom up to top, with
+    # Metal1 beside it over the whole channel, leaves only the upper lane
+    shapes = [("Y", Rect("Metal2", 1340, 0, 1540, top)),
+              ("Y", Rect("Metal1", 1340, 0, 1540, 3780))]
+    found = channel_router.maze("N", shapes, [(960, 1260)], [(1920, 1260)])
+    if not path:
+        assert found is None
+        return
+    first, last, drawn = found
+    assert (first, last) == ((960, 1260), (1920, 1260))
+    assert max(rect.y1 for rect in drawn if rect.layer == "Metal2") == LANES[1] + 100
+    assert all(distance(rect, other) >= channel_router.spacing(rect)
+               for rect in drawn for _, other in shapes if other.layer == rect.layer)
+
+
+@pytest.mark.parametrize("tracks_past, found", [(Router.RUN_ON, True), (Router.RUN_ON + 1, False)])
+def test_bridge_seat_may_run_on_past_the_last_terminal(rules, channel, tracks_past, found):
+    rows, columns = channel
+    channel_router = Router(rules, rows, columns, [])
+    trunk = Trunk("N", [top("N", 960)], rules.M1_a // 2)
+    trunk.track = rows[1]
+
+    # foreign Metal2 covers every track up to the free one, tracks_past pitches on
+    free = 960 + tracks_past * 480
+    drawn = [("Y", Rect("Metal2", x - 100, 0, x + 100, 3780))
+             for x in columns if x <= 4800 and x != free]
+    seats = channel_router.seats("N", drawn, trunk, 900, 1000, after=Router.RUN_ON * 480)
+    assert seats == ([(free, rows[1])] if found else [])
+
+
+def test_bridge_seat_run_on_meets_foreign_metal1(rules, channel):
+    rows, columns = channel
+    channel_router = Router(rules, rows, columns, [])
+    trunk = Trunk("N", [top("N", 960)], rules.M1_a // 2)
+    trunk.track = rows[1]
+    drawn = [("Y", Rect("Metal2", x - 100, 0, x + 100, 3780)) for x in columns if x < 1440]
+    free = channel_router.seats("N", drawn, trunk, 900, 1000, after=960)
+    assert free and free[0] == (1440, rows[1])
+
+    # a foreign pad on the same track between the trunk and the seat
+    drawn.append(("Y", Rect("Metal1", 1150, rows[1] - 80, 1200, rows[1] + 80)))
+    assert channel_router.seats("N", drawn, trunk, 900, 1000, after=960) == []
+
+
+class FakeBridges:
+    """Bridges drawn by a stand-in for Router.bridge: Q fails once P is drawn."""
+
+    def __init__(self, orders, blocking=True):
+        self.orders = orders
+        self.blocking = blocking
+        self.calls = []
+
+    def install(self, monkeypatch):
+        fake = self
+
+        def bridge(router_, route, drawn, grouped, net, left_end, right_end):
+            fake.calls.append(net)
+            if net == "Q" and (fake.blocking == "always" or
+                               (fake.blocking and any(n == "P" for n, _ in drawn))):
+                raise RouterError(f"the Metal2 bridge of {net} finds no path")
+            rect = Rect("Metal2", left_end[0], 3475, right_end[0], 3675)
+            route.add(net, rect)
+            drawn.append((net, rect))
+            route.jumpers.append((net, left_end[0], right_end[0], 3575))
+            left_end[1].grow(left_end[0] - 145, left_end[0] + 145)
+
+        monkeypatch.setattr(Router, "bridge", bridge)
+        monkeypatch.setattr(Router, "BRIDGE_ORDERS", self.orders)
+
+
+def two_bridges(rules, channel):
+    rows, columns = channel
+    channel_router = Router(rules, rows, columns, [])
+    grouped, trunks = {}, []
+    for net, (x0, x1), y in (("P", (960, 2400), rows[0]), ("Q", (1440, 2880), rows[1])):
+        for part, (x, partner, other) in enumerate(((x0, x1, x0 - 480), (x1, x0, x1 + 480))):
+            name = f"{net}~{part}"
+            grouped[name] = [top(name, other),
+                             Router.joint(name, x, partner)]
+            trunk = Trunk(name, grouped[name], rules.M1_a // 2)
+            trunk.track = y
+            trunks.append(trunk)
+    return channel_router, grouped, trunks
+
+
+@pytest.mark.parametrize("orders, drawn", [(2, True), (1, False)])
+def test_failed_bridge_is_drawn_first_next_time(rules, channel, monkeypatch, orders, drawn):
+    fake = FakeBridges(orders)
+    fake.install(monkeypatch)
+    channel_router, grouped, trunks = two_bridges(rules, channel)
+    extents = [(trunk.x0, trunk.x1) for trunk in trunks]
+    route, shapes = Route(), []
+    if not drawn:
+        with pytest.raises(RouterError, match="bridge of Q"):
+            channel_router.jumpers(route, shapes, trunks, grouped)
+        assert fake.calls == ["P", "Q"]
+        return
+    channel_router.jumpers(route, shapes, trunks, grouped)
+
+    # the first order's P is taken up with every trunk it grew, and Q goes first
+    assert fake.calls == ["P", "Q", "Q", "P"]
+    assert [net for net, *_ in route.jumpers] == ["Q", "P"]
+    assert [net for net, _ in route.shapes] == ["Q", "P"] == [net for net, _ in shapes]
+    grown = [index for index, trunk in enumerate(trunks) if (trunk.x0, trunk.x1) != extents[index]]
+    assert [trunks[index].net for index in grown] == ["P~0", "Q~0"]
+
+
+def test_bridge_failing_in_every_order_raises_the_first_failure(rules, channel, monkeypatch):
+    fake = FakeBridges(8, blocking="always")
+    fake.install(monkeypatch)
+    channel_router, grouped, trunks = two_bridges(rules, channel)
+    route, shapes = Route(), []
+    with pytest.raises(RouterError, match="bridge of Q"):
+        channel_router.jumpers(route, shapes, trunks, grouped)
+
+    # Q failed after P, then failed first, so no third order was tried; nothing stays drawn
+    assert fake.calls == ["P", "Q", "Q"]
+    assert route.shapes == [] and shapes == [] and route.jumpers == []
+
+
+@pytest.mark.parametrize("spans, stacked", [
+    ([(960, 4800), (1440, 4320), (1920, 3840)], 1),
+    ([(960, 4800), (1440, 4320), (5280, 6720)], 0),
+    ([(960, 4800), (1440, 4320), (1920, 2880)], 0),
+    ([(960, 1920), (5280, 6720), (5760, 7200), (6240, 7680)], 1),
+    ([(5280, 6720), (5760, 7200), (6240, 7680), (960, 1920)], 1),
+], ids=["three_long", "two_long", "third_short", "worst_on_the_right", "listed_first"])
+def test_stacked_counts_long_cuts_past_the_lanes(rules, channel, spans, stacked):
+    # a cut of two Metal2 pitches (0.96 um) is short; the worst column is found
+    # wherever it lies, and whatever order the nets come in
+    grouped = {}
+    for index, (x0, x1) in enumerate(spans):
+        net = f"N{index}"
+        grouped[f"{net}~0"] = [Router.joint(f"{net}~0", x0, x1)]
+        grouped[f"{net}~1"] = [Router.joint(f"{net}~1", x1, x0)]
+    assert laned(rules, channel).stacked(grouped) == stacked
+
+
+def test_index_agrees_with_a_plain_scan(rules):
+    import random
+    generator = random.Random(7)
+    shapes = []
+    for _ in range(300):
+        x, y = generator.randrange(-500, 8000, 5), generator.randrange(0, 3780, 5)
+        layer = generator.choice(["Metal1", "Metal2", "Via1"])
+        shapes.append((generator.choice("ABC"), Rect(layer, x, y, x + generator.randrange(5, 2500, 5),
+                                                     y + generator.randrange(5, 600, 5))))
+    index = Index(shapes, 220)
+    for _ in range(500):
+        x, y = generator.randrange(-500, 8000, 5), generator.randrange(0, 3780, 5)
+        rect = Rect(generator.choice(["Metal1", "Metal2", "Via1"]), x, y, x + 200, y + 290)
+        space = generator.choice([180, 210, 220])
+        net = generator.choice("ABC")
+        assert (index.clash(rect, net, space) is None) == (clash(rect, net, shapes, space) is None)
+
+
+def test_index_refuses_a_spacing_past_its_reach():
+    index = Index([], 220)
+    with pytest.raises(ValueError, match="exceeds the index's reach"):
+        index.clash(Rect("Metal2", 0, 0, 200, 200), "A", 225)

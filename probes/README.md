@@ -31,4 +31,4 @@ Run times on two processors, measured with `taskset -c 0,1` in front of each com
 | `python3 probes/xor_diffusion_input.py` | 32 | 8 s |
 | `python3 probes/fa_inputs.py` | 64 | 28 s |
 
-fa_order.py runs one worker for each seed and takes tens of minutes, so `make probes` and CI do not run it. Its best order for glean_fa_1 is the slot list in cells/glean_fa_1.py, whose placement tests/test_fa_density.py checks on every run.
+fa_order.py runs one worker for each seed and takes about ten minutes a cell with eight workers (the time is in each report), so `make probes` and CI do not run it. Its best order for glean_fa_1 is the slot list in cells/glean_fa_1.py, whose placement tests/test_fa_density.py checks on every run, and its best order for fa_design2 is the slot list in tests/cases/fa_design2.py.

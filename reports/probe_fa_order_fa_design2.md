@@ -4,25 +4,57 @@
 
 ## 1 Question
 
-Which order of fa_design2's sub-gates does the channel router wire? The probe places each order with the project's own placement, widens diffusions so that every contact lies within a branch's reach of a Metal2 track, and routes it with up to 6 Metal2 cuts and 40 track assignments.
+Which order of fa_design2's sub-gates does the channel router wire? The probe places each order with the project's own placement, widens diffusions so that every contact lies within a branch's reach of a Metal2 track, and routes it with up to 6 Metal2 cuts, 12 track assignments and 4 bridge orders.
 
 ## 2 Search
 
-From each seed, 2 shuffled orders are each improved by up to 100 moves (swap two sub-gates, turn one round, or change its device order), keeping a move that does not worsen the score. The score is the router's stage, then the fewest connections left undrawn, then the overflow of trunks over free tracks, then the width. A seed stops at its first routed order.
+From each seed, 4 shuffled orders are each improved by 300 moves (swap two sub-gates, turn one round, or change its device order) on density alone, keeping a move that does not worsen it: the most trunks over the free Metal1 tracks at any terminal column, then their sum, then the width. The best of these on density, 1 from each seed, then take up to 60 more moves on the router's score, which is the router's stage, then the fewest connections left undrawn, then the overflow of trunks over free tracks, then the width. A climb stops at its first routed order.
 
-The following table gives each seed's best order.
+The following table gives each seed's best order, with the orders that the router scored; each seed also scored 1204 on density.
 
-| seed | stage | undrawn | orders scored | order |
-|---|---|---|---|---|
-| 51 | 1 (assigned, with connections left undrawn) | 1 | 202 | mux flipped, f1_and flipped (variant 1), xor_h flipped, inv_cin, spacer flipped (variant 1), inv_bn flipped, f2_or (variant 2), inv_hn flipped, xor_s flipped |
-| 52 | 1 (assigned, with connections left undrawn) | 2 | 202 | xor_s, inv_cin flipped, inv_bn, f2_or flipped (variant 1), xor_h, f1_and (variant 1), inv_hn flipped, mux, spacer flipped (variant 1) |
-| 53 | 1 (assigned, with connections left undrawn) | 1 | 202 | inv_hn flipped, spacer flipped (variant 1), inv_cin flipped, xor_s, f2_or flipped (variant 1), inv_bn flipped, xor_h flipped, f1_and (variant 1), mux |
-| 54 | 1 (assigned, with connections left undrawn) | 1 | 202 | spacer flipped (variant 2), inv_bn, xor_h, inv_cin, xor_s, f1_and flipped (variant 1), f2_or flipped (variant 2), inv_hn, mux |
+| seed | stage | undrawn | devices end (um) | orders routed | order |
+|---|---|---|---|---|---|
+| 61 | 1 (assigned, with connections left undrawn) | 1 | 11.170 | 61 | inv_bn flipped, xor_h flipped, f1_and (variant 2), f2_or (variant 1), inv_hn flipped, spacer flipped (variant 1), mux, inv_cin, xor_s |
+| 62 | 1 (assigned, with connections left undrawn) | 1 | 10.690 | 61 | inv_hn, xor_s flipped, inv_cin, mux flipped, f2_or flipped (variant 1), f1_and flipped (variant 2), xor_h, inv_bn, spacer (variant 2) |
+| 63 | 1 (assigned, with connections left undrawn) | 1 | 10.210 | 61 | spacer flipped (variant 2), inv_bn flipped, xor_h flipped, f2_or (variant 2), f1_and (variant 1), inv_hn flipped, mux, inv_cin flipped, xor_s |
+| 64 | 1 (assigned, with connections left undrawn) | 1 | 11.650 | 61 | xor_s, spacer flipped (variant 1), inv_hn, inv_cin, mux flipped, f2_or flipped (variant 1), f1_and (variant 2), xor_h flipped, inv_bn flipped |
+| 65 | 1 (assigned, with connections left undrawn) | 1 | 10.210 | 61 | inv_bn flipped, xor_h flipped, f1_and flipped (variant 2), f2_or (variant 1), inv_hn flipped, mux, inv_cin flipped, xor_s, spacer flipped (variant 1) |
+| 66 | 1 (assigned, with connections left undrawn) | 2 | 11.740 | 61 | inv_bn, xor_h flipped, f1_and (variant 1), spacer (variant 1), f2_or (variant 1), mux, xor_s flipped, inv_hn, inv_cin flipped |
+| 67 | 1 (assigned, with connections left undrawn) | 1 | 10.690 | 61 | xor_s, inv_cin flipped, inv_hn, mux flipped, f2_or flipped (variant 1), f1_and (variant 2), xor_h, inv_bn, spacer flipped (variant 1) |
+| 68 | 0 (routed) | 0 | 10.300 | 4 | spacer flipped (variant 1), mux flipped, inv_cin flipped, xor_s flipped, inv_hn, f2_or flipped (variant 1), f1_and (variant 1), inv_bn flipped, xor_h |
 
 ## 3 Result
 
-The best order is inv_hn flipped, spacer flipped (variant 1), inv_cin flipped, xor_s, f2_or flipped (variant 1), inv_bn flipped, xor_h flipped, f1_and (variant 1), mux (seed 53), at stage 1 (assigned, with connections left undrawn), with its devices ending at 12.280 um.
+The best order is spacer flipped (variant 1), mux flipped, inv_cin flipped, xor_s flipped, inv_hn, f2_or flipped (variant 1), f1_and (variant 1), inv_bn flipped, xor_h (seed 68), at stage 0 (routed), with its devices ending at 10.300 um. Its slots, as a generator lists them:
+
+```
+    Diff('CO', 'CO'),
+    Gate('CIN', 'CIN', 450, 300),
+    Diff(('OR', 'VDD'), ('AND', 'VSS')),
+    Gate('CI', 'CI', 450, 300),
+    Diff(('CIN', 'CI'), ('CIN', 'CI')),
+    Gate('H', 'HN', 450, 300),
+    Diff('S', 'S', pad=370),
+    Gate('CI', 'CI', 450, 300),
+    Diff(('H', 'HN'), 'HN', pad=240),
+    Gate('H', 'H', 450, 300),
+    Diff('VDD', 'VSS'),
+    Gate('HN', None, 450, None),
+    Diff('OR', 'OR'),
+    Gate('BN', 'BN', 450, 300),
+    Diff(('VDD', 'A'), ('A', 'VSS')),
+    Gate('BN', 'BN', 450, 300),
+    Diff('AND', 'AND'),
+    Gate(None, 'H', None, 300),
+    Diff('VDD', 'VSS'),
+    Gate('B', 'B', 450, 300),
+    Diff(('BN', 'B'), 'BN', pad=20),
+    Gate('A', 'A', 450, 300),
+    Diff('H', 'H', pad=370),
+    Gate('B', 'BN', 450, 300),
+    Diff('A', 'A'),
+```
 
 ## 4 Run
 
-The figures were made by `python3 probes/fa_order.py fa_design2` with the seeds in the table, in 1340 s. It simulates nothing.
+The figures were made by `python3 probes/fa_order.py fa_design2` with the seeds in the table, in 395 s. It simulates nothing.

@@ -4,25 +4,63 @@
 
 ## 1 Question
 
-Which order of glean_fa_1's sub-gates does the channel router wire? The probe places each order with the project's own placement, widens diffusions so that every contact lies within a branch's reach of a Metal2 track, and routes it with up to 6 Metal2 cuts and 40 track assignments.
+Which order of glean_fa_1's sub-gates does the channel router wire? The probe places each order with the project's own placement, widens diffusions so that every contact lies within a branch's reach of a Metal2 track, and routes it with up to 6 Metal2 cuts, 12 track assignments and 4 bridge orders.
 
 ## 2 Search
 
-From each seed, 2 shuffled orders are each improved by up to 100 moves (swap two sub-gates, turn one round, or change its device order), keeping a move that does not worsen the score. The score is the router's stage, then the fewest connections left undrawn, then the overflow of trunks over free tracks, then the width. A seed stops at its first routed order.
+From each seed, 4 shuffled orders are each improved by 300 moves (swap two sub-gates, turn one round, or change its device order) on density alone, keeping a move that does not worsen it: the most trunks over the free Metal1 tracks at any terminal column, then their sum, then the width. The best of these on density, 1 from each seed, then take up to 60 more moves on the router's score, which is the router's stage, then the fewest connections left undrawn, then the overflow of trunks over free tracks, then the width. A climb stops at its first routed order.
 
-The following table gives each seed's best order.
+The following table gives each seed's best order, with the orders that the router scored; each seed also scored 1204 on density.
 
-| seed | stage | undrawn | orders scored | order |
-|---|---|---|---|---|
-| 51 | 1 (assigned, with connections left undrawn) | 1 | 202 | inv_cin flipped, mux flipped, out_co, f1_nor flipped (variant 1), f2_nand (variant 2), inv_bn, out_s flipped, spacer flipped (variant 1), core_s, inv_hn flipped, core_h flipped |
-| 52 | 1 (assigned, with connections left undrawn) | 1 | 202 | out_co flipped, mux flipped, f1_nor (variant 2), f2_nand flipped (variant 1), core_h flipped, inv_cin, inv_bn flipped, core_s, out_s flipped, spacer (variant 1), inv_hn |
-| 53 | 1 (assigned, with connections left undrawn) | 1 | 202 | inv_hn, core_s, out_s flipped, inv_bn flipped, inv_cin flipped, core_h flipped, f1_nor flipped (variant 2), f2_nand (variant 1), mux, spacer flipped (variant 1), out_co |
-| 54 | 1 (assigned, with connections left undrawn) | 1 | 202 | core_s, inv_cin flipped, inv_hn flipped, core_h flipped, inv_bn flipped, out_s, f2_nand flipped (variant 1), f1_nor flipped (variant 1), mux, out_co, spacer flipped (variant 1) |
+| seed | stage | undrawn | devices end (um) | orders routed | order |
+|---|---|---|---|---|---|
+| 61 | 1 (assigned, with connections left undrawn) | 1 | 13.960 | 61 | core_h flipped, f1_nor flipped (variant 1), inv_bn flipped, f2_nand (variant 1), mux, inv_cin, out_co, inv_hn flipped, core_s flipped, out_s, spacer (variant 1) |
+| 62 | 1 (assigned, with connections left undrawn) | 1 | 14.730 | 61 | out_s, core_s, inv_hn, out_co flipped, spacer flipped (variant 2), inv_cin flipped, f1_nor flipped (variant 1), inv_bn flipped, f2_nand (variant 1), core_h, mux |
+| 63 | 1 (assigned, with connections left undrawn) | 1 | 13.680 | 61 | f2_nand (variant 1), f1_nor (variant 1), inv_bn flipped, core_h, mux, inv_cin, out_co flipped, inv_hn flipped, out_s, core_s, spacer (variant 2) |
+| 64 | 1 (assigned, with connections left undrawn) | 1 | 14.170 | 61 | inv_bn flipped, f2_nand flipped (variant 1), core_h, f1_nor (variant 1), spacer flipped (variant 1), out_s, mux flipped, inv_cin, inv_hn flipped, out_co flipped, core_s flipped |
+| 65 | 1 (assigned, with connections left undrawn) | 1 | 13.200 | 61 | mux flipped, inv_bn, out_co flipped, f2_nand (variant 1), f1_nor (variant 2), core_h flipped, inv_hn flipped, out_s, inv_cin flipped, core_s flipped, spacer (variant 1) |
+| 66 | 1 (assigned, with connections left undrawn) | 1 | 14.170 | 61 | f2_nand flipped (variant 2), inv_bn flipped, f1_nor (variant 1), core_h, inv_cin flipped, spacer (variant 1), mux, out_co, out_s flipped, core_s, inv_hn |
+| 67 | 0 (routed) | 0 | 13.210 | 41 | spacer flipped (variant 1), core_h, inv_bn flipped, f1_nor flipped (variant 1), f2_nand (variant 1), out_co, mux flipped, inv_cin, out_s flipped, core_s, inv_hn flipped |
+| 68 | 1 (assigned, with connections left undrawn) | 1 | 13.480 | 61 | spacer (variant 2), out_s flipped, core_s, out_co, inv_cin flipped, inv_hn flipped, mux flipped, f1_nor (variant 2), f2_nand (variant 2), core_h flipped, inv_bn flipped |
 
 ## 3 Result
 
-The best order is inv_hn, core_s, out_s flipped, inv_bn flipped, inv_cin flipped, core_h flipped, f1_nor flipped (variant 2), f2_nand (variant 1), mux, spacer flipped (variant 1), out_co (seed 53), at stage 1 (assigned, with connections left undrawn), with its devices ending at 15.400 um.
+The best order is spacer flipped (variant 1), core_h, inv_bn flipped, f1_nor flipped (variant 1), f2_nand (variant 1), out_co, mux flipped, inv_cin, out_s flipped, core_s, inv_hn flipped (seed 67), at stage 0 (routed), with its devices ending at 13.210 um. Its slots, as a generator lists them:
+
+```
+    Diff('B', 'BN'),
+    Gate('A', 'A', 450, 300),
+    Diff('H', 'H'),
+    Gate('B', 'BN', 450, 300),
+    Diff(('A', 'VDD'), ('A', 'VSS')),
+    Gate('B', 'B', 450, 300),
+    Diff('BN', ('BN', 'VSS'), pad=190),
+    Gate(None, 'B', None, 300),
+    Diff('NOR', 'NOR'),
+    Gate('A', 'A', 450, 300),
+    Diff(('BN', 'VDD'), ('VSS', 'BN')),
+    Gate('A', 'A', 450, 300),
+    Diff('NAND', 'NAND'),
+    Gate('B', None, 450, None),
+    Diff(('VDD', 'CO'), 'CO'),
+    Gate('CON', 'CON', 1120, 740),
+    Diff(('VDD', 'NAND'), ('VSS', 'NOR'), pad=80),
+    Gate('CI', 'CI', 450, 300),
+    Diff('CON', 'CON', pad=420),
+    Gate('CIN', 'CIN', 450, 300),
+    Diff(('NOR', 'CIN'), ('NAND', 'CIN'), pad=160),
+    Gate('CI', 'CI', 450, 300),
+    Diff('VDD', 'VSS'),
+    Gate('SN', 'SN', 1120, 740),
+    Diff(('S', 'HN'), ('S', 'H')),
+    Gate('CI', 'CI', 450, 300),
+    Diff('SN', 'SN'),
+    Gate('HN', 'H', 450, 300),
+    Diff(('CI', 'VDD'), ('CI', 'VSS')),
+    Gate('H', 'H', 450, 300),
+    Diff('HN', 'HN'),
+```
 
 ## 4 Run
 
-The figures were made by `python3 probes/fa_order.py glean_fa_1` with the seeds in the table, in 1348 s. It simulates nothing.
+The figures were made by `python3 probes/fa_order.py glean_fa_1` with the seeds in the table, in 596 s. It simulates nothing.
