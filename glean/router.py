@@ -215,6 +215,8 @@ class Router:
         self.obstacles = list(obstacles)
         self.pin_nets = list(pin_nets)
         self.pitch = self.tracks[1] - self.tracks[0] if len(self.tracks) > 1 else 0
+        self.pitch2 = (self.metal2_tracks[1] - self.metal2_tracks[0]
+                       if len(self.metal2_tracks) > 1 else 0)
 
         # trunks as tall as a Via1 landing, so landings and pads add no notch
         self.wire = rules.via1_metal1[1]
@@ -553,7 +555,7 @@ class Router:
                     cuts.append((top.net, (top.x, bottom.x), "cross"))
         for net in loop:
             columns = sorted({t.x for t in grouped[net]})
-            longest = self.LONGEST_CUT * (self.metal2_tracks[1] - self.metal2_tracks[0])
+            longest = self.LONGEST_CUT * self.pitch2
             cuts += [(net, (left, right), "lift") for left, right in zip(columns, columns[1:])
                      if right - left <= longest and self.liftable(grouped[net], left, right)]
         for net in loop:
@@ -777,7 +779,7 @@ class Router:
         each no longer than the longest cut, because a horizontal Metal2 wire meets
         every branch that crosses its height."""
         channel = self.channel_nets(grouped)
-        longest = self.LONGEST_CUT * (self.metal2_tracks[1] - self.metal2_tracks[0])
+        longest = self.LONGEST_CUT * self.pitch2
         found = [("bridge", net, x0, x1) for net, x0, x1 in self.bridges(grouped)
                  if x1 - x0 <= longest]
         for net, terminals in sorted(channel.items()):
@@ -852,16 +854,17 @@ class Router:
                               f"{reasons[0]}; no Metal2 bridges and pieces, up to "
                               f"{self.bridge_tries}, helped")
 
+    @classmethod
+    def jumper_key(cls, net, terminal):
+        """The net and the span of the Metal2 cut that a jumper terminal belongs to."""
+        return (cls.base(net), min(terminal.x, terminal.partner), max(terminal.x, terminal.partner))
+
     def stacked(self, grouped):
         """How many Metal2 cuts longer than a few pitches overlap at the worst column,
         past the lanes: a long horizontal Metal2 wire meets every branch in its way,
         so past the lanes it rarely finds a path."""
-        pitch = self.metal2_tracks[1] - self.metal2_tracks[0] if len(self.metal2_tracks) > 1 else 1
-        spans = set()
-        for net, terminals in grouped.items():
-            for t in terminals:
-                if t.kind == "jumper" and abs(t.x - t.partner) > self.SHORT_CUT * pitch:
-                    spans.add((self.base(net), min(t.x, t.partner), max(t.x, t.partner)))
+        spans = {self.jumper_key(net, t) for net, terminals in grouped.items() for t in terminals
+                 if t.kind == "jumper" and abs(t.x - t.partner) > self.SHORT_CUT * self.pitch2}
         points = {x for _, a, b in spans for x in (a, b)}
         worst = max((sum(1 for _, a, b in spans if a <= x <= b) for x in points), default=0)
         return max(worst - len(self.lanes), 0)
@@ -1008,9 +1011,8 @@ class Router:
         for trunk in trunks:
             for terminal in grouped[trunk.net]:
                 if terminal.kind == "jumper":
-                    key = (self.base(trunk.net), min(terminal.x, terminal.partner),
-                           max(terminal.x, terminal.partner))
-                    ends.setdefault(key, []).append((terminal.x, trunk))
+                    ends.setdefault(self.jumper_key(trunk.net, terminal), []).append(
+                        (terminal.x, trunk))
         keys = sorted(ends)
         first_error = None
         for _ in range(self.BRIDGE_ORDERS):
@@ -1076,7 +1078,7 @@ class Router:
         fixed count of Metal2 pitches.
         """
         (xa, a), (xb, b) = left_end, right_end
-        run = self.RUN_ON * (self.metal2_tracks[1] - self.metal2_tracks[0])
+        run = self.RUN_ON * self.pitch2
         left = [t.x for t in grouped[a.net] if t.kind != "jumper"]
         right = [t.x for t in grouped[b.net] if t.kind != "jumper"]
         path = self.maze(net, drawn, self.seats(net, drawn, a, min(left + [xa]), xa, before=run),
@@ -1414,7 +1416,7 @@ class Router:
                       if trunk.x0 - self.reach <= x <= trunk.x1 + self.reach]
 
         # failing those, the trunk may run on by up to two Metal2 tracks either side
-        pitch = self.metal2_tracks[1] - self.metal2_tracks[0] if len(self.metal2_tracks) > 1 else 0
+        pitch = self.pitch2
         farther = [(trunk.track, x, trunk) for trunk in own for x in self.metal2_tracks
                    if trunk.x0 - self.reach - 2 * pitch <= x <= trunk.x1 + self.reach + 2 * pitch
                    and (trunk.track, x, trunk) not in candidates]

@@ -294,15 +294,18 @@ def density(name, order, template):
 
 
 def climb(name, order, value, measure, moves, generator, stop=None):
-    """Hill climbing: keep a neighbour that does not worsen the score."""
+    """Hill climbing: keep a neighbour that does not worsen the score. Returns the
+    order, its score and the count of neighbours measured."""
+    tried = 0
     for _ in range(moves):
         if stop is not None and stop(value):
             break
         candidate = neighbour(name, order, generator)
         found = measure(candidate)
+        tried += 1
         if found <= value:
             order, value = candidate, found
-    return order, value
+    return order, value, tried
 
 
 def search(name, seed, template):
@@ -314,23 +317,20 @@ def search(name, seed, template):
         order = [(sub, generator.randrange(len(variants)), generator.random() < 0.5)
                  for sub, variants in SUBGATES[name].items()]
         generator.shuffle(order)
-        order, value = climb(name, order, density(name, order, template),
-                             lambda o: density(name, o, template), DENSITY, generator)
+        order, value, _ = climb(name, order, density(name, order, template),
+                                lambda o: density(name, o, template), DENSITY, generator)
         dense.append((value, start, order))
         print(f"fa_order: {name} seed {seed} start {start + 1}/{STARTS}: density {value}",
               flush=True)
     best = None
     evaluated = 0
+    def measure(candidate):
+        return score(name, candidate, template)[0]
+
     for value, start, order in sorted(dense)[:ROUTED]:
-        count = [0]
-
-        def measure(candidate):
-            count[0] += 1
-            return score(name, candidate, template)[0]
-
-        order, current = climb(name, order, measure(order), measure, MOVES, generator,
-                               stop=lambda v: v[0] == 0)
-        evaluated += count[0]
+        order, current, tried = climb(name, order, measure(order), measure, MOVES, generator,
+                                      stop=lambda v: v[0] == 0)
+        evaluated += 1 + tried
         if best is None or current < best[0]:
             best = (current, order)
         print(f"fa_order: {name} seed {seed} from start {start + 1}: score {current}, "

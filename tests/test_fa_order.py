@@ -86,11 +86,12 @@ def test_climb_keeps_a_move_that_does_not_worsen(search):
 
     search.SUBGATES["t"] = {"a": [{}], "b": [{}]}
     try:
-        found, value = search.climb("t", order, 6, measure, 3, Moves())
+        found, value, tried = search.climb("t", order, 6, measure, 3, Moves())
     finally:
         del search.SUBGATES["t"]
     # each move swaps the pair; 5 and 5 are kept (not worse), then 4
     assert value == 4
+    assert tried == 3
     assert seen == [["b", "a"], ["a", "b"], ["b", "a"]]
     assert [sub for sub, _, _ in found] == ["b", "a"]
 
@@ -99,11 +100,12 @@ def test_climb_rejects_a_worse_move_and_stops_when_told(search):
     order = [("a", 0, False), ("b", 0, False)]
     search.SUBGATES["t"] = {"a": [{}], "b": [{}]}
     try:
-        found, value = search.climb("t", order, 3, lambda candidate: 7, 2, Moves())
-        assert (found, value) == (order, 3)
+        found, value, tried = search.climb("t", order, 3, lambda candidate: 7, 2, Moves())
+        assert (found, value, tried) == (order, 3, 2)
         values = iter([0, 9])
-        found, value = search.climb("t", order, 3, lambda candidate: next(values), 5, Moves(),
-                                    stop=lambda v: v == 0)
+        found, value, tried = search.climb("t", order, 3, lambda candidate: next(values), 5,
+                                           Moves(), stop=lambda v: v == 0)
         assert value == 0 and [sub for sub, _, _ in found] == ["b", "a"]
+        assert tried == 1
     finally:
         del search.SUBGATES["t"]

@@ -38,7 +38,7 @@ The cells drawn so far are listed in the following table. Every other cell of th
 | glean_xor2_1 | X = A ^ B from a 4T full-swing XNOR core, the B_N inverter and an output inverter | 7 | 8 |
 | glean_fa_1 | S = A ^ B ^ CI and CO = the majority of A, B and CI, from the Design 2 GDI cores with a transmission-gate carry mux and an output inverter on S and on CO | 28 | 28 |
 
-glean_fa_1's sub-gate order is the best order of `python3 probes/fa_order.py glean_fa_1 --report` (reports/probe_fa_order_glean_fa_1.md), and the published 22-device adder's is the best of the same search for fa_design2 (reports/probe_fa_order_fa_design2.md). In glean_fa_1 one column, F1's A gate, holds five trunks over four free tracks, and the router carries H past it on a Metal2 bridge, which runs along the upper lane and then the lower one and which the generator's report lists with the Metal2 tracks it crosses. `make` prints its area over the bounding box of every layer, which is how signoff measures the stretch row area_fa, as 61.1088 um2 against the row's 61.1088 um2: the row is met with nothing to spare, because the kit composition is 28 sites wide too, and the order's devices end at 13.21 um, past 27 sites. Inside its outline the cell covers 50.8032 um2. `make` also prints 46.475 um of Metal2 that blocks 23 of the 28 Metal2 tracks over the cell; the routed block is to judge whether the block router still passes it.
+glean_fa_1's sub-gate order is the best order of `python3 probes/fa_order.py glean_fa_1 --report` (reports/probe_fa_order_glean_fa_1.md), and the published 22-device adder's is the best of the same search for fa_design2 (reports/probe_fa_order_fa_design2.md). In glean_fa_1 one column, F1's A gate, holds five trunks over four free tracks, and the router carries H past it on a Metal2 bridge, which runs along the upper lane and then the lower one and which the generator's report lists with the Metal2 tracks it crosses. `make` prints its area over the bounding box of every layer, which is how signoff measures the stretch row area_fa, as 61.1088 um2 against the row's 61.1088 um2: the row is met with nothing to spare, because the kit composition is 28 sites wide too, and the order's devices end at 13.21 um (reports/probe_fa_order_glean_fa_1.md), past 27 sites. Inside its outline the cell covers 50.8032 um2. `make` also prints 46.475 um of Metal2 that blocks 23 of the 28 Metal2 tracks over the cell; the routed block is to judge whether the block router still passes it.
 
 Every cell is drawn on the template's frame: Metal1 rails 0.44 um wide on y = 0 and 3.78 um, the NWell band from 1.75 to 4.17 um, the pSD bands, and a tie strip under each rail with one contact at the centre of each site. These figures are read from the kit into build/template.json, each with the file it came from. One exception is made on purpose. A pSD band that extends the template's 0.07 um past each side of a one-site cell covers 0.62 by 0.36 um, or 0.223 um2, which misses the kit's rule pSD.k (0.25 um2), so the frame widens such a band to 0.11 um past each side. A neighbour's band covers the extra width in a row.
 
@@ -52,7 +52,7 @@ A logic cell is one P row over one N row. Its generator lists the diffusion and 
 4. Where a cell allows it, a channel over capacity or with no assignment is relieved by Metal2 cuts, up to a count set by the generator: a bridge carries a net on Metal2 over a gap between its columns, or a piece carries it between two contacts. The cuts that leave the least overflow are tried first.
 5. Tracks are assigned by a depth-first search that takes the nets in order of their left column and each net's tracks from the top down, so that its first answer is the left-edge one. Two nets share a track only where their least drawn ends (half a stub at a contact, half a pad at a gate) keep the Metal1 spacing. Where the generator asks for a sample of the first assignments found, those with the fewest stubs that would cross another trunk are drawn first.
 6. A contact reaches its trunk by a Metal1 stub where the stub crosses no other net, and otherwise by a Metal2 branch on a Metal2 track within a jog, joined by Via1 at both ends. Each gate gets its contact pad on its net's trunk, shifted along x where it must clear another net.
-7. Jumpers, bridges and pieces are drawn next, each as the cheapest path on Metal2 (vertical on Metal2 tracks, horizontal over the channel or on a lane) or, where Metal2 is taken, on Metal1 along its tracks. The two lanes are Metal2 heights beyond the contact rows, at 0.205 and 3.575 um, which keep half the Metal2 spacing inside the outline and so clear the same lane of an abutting row. A branch's Via1 on a landing along x sits 0.455 um inside the lane where its cut still lies over the contact Metal1, so that a lane wire passes it; a landing along y keeps its outer edge on the contact's, and a lane wire keeps clear of its cap. A bridge's Via1 may sit anywhere on a part's trunk, and the trunk may run on past its last terminal by up to three Metal2 pitches to reach a free seat. Where a bridge finds no path, the bridges are taken up and drawn again with the failed one first, up to eight orders. Among cuts that leave the same overflow, those that stack fewer bridges longer than two Metal2 pitches over one column, beyond the two lanes, are tried first.
+7. Jumpers, bridges and pieces are drawn next, each as the cheapest path on Metal2 (vertical on Metal2 tracks, horizontal over the channel or on a lane) or, where Metal2 is taken, on Metal1 along its tracks. The two lanes are Metal2 heights beyond the contact rows, at 0.205 and 3.575 um (derived from the rule values, and checked by hand in tests/test_router.py), which keep half the Metal2 spacing inside the outline and so clear the same lane of an abutting row. A branch's Via1 on a landing along x sits 0.455 um inside the lane where its cut still lies over the contact Metal1, so that a lane wire passes it; a landing along y keeps its outer edge on the contact's, and a lane wire keeps clear of its cap. A bridge's Via1 may sit anywhere on a part's trunk, and the trunk may run on past its last terminal by up to three Metal2 pitches to reach a free seat. Where a bridge finds no path, the bridges are taken up and drawn again with the failed one first, up to eight orders. Among cuts that leave the same overflow, those that stack fewer bridges longer than two Metal2 pitches over one column, beyond the two lanes, are tried first.
 8. Each pin then gets an access point where a Metal2 track crosses its trunk or strap, clear of cell Metal2, and a trunk may run on by up to two Metal2 pitches to reach one.
 9. The drawn shapes are checked for Metal1, Metal2, Via1 and poly spacing between nets and for the least Metal1 and Metal2 areas.
 
