@@ -15,9 +15,16 @@ DRAWN := glean_fill_1 glean_decap_4 glean_tiehl glean_xor2_1 glean_fa_1
 TEMPLATE := build/template.json
 GDS      := $(DRAWN:%=build/gds/%.gds)
 LEF      := $(DRAWN:%=build/lef/%.lef)
-LIBRARY  := glean/__init__.py glean/cell.py glean/primitives.py glean/place.py glean/router.py
+LIBRARY  := glean/__init__.py glean/cell.py glean/primitives.py glean/place.py \
+            glean/subgates.py glean/generate.py $(wildcard glean/route/*.py)
 
-.PHONY: all measure views unit probes pending signoff test clean
+# the kit files that the template reads, so that a changed or missing kit rebuilds or fails
+KIT_FILES := $(shell $(PYTHON) -m glean.template --inputs --pdk-root "$(PDK_ROOT)")
+ifeq ($(KIT_FILES),)
+$(error cannot list the kit files that glean/template.py reads)
+endif
+
+.PHONY: all measure views unit probes pending signoff test clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) measure
@@ -25,14 +32,19 @@ all: $(GDS) $(LEF) measure
 # ----------------------------------------------------------------------
 # Template, layout and abstract
 # ----------------------------------------------------------------------
-$(TEMPLATE): glean/template.py
+# the PDK root of the last template, rewritten only when it changes
+build/pdk_root: FORCE
+	@mkdir -p build
+	@echo "$(PDK_ROOT)" | cmp -s - $@ || echo "$(PDK_ROOT)" > $@
+
+$(TEMPLATE): glean/template.py build/pdk_root $(KIT_FILES)
 	$(PYTHON) -m glean.template --out $@
 
 build/gds/%.gds: cells/%.py $(LIBRARY) $(TEMPLATE)
-	$(PYTHON) cells/$*.py $@
+	$(PYTHON) -m glean.generate cells/$*.py $@
 
-build/lef/%.lef: build/gds/%.gds cells/%.spice glean/lef.py $(TEMPLATE)
-	$(PYTHON) -m glean.lef $< cells/$*.spice $@
+build/lef/%.lef: build/gds/%.gds cells/%.spice cells/%.toml glean/lef.py glean/describe.py $(TEMPLATE)
+	$(PYTHON) -m glean.lef $< cells/$*.spice cells/$*.toml $@
 
 # cell Metal2 costs the block router tracks, so each cell's is printed with its area
 measure: $(GDS) glean/measure.py
@@ -53,11 +65,12 @@ CASES_LEF := $(CASES:%=build/cases/lef/%.lef)
 .PHONY: cases
 
 build/cases/gds/%.gds: tests/cases/%.py $(LIBRARY) $(TEMPLATE)
-	$(PYTHON) tests/cases/$*.py $@
+	$(PYTHON) -m glean.generate tests/cases/$*.py $@
 
 # signoff's drc and lvs read a row cell's LEF, so the cases get one too
-build/cases/lef/%.lef: build/cases/gds/%.gds tests/cases/%.spice glean/lef.py $(TEMPLATE)
-	$(PYTHON) -m glean.lef $< tests/cases/$*.spice $@
+build/cases/lef/%.lef: build/cases/gds/%.gds tests/cases/%.spice tests/cases/%.toml \
+                       glean/lef.py glean/describe.py $(TEMPLATE)
+	$(PYTHON) -m glean.lef $< tests/cases/$*.spice tests/cases/$*.toml $@
 
 cases: $(CASES_GDS) $(CASES_LEF)
 	signoff extract signoff/cases.toml

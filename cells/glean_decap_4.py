@@ -1,12 +1,9 @@
-#!/usr/bin/env python3
 # ----------------------------------------------------------------------
 # glean_decap_4.py    Four-site cross-coupled decoupling capacitor
 # ----------------------------------------------------------------------
 
-import sys
-
 from glean import primitives
-from glean.cell import Cell, build
+from glean.cell import Cell
 from glean.primitives import Rect
 
 # ----------------------------------------------------------------------
@@ -20,7 +17,7 @@ N_BOTTOM = 480
 N_WIDTH  = 850
 
 
-def draw(template=None):
+def draw(template):
     cell = Cell("glean_decap_4", SITES, template)
     rules = cell.rules
     length = cell.width - 2 * MARGIN - 2 * rules.contacted_end
@@ -59,6 +56,3 @@ def draw(template=None):
     cell.add(Rect("Metal1", n_pad_metal.x0, n_pad_metal.y0, drain.x1, n_pad_metal.y0 + rules.M1_a))
     return cell
 
-
-if __name__ == "__main__":
-    sys.exit(build(draw(), sys.argv))

@@ -1,12 +1,9 @@
-#!/usr/bin/env python3
 # ----------------------------------------------------------------------
 # glean_tiehl.py    Cross-coupled tie-high and tie-low cell
 # ----------------------------------------------------------------------
 
-import sys
-
 from glean import primitives
-from glean.cell import Cell, build
+from glean.cell import Cell
 from glean.primitives import Rect
 
 # ----------------------------------------------------------------------
@@ -24,7 +21,7 @@ H_TRACK_X = 960
 L_TRACK_X = 480
 
 
-def draw(template=None):
+def draw(template):
     cell = Cell("glean_tiehl", SITES, template)
     rules = cell.rules
     half_track = rules.via1_metal1[1] // 2
@@ -70,6 +67,3 @@ def draw(template=None):
     cell.pin("H", high)
     return cell
 
-
-if __name__ == "__main__":
-    sys.exit(build(draw(), sys.argv))

@@ -1,12 +1,8 @@
-#!/usr/bin/env python3
 # ----------------------------------------------------------------------
 # glean_xor2_1.py    XOR2 from a 4T XNOR core and output inverter
 # ----------------------------------------------------------------------
 
-import sys
-
-from glean.cell import build
-from glean.place import Diff, Gate, RowCell
+from glean.place import Diff, Gate, routed
 
 # ----------------------------------------------------------------------
 # Devices, in nanometres, as in cells/glean_xor2_1.spice
@@ -33,12 +29,5 @@ SLOTS = [
 ]
 
 
-def draw(template=None):
-    cell = RowCell("glean_xor2_1", SITES, SLOTS, START, ["A", "B", "X"], template)
-    cell.build()
-    print(cell.report())
-    return cell.cell
-
-
-if __name__ == "__main__":
-    sys.exit(build(draw(), sys.argv))
+def draw(template):
+    return routed(__file__, SITES, SLOTS, START, template)

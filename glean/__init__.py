@@ -1,3 +1,3 @@
 # ----------------------------------------------------------------------
-# __init__.py    GLEAN cell generators and library checks
+# __init__.py    Kit template, cell drawing, routing, abstracts and simulation
 # ----------------------------------------------------------------------

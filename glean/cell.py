@@ -2,12 +2,17 @@
 # cell.py    Row-cell frame and GDS writer
 # ----------------------------------------------------------------------
 
+import datetime
 import os
 
 import gdstk
 
 from glean import primitives, template as kit_template
 from glean.primitives import Rect, Rules
+
+# every GDS carries this timestamp, so that a rebuild is byte for byte the same
+TIMESTAMP = datetime.datetime(1970, 1, 1)
+
 
 class CellError(ValueError):
     """A cell that cannot be drawn as asked."""
@@ -109,6 +114,10 @@ class Cell:
     def area_um2(self):
         return round(self.width * self.height / 1e6, 4)
 
+    def report(self):
+        """Lines that describe how the cell was drawn; a frame-only cell has none."""
+        return []
+
     def write(self, path):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         top = library.new_cell(self.name)
@@ -125,14 +134,6 @@ class Cell:
                                     layer=layer, datatype=datatype))
             top.add(gdstk.Label(net, (x / 1000, y / 1000), layer=text_layer, texttype=text_type))
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-        library.write_gds(path)
+        library.write_gds(path, timestamp=TIMESTAMP)
         return path
 
-
-def build(cell, argv):
-    """Write the cell's GDS to the path given, or to build/gds/CELL.gds."""
-    path = argv[1] if len(argv) > 1 else os.path.join("build", "gds", f"{cell.name}.gds")
-    cell.write(path)
-    print(f"{cell.name}: {path}, {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um, "
-          f"{cell.area_um2():.4f} um2")
-    return 0

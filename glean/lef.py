@@ -1,47 +1,110 @@
 # ----------------------------------------------------------------------
-# lef.py    LEF abstract of a drawn cell from its GDS
+# lef.py    LEF abstract of a drawn cell from its GDS and description
 # ----------------------------------------------------------------------
 
 import argparse
+import collections
 import os
 import re
 import sys
 
 import klayout.db as db
 
+from glean import describe
 from glean import template as kit_template
 
-POWER = {"VDD": "POWER", "VSS": "GROUND"}
-DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+PIN_ITEM   = re.compile(r"([A-Za-z_][\w\[\]]*):([IOB])")
+
+Schematic = collections.namedtuple("Schematic", "path name ports directions")
 
 
 class LefError(ValueError):
-    """A GDS or schematic from which no true abstract can be written."""
+    """A GDS, schematic or description from which no true abstract can be written."""
 
 
 # ----------------------------------------------------------------------
-# Inputs
+# Schematic and description
 # ----------------------------------------------------------------------
 
-def read_directions(path):
-    """Pin directions from the schematic's *.PININFO line."""
+def read_schematic(path):
+    """The .subckt line's ports and their *.PININFO directions."""
     try:
         with open(path, encoding="utf-8") as handle:
-            lines = handle.read().splitlines()
+            text = handle.read()
     except (OSError, UnicodeDecodeError) as error:
         raise LefError(f"{path}: cannot read the schematic ({error})") from None
+
+    # continuation lines joined to the line they continue
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    headers = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            headers.append(fields[1:])
+    if len(headers) != 1:
+        raise LefError(f"{path}: {len(headers)} .subckt lines, one expected")
+    if not headers[0]:
+        raise LefError(f"{path}: the .subckt line names no cell")
+    name, ports = headers[0][0], headers[0][1:]
+    twice = sorted({port for port in ports if ports.count(port) > 1})
+    if twice:
+        raise LefError(f"{path}: the .subckt line lists {', '.join(twice)} twice")
+
     directions = {}
     for line in lines:
         if line.upper().startswith("*.PININFO"):
             for item in line.split()[1:]:
-                match = re.fullmatch(r"([A-Za-z_][\w\[\]]*):([IOB])", item)
+                match = PIN_ITEM.fullmatch(item)
                 if not match:
                     raise LefError(f"{path}: unreadable PININFO item '{item}'")
+                if match.group(1) in directions:
+                    raise LefError(f"{path}: *.PININFO lists {match.group(1)} twice")
                 directions[match.group(1)] = DIRECTIONS[match.group(2)]
     if not directions:
         raise LefError(f"{path}: no *.PININFO line")
-    return directions
 
+    unported = [pin for pin in directions if pin not in ports]
+    if unported:
+        raise LefError(f"{path}: *.PININFO lists {', '.join(unported)}, "
+                       "which the .subckt line lacks")
+    undirected = [port for port in ports if port not in directions]
+    if undirected:
+        raise LefError(f"{path}: *.PININFO gives no direction for {', '.join(undirected)} "
+                       "of the .subckt line")
+    return Schematic(path, name, ports, directions)
+
+
+def check_agreement(schematic, description):
+    """Fail where the schematic and the description differ in cell, ports or directions."""
+    both = f"{schematic.path} and {description.path}"
+    if schematic.name != description.name:
+        raise LefError(f"{both}: the schematic is of {schematic.name}, "
+                       f"the description of {description.name}")
+
+    stated = description.directions()
+    only = {"the schematic":   [port for port in schematic.ports if port not in stated],
+            "the description": [port for port in stated if port not in schematic.directions]}
+    differences = [f"{', '.join(ports)} only in {where}" for where, ports in only.items() if ports]
+    if differences:
+        raise LefError(f"{both}: the ports differ, {' and '.join(differences)}")
+
+    for port in schematic.ports:
+        if schematic.directions[port] != stated[port]:
+            raise LefError(f"{both}: the direction of {port} differs "
+                           f"({schematic.directions[port]} in the schematic, "
+                           f"{stated[port]} in the description)")
+
+
+# ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
 
 class Abstract:
     """What the LEF says of one cell, read from its GDS."""
@@ -134,7 +197,7 @@ def read_gds(path, template):
 # ----------------------------------------------------------------------
 
 def antenna_areas(layout, cell, template, abstract):
-    """Gate and diffusion area that each signal pin's net reaches."""
+    """Gate and diffusion area that each pin's net reaches."""
     dbu2 = layout.dbu ** 2
     poly = region(layout, cell, template, "GatPoly.drawing")
     active = region(layout, cell, template, "Activ.drawing")
@@ -146,8 +209,6 @@ def antenna_areas(layout, cell, template, abstract):
     gates = poly & active
     areas = {}
     for name, shapes in abstract.pins.items():
-        if name in POWER:
-            continue
         net1 = db.Region()
         net2 = db.Region()
         for layer, under in shapes:
@@ -188,15 +249,38 @@ def number(value):
     return "0" if text in ("-0", "") else text
 
 
-def write_lef(abstract, directions, template, source, dbu=0.001):
-    site = template["site"]
-    signal = [name for name in abstract.pins if name not in POWER]
-    missing = [name for name in abstract.pins if name not in directions]
-    if missing:
-        raise LefError(f"{source}: the schematic gives no direction for {', '.join(missing)}")
-    absent = [name for name in directions if name not in abstract.pins]
+def check_layout(abstract, description, source):
+    """Fail where the layout's cell, pins or diffusion inputs differ from the description."""
+    stated = description.directions()
+    unlisted = sorted(name for name in abstract.pins if name not in stated)
+    if unlisted:
+        raise LefError(f"{source}: the layout has pin {', '.join(unlisted)}, "
+                       f"which {description.path} does not list")
+    absent = [name for name in stated if name not in abstract.pins]
     if absent:
         raise LefError(f"{source}: the layout has no pin for {', '.join(absent)}")
+
+    both = f"{source} and {description.path}"
+    if abstract.name != description.name:
+        raise LefError(f"{both}: the layout's top cell is {abstract.name}, "
+                       f"the description's cell {description.name}")
+
+    for name in description.names("input"):
+        diff_area = abstract.antenna[name][1]
+        listed = name in description.diffusion_inputs
+        if diff_area > 0 and not listed:
+            raise LefError(f"{both}: input {name} reaches {number(diff_area)} um2 of diffusion "
+                           "in the layout, but diffusion_inputs does not list it")
+        if listed and diff_area == 0:
+            raise LefError(f"{both}: diffusion_inputs lists {name}, but in the layout "
+                           "it reaches no diffusion")
+
+
+def write_lef(abstract, description, template, source, dbu=0.001):
+    check_layout(abstract, description, source)
+    site = template["site"]
+    directions, uses = description.directions(), description.uses()
+    signal = [name for name in abstract.pins if uses[name] == "signal"]
     rule = "-" * 70
     lines = [f"# {rule}",
              f"# {abstract.name}.lef    generated by glean/lef.py from {source}",
@@ -212,12 +296,12 @@ def write_lef(abstract, directions, template, source, dbu=0.001):
              f"  SIZE {number(abstract.width)} BY {number(abstract.height)} ;",
              "  SYMMETRY X Y ;",
              f"  SITE {site['name']} ;"]
-    order = sorted(abstract.pins, key=lambda name: (name in POWER, name))
+    order = sorted(abstract.pins, key=lambda name: (uses[name] != "signal", name))
     for name in order:
         lines.append(f"  PIN {name}")
-        lines.append(f"    DIRECTION {directions[name]} ;")
-        lines.append(f"    USE {POWER.get(name, 'SIGNAL')} ;")
-        if name in POWER:
+        lines.append(f"    DIRECTION {directions[name].upper()} ;")
+        lines.append(f"    USE {uses[name].upper()} ;")
+        if uses[name] != "signal":
             lines.append("    SHAPE ABUTMENT ;")
         else:
             gate_area, diff_area = abstract.antenna[name]
@@ -250,14 +334,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write a cell's LEF abstract from its GDS.")
     parser.add_argument("gds")
     parser.add_argument("schematic")
+    parser.add_argument("description")
     parser.add_argument("out")
     parser.add_argument("--template", default="build/template.json")
     args = parser.parse_args(argv)
     try:
         template = kit_template.load(args.template)
+        description = describe.load(args.description)
+        check_agreement(read_schematic(args.schematic), description)
         abstract = read_gds(args.gds, template)
-        text = write_lef(abstract, read_directions(args.schematic), template, args.gds)
-    except (LefError, kit_template.TemplateError) as error:
+        text = write_lef(abstract, description, template, args.gds)
+    except (LefError, describe.DescriptionError, kit_template.TemplateError) as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1
     os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)

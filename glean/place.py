@@ -2,23 +2,25 @@
 # place.py    Device rows at the rule pitch, routed into a cell
 # ----------------------------------------------------------------------
 
-from glean import primitives
+from glean import describe, primitives
 from glean.cell import Cell, CellError, nm
 from glean.primitives import Rect
-from glean.router import Router, Terminal
+from glean.route.nets import Settings, Terminal
+from glean.route.router import Router
 
-POWER = {"p": "VDD", "n": "VSS"}
+# the supply that a source on each row's diffusion ties to
+ROW_SUPPLY = {"p": "VDD", "n": "VSS"}
 
 
 class Gate:
     """A poly column. p and n name the gate net of the P and N device, or None."""
 
-    def __init__(self, p=None, n=None, wp=None, wn=None, l=130):
+    def __init__(self, p=None, n=None, wp=None, wn=None, length=130):
         if p is None and n is None:
             raise CellError("a gate column needs a P or an N device")
         self.p, self.n = p, n
         self.w = {"p": wp, "n": wn}
-        self.l = l
+        self.length = length
 
     def net(self, row):
         return self.p if row == "p" else self.n
@@ -54,11 +56,35 @@ class Placement:
         for left, right in zip(self.slots, self.slots[1:]):
             if isinstance(left, Gate) == isinstance(right, Gate):
                 raise CellError(f"{cell.name}: diffusions and gates must alternate")
+        self.check_devices()
         self.anchor = self.anchors()
         self.devices = []
         self.contacts = []
         self.gates = []
+        self.right = start
         self.place(start)
+
+    def check_devices(self):
+        """Every device's width and length on the grid and no less than the rules allow."""
+        rules = self.rules
+        least = {"width": rules.least_contacted_width, "length": rules.Gat_a}
+        for index, slot in enumerate(self.slots):
+            if not isinstance(slot, Gate):
+                continue
+            for row in ("p", "n"):
+                net = slot.net(row)
+                if net is None:
+                    continue
+                device = f"{self.cell.name}: the {row.upper()} device of slot {index} (gate {net})"
+                if slot.w[row] is None:
+                    raise CellError(f"{device} has no width")
+                for what, value in (("width", slot.w[row]), ("length", slot.length)):
+                    if not isinstance(value, int) or value % rules.grid:
+                        raise CellError(f"{device} has a {what} of {value} nm, off the "
+                                        f"{rules.grid} nm grid")
+                    if value < least[what]:
+                        raise CellError(f"{device} has a {what} of {value / 1000:.3f} um, "
+                                        f"below the least {least[what] / 1000:.3f} um")
 
     # ------------------------------------------------------------------
     # Row limits from the frame
@@ -123,7 +149,7 @@ class Placement:
         rules = self.rules
         slot = self.slots[index]
         if isinstance(slot, Gate):
-            return slot.l
+            return slot.length
         end = rules.Cnt_f + rules.Cnt_a + rules.Cnt_c
         need = 0
         for row in ("p", "n"):
@@ -180,8 +206,6 @@ class Placement:
                 if net is None:
                     continue
                 width = slot.w[row]
-                if width is None:
-                    raise CellError(f"{self.cell.name}: gate slot {index} has no {row.upper()} width")
                 bottom, top = self.extent(row, width)
                 x0 = self.edge(index - 1, row, positions, "left")
                 x1 = self.edge(index + 1, row, positions, "right")
@@ -197,7 +221,7 @@ class Placement:
                                 x1 = max(x1, gx1 + rules.Act_c)
                 self.devices.append({"row": row, "gate": net, "x0": x0, "x1": x1,
                                      "y0": bottom, "y1": top, "index": index,
-                                     "gx0": gx0, "gx1": gx1, "l": slot.l, "w": width})
+                                     "gx0": gx0, "gx1": gx1, "length": slot.length, "w": width})
             self.gates.append({"index": index, "x": (gx0 + gx1) // 2, "x0": gx0, "x1": gx1,
                                "p": slot.p, "n": slot.n})
 
@@ -236,40 +260,39 @@ class Placement:
         return n_top + rules.Gat_d + half, p_bottom - rules.Gat_d - half
 
 
-class RowCell:
-    """A routed row cell: frame, placement, router and pins."""
+class RowCell(Cell):
+    """A routed row cell: the frame, a placement of device rows and the router's wiring."""
 
-    def __init__(self, name, sites, slots, start, pins, template=None, bridges=0, sample=1):
-        self.cell = Cell(name, sites, template)
-        self.rules = self.cell.rules
-        self.placement = Placement(self.cell, slots, start)
-        if self.placement.right > self.cell.width:
+    def __init__(self, name, sites, slots, start, pin_nets, template=None, settings=Settings()):
+        super().__init__(name, sites, template)
+        self.placement = Placement(self, slots, start)
+        if self.placement.right > self.width:
             raise CellError(f"{name}: the devices end at {self.placement.right / 1000:.3f} um, "
-                            f"past the {self.cell.width / 1000:.3f} um outline")
-        self.pins = list(pins)
-        self.bridges = bridges
-        self.sample = sample
+                            f"past the {self.width / 1000:.3f} um outline")
+        self.pin_nets = list(pin_nets)
+        self.settings = settings
+        self.table = None
         self.route = None
 
     def channel(self):
         """Metal1 tracks between the rails' clearances, and Metal2 tracks inside the cell."""
-        t, rules = self.cell.template, self.rules
+        t, rules = self.template, self.rules
         tracks = t["tracks"]
         pitch1, offset1 = nm(tracks["Metal1"]["pitch"]), nm(tracks["Metal1"]["offset"])
         pitch2, offset2 = nm(tracks["Metal2"]["pitch"]), nm(tracks["Metal2"]["offset"])
-        (_, vss), (_, vdd) = self.cell.rails()
+        (_, vss), (_, vdd) = self.rails()
         trunk = rules.via1_metal1[1] // 2
         low = vss.y1 + rules.M1_b + trunk
         high = vdd.y0 - rules.M1_b - trunk
         first = -(-(low - offset1) // pitch1)
         rows = [offset1 + k * pitch1 for k in range(first, (high - offset1) // pitch1 + 1)]
-        columns = [offset2 + k * pitch2 for k in range(1, (self.cell.width - offset2) // pitch2 + 1)
-                   if offset2 + k * pitch2 < self.cell.width]
+        columns = [offset2 + k * pitch2 for k in range(1, (self.width - offset2) // pitch2 + 1)
+                   if offset2 + k * pitch2 < self.width]
         return rows, columns
 
     def layout(self):
         """The router and its terminals, and the shapes that routing leaves as they are."""
-        cell, rules, placement = self.cell, self.rules, self.placement
+        rules, placement = self.rules, self.placement
         rows, columns = self.channel()
         shapes = []
         terminals = []
@@ -284,11 +307,11 @@ class RowCell:
             shapes.extend((None, cut) for cut in cuts if cut.layer == "Cont")
             net = contact["net"]
             shapes.append((net, metal))
-            if net in POWER.values():
-                if net != POWER[contact["row"]]:
-                    raise CellError(f"{cell.name}: {net} on a {contact['row'].upper()} diffusion")
+            if net in ROW_SUPPLY.values():
+                if net != ROW_SUPPLY[contact["row"]]:
+                    raise CellError(f"{self.name}: {net} on a {contact['row'].upper()} diffusion")
                 if contact["row"] == "p":
-                    strap = Rect("Metal1", metal.x0, metal.y0, metal.x1, cell.height)
+                    strap = Rect("Metal1", metal.x0, metal.y0, metal.x1, self.height)
                 else:
                     strap = Rect("Metal1", metal.x0, 0, metal.x1, metal.y1)
                 shapes.append((net, strap))
@@ -310,8 +333,7 @@ class RowCell:
             if gate["p"] is not None and gate["p"] == gate["n"]:
                 shapes.append((gate["p"], Rect("GatPoly", gate["x0"], lines["n"][0],
                                                gate["x1"], lines["p"][1])))
-                terminals.append(Terminal(gate["p"], gate["x"], "gate", half="shared",
-                                          pad_range=(low, high)))
+                terminals.append(Terminal(gate["p"], gate["x"], "gate", pad_range=(low, high)))
                 continue
             for row in ("p", "n"):
                 if gate[row] is None:
@@ -319,16 +341,16 @@ class RowCell:
                 y0, y1 = lines[row]
                 shapes.append((gate[row], Rect("GatPoly", gate["x0"], y0, gate["x1"], y1)))
                 reach = y0 if row == "p" else y1
-                terminals.append(Terminal(gate[row], gate["x"], "gate", half=row,
+                terminals.append(Terminal(gate[row], gate["x"], "gate", gate_part=row,
                                           pad_range=(low, high),
                                           line=(gate["x0"], gate["x1"], reach)))
 
         # a horizontal Metal2 wire beyond each contact row, half the Metal2 spacing
         # inside the outline, so that it clears the same lane of an abutting row
         margin = rules.Mn_b // 2 + rules.via1_metal2[1] // 2
-        lanes = (margin, cell.height - margin)
-        router = Router(rules, rows, columns, cell.rails() + shapes, self.pins,
-                        bridge_tries=self.bridges, sample=self.sample, lanes=lanes)
+        lanes = (margin, self.height - margin)
+        router = Router(rules, rows, columns, self.rails() + shapes, self.pin_nets, lanes,
+                        self.settings)
         return router, terminals, shapes
 
     def density(self):
@@ -337,39 +359,54 @@ class RowCell:
         return router.density_table(terminals)
 
     def build(self):
-        cell, rules = self.cell, self.rules
+        """Route the cell, draw it and return it."""
+        rules = self.rules
         router, terminals, shapes = self.layout()
+        self.table = router.density_table(terminals)
         self.route = route = router.route(terminals)
-        cell.add([rect for _, rect in shapes + route.shapes])
+        self.add([rect for _, rect in shapes + route.shapes])
 
         # pins on the trunk's track, or on the strap that carries the access point,
         # labelled at the access point
-        for net in self.pins:
+        for net in self.pin_nets:
             x, y = route.access[net]
             metal = [rect for other, rect in route.shapes if other == net and rect.layer == "Metal1"
                      and rect.y0 <= y <= rect.y1]
             found = [rect for rect in metal if rect.height <= rules.via1_metal1[1]]
-            if route.strapped(net):
+            if net in route.straps:
                 reach = rules.via1_metal1[0] // 2
                 found += [rect for rect in metal if rect not in found
                           and rect.x0 <= x + reach and x - reach <= rect.x1]
             for rect in found:
-                cell.pin(net, rect, (x, y) if rect.x0 <= x <= rect.x1 else None)
-        return cell
+                self.pin(net, rect, (x, y) if rect.x0 <= x <= rect.x1 else None)
+        return self
 
-    def density_lines(self, table):
-        """The density table, a line a column, with each column over capacity marked."""
-        lines = [f"{self.cell.name}: channel density by column (x um: trunks / free tracks)"]
+    # ------------------------------------------------------------------
+    # Report
+    # ------------------------------------------------------------------
+
+    def density_report(self, table):
+        """The density table, a line a column with each column over capacity marked,
+        and the worst column against its free tracks."""
+        lines = [f"{self.name}: channel density by column (x um: trunks / free tracks)"]
         for x, crossing, capacity in table:
             mark = "  over" if len(crossing) > capacity else ""
             lines.append(f"  {x / 1000:7.3f}  {len(crossing)} / {capacity}{mark}  "
                          f"{' '.join(crossing)}")
+        worst = max((len(crossing) - capacity for _, crossing, capacity in table), default=0)
+        if worst > 0:
+            lines.append(f"{self.name}: {worst} trunks over the free Metal1 tracks at the "
+                         f"densest column, which the router relieves with up to "
+                         f"{self.settings.cuts} Metal2 cuts")
+        else:
+            lines.append(f"{self.name}: every column fits the free Metal1 tracks")
         return lines
 
     def report(self):
         """Density, trunks, branches and Metal2 cuts, one line each."""
         route = self.route
-        lines = self.density_lines(route.density)
+        lines = self.density_report(self.table)
+        lines.append(f"{self.name}: routed on track assignment {route.tries}")
         for trunk in route.trunks:
             lines.append(f"  trunk {trunk.net} on y = {trunk.track / 1000:.2f} um from "
                          f"{trunk.x0 / 1000:.3f} to {trunk.x1 / 1000:.3f} um")
@@ -383,4 +420,11 @@ class RowCell:
             crossed = sum(1 for x in tracks if min(x0, x1) <= x <= max(x0, x1))
             lines.append(f"  Metal2 {what} of {net} from x = {min(x0, x1) / 1000:.2f} to "
                          f"{max(x0, x1) / 1000:.2f} um, on {crossed} Metal2 tracks")
-        return "\n".join(lines)
+        return lines
+
+
+def routed(generator, sites, slots, start, template, settings=Settings()):
+    """The row cell that a generator draws, routed, with the signal pins of the
+    description beside the generator."""
+    cell = describe.beside(generator)
+    return RowCell(cell.name, sites, slots, start, cell.signals(), template, settings).build()

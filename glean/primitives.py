@@ -153,8 +153,11 @@ def gate_contact(rules, x, y, metal_along="x"):
     return [pad, cut, metal], pad, metal
 
 
-def via1(rules, x, y, metal1_along="x", metal2_along="x"):
-    """A Via1 cut with its Metal1 landing and Metal2 cap, centred on (x, y)."""
+def via1(rules, x, y, metal1_along="x", metal2_along="y"):
+    """A Via1 cut with its Metal1 landing and Metal2 cap, centred on (x, y).
+
+    The cap lies along y by default, along the kit's vertical Metal2 tracks.
+    """
     half = rules.via1_cut // 2
     long1, short1 = (value // 2 for value in rules.via1_metal1)
     long2, short2 = (value // 2 for value in rules.via1_metal2)

@@ -415,10 +415,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Read the row-cell template from the kit.")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", ""))
     parser.add_argument("--out", default="build/template.json")
+    parser.add_argument("--inputs", action="store_true",
+                        help="print the kit files that the template reads, and read nothing")
     args = parser.parse_args(argv)
     if not args.pdk_root:
         print("template: PDK_ROOT is not set", file=sys.stderr)
         return 1
+    if args.inputs:
+        print(" ".join(os.path.join(args.pdk_root, KIT, relative) for relative in FILES.values()))
+        return 0
     try:
         template = read_template(args.pdk_root)
     except TemplateError as error:

@@ -1,19 +1,21 @@
 # ----------------------------------------------------------------------
-# common.py    Deck runs, cell reading and kit figures for probes
+# common.py    Corners, conditions, cell reading and kit figures for probes
 # ----------------------------------------------------------------------
 
 import collections
-import concurrent.futures
-import os
+import functools
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
 
-ROOT     = pathlib.Path(__file__).resolve().parent.parent
-KIT_NAME = "ihp-sg13g2"
-SEED     = 1
+# a probe runs as python3 probes/NAME.py, which puts only probes/ on the path
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from glean import kitlib                                              # noqa: E402
+from glean.kitlib import KitLibError                                  # noqa: E402
+from glean.spice import (Deck, SpiceError, deck_header, fresh_folder,  # noqa: E402,F401
+                         kit_folder, read_measures, simulate_all)
 
 # ----------------------------------------------------------------------
 # Corners
@@ -43,17 +45,27 @@ DISTURB_BOUND  = 0.10
 # Kit figures for hand calculations
 # ----------------------------------------------------------------------
 
-# sg13g2_inv_1 typical Liberty tables
-TABLE_SLEWS     = (18.6e-12, 96.6e-12)
-TABLE_LIGHT     = (1e-15, 23.4e-15)
-RISE_DELAY      = ((20.5647e-12, 84.8969e-12), (39.8334e-12, 127.379e-12))
-RISE_TRANSITION = ((12.6307e-12, 100.854e-12), (29.4124e-12, 110.169e-12))
-TABLE_HEAVY     = (0.18e-12, 0.30e-12)
-RISE_HEAVY      = (0.518173e-9, 0.849492e-9)
-FALL_HEAVY      = (0.417664e-9, 0.682390e-9)
-INV_PIN         = 2.87e-15
+INVERTER        = "sg13g2_inv_1"
 INV_NMOS_WIDTH  = 0.74e-6
 INV_PMOS_WIDTH  = 1.12e-6
+
+# sg13g2_inv_1 figures of the kit's typical Liberty, arc A to Y: the two fastest slews
+# and the two lightest loads with the rise delay and transition between them, the two
+# heaviest loads with the rise and fall delays at the fastest slew, and pin A's capacitance
+Inverter = collections.namedtuple("Inverter", "slews light rise_delay rise_transition "
+                                              "heavy rise_heavy fall_heavy pin")
+
+
+@functools.cache
+def inverter():
+    cell = kitlib.read_cell(kitlib.typical_liberty(kit_folder()), INVERTER,
+                            arcs=[("A", "Y")], pins=["A"])
+    arc  = cell.arcs["A", "Y"]
+    return Inverter(arc.slews[:2], arc.loads[:2],
+                    tuple(row[:2] for row in arc.cell_rise[:2]),
+                    tuple(row[:2] for row in arc.rise_transition[:2]),
+                    arc.loads[-2:], arc.cell_rise[0][-2:], arc.cell_fall[0][-2:],
+                    cell.capacitance["A"])
 
 # lv oxide thickness, junction capacitance per area and per perimeter
 PERMITTIVITY    = 3.9 * 8.854e-12
@@ -71,7 +83,7 @@ DIFFUSION       = 0.34e-6
 THRESHOLD       = 0.4
 
 # ----------------------------------------------------------------------
-# Errors and the kit
+# Errors
 # ----------------------------------------------------------------------
 
 class ProbeError(Exception):
@@ -79,35 +91,15 @@ class ProbeError(Exception):
 
 
 def run_main(probe, function):
+    # a deck run, a kit Liberty or a probe check that gives no true figure
     try:
         function()
-    except ProbeError as error:
+    except (ProbeError, SpiceError, KitLibError) as error:
         sys.exit(f"{probe}: {error}")
 
-
-def kit_folder():
-    if "PDK_ROOT" not in os.environ:
-        raise ProbeError("PDK_ROOT is not set")
-    kit = pathlib.Path(os.environ["PDK_ROOT"]) / KIT_NAME
-    if not kit.is_dir():
-        raise ProbeError(f"kit folder {kit} does not exist")
-    return kit
-
 # ----------------------------------------------------------------------
-# Deck text
+# Deck text beyond the header
 # ----------------------------------------------------------------------
-
-def deck_header(title, kit, corner):
-    models  = kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-    library = kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    return f"""\
-* {title}
-.lib {models} {corner.section}
-.include {library}
-.temp {corner.temperature}
-.option seed={SEED}
-"""
-
 
 def ramp(start_level, end_level, start, duration):
     return (f"PWL(0 {start_level:g} {start:g} {start_level:g} "
@@ -122,83 +114,6 @@ def pulse(start_level, end_level, first, second, duration):
 
 def transient(step, stop):
     return f".tran {step:g} {stop:g} 0 {step:g}"
-
-# ----------------------------------------------------------------------
-# Running and parsing
-# ----------------------------------------------------------------------
-
-Deck = collections.namedtuple("Deck", "name text measures")
-
-MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(?:\s|$)")
-
-
-def read_measures(deck, lines, measures):
-    for line in lines:
-        if line.lstrip().lower().startswith("error") or "failed" in line.lower():
-            raise ProbeError(f"deck {deck}: {line.strip()}")
-
-    values = {}
-    for line in lines:
-        match = MEASURE.match(line)
-        if not match or match.group(1) not in measures:
-            continue
-        if match.group(1) in values:
-            raise ProbeError(f"deck {deck}: {match.group(1)} is reported twice")
-        values[match.group(1)] = float(match.group(2))
-    missing = [measure for measure in measures if measure not in values]
-    if missing:
-        raise ProbeError(f"deck {deck}: no readable result for " + ", ".join(missing))
-    return values
-
-
-def run_deck(kit, runs, name, text):
-    folder = runs / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / f"{name}.cir").write_text(text)
-
-    # ngspice built with OpenMP runs two threads unless num_threads is set at start-up.
-    spiceinit = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-
-    # The kit's .spiceinit finds its OSDI models through PDK, which may name another kit.
-    environment = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=KIT_NAME, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.cir"],
-                                cwd=folder, env=environment, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise ProbeError(f"deck {name}: ngspice is not on PATH") from None
-    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ProbeError(f"deck {name}: ngspice exited with code {result.returncode}")
-
-    log = folder / f"{name}.log"
-    if not log.exists():
-        raise ProbeError(f"deck {name}: ngspice wrote no log")
-    return log.read_text(errors="replace").splitlines()
-
-
-def fresh_folder(runs):
-    if runs.exists():
-        shutil.rmtree(runs)
-    runs.mkdir(parents=True)
-
-
-def simulate(kit, runs, name, text, measures):
-    return read_measures(name, run_deck(kit, runs, name, text), measures)
-
-
-def simulate_all(kit, runs, decks):
-    names = [deck.name for deck in decks]
-    if len(set(names)) != len(names):
-        raise ProbeError("two decks share a name")
-
-    # one single-threaded ngspice process for each deck
-    with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
-        results = pool.map(lambda deck: simulate(kit, runs, deck.name, deck.text,
-                                                 deck.measures), decks)
-        return dict(zip(names, results))
 
 # ----------------------------------------------------------------------
 # Levels and worst cases
@@ -341,18 +256,15 @@ def junctions_on(cell, node, model=None):
                if node in (device.drain, device.source) and model in (None, device.model))
 
 
-def slope_resistance(delays):
-    return (delays[1] - delays[0]) / (TABLE_HEAVY[1] - TABLE_HEAVY[0]) / 0.69
-
-
-PULL_UP   = slope_resistance(RISE_HEAVY)
-PULL_DOWN = slope_resistance(FALL_HEAVY)
+def slope_resistance(delays, loads):
+    return (delays[1] - delays[0]) / (loads[1] - loads[0]) / 0.69
 
 
 def resistance(device):
+    figures = inverter()
     if device.model == "sg13_lv_pmos":
-        return PULL_UP * INV_PMOS_WIDTH / device.width
-    return PULL_DOWN * INV_NMOS_WIDTH / device.width
+        return slope_resistance(figures.rise_heavy, figures.heavy) * INV_PMOS_WIDTH / device.width
+    return slope_resistance(figures.fall_heavy, figures.heavy) * INV_NMOS_WIDTH / device.width
 
 
 def saturation_current(device, vdd):
@@ -364,8 +276,9 @@ def linear_resistance(device, vdd):
 
 
 def interpolate(table, slew, load):
-    slew_part = (slew - TABLE_SLEWS[0]) / (TABLE_SLEWS[1] - TABLE_SLEWS[0])
-    load_part = (load - TABLE_LIGHT[0]) / (TABLE_LIGHT[1] - TABLE_LIGHT[0])
+    slews, light = inverter().slews, inverter().light
+    slew_part = (slew - slews[0]) / (slews[1] - slews[0])
+    load_part = (load - light[0]) / (light[1] - light[0])
     rows = [row[0] + load_part * (row[1] - row[0]) for row in table]
     return rows[0] + slew_part * (rows[1] - rows[0])
 

@@ -13,10 +13,13 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from glean import subgates                    # noqa: E402
 from glean import template as kit_template    # noqa: E402
-from glean.cell import CellError, nm          # noqa: E402
-from glean.place import Diff, Gate, RowCell    # noqa: E402
-from glean.router import RouterError           # noqa: E402
+from glean.describe import beside             # noqa: E402
+from glean.generate import load               # noqa: E402
+from glean.place import Diff, RowCell         # noqa: E402
+from glean.route.cuts import overflow         # noqa: E402
+from glean.route.nets import RouteFailure, RouterError, Settings  # noqa: E402
 
 COMMAND = "python3 probes/fa_order.py"
 
@@ -29,215 +32,45 @@ STARTS    = 4       # shuffled orders a seed improves on density alone
 DENSITY   = 300     # moves of each on density alone
 ROUTED    = 1       # of those, the best improved on the router's score
 MOVES     = 60      # moves of it on the router's score
-SITES     = 40
-START     = 330
-CUTS      = 6
 TRIES     = 12
 ORDERS    = 4       # bridge orders in the search; the cell's generator keeps the router's
-SAMPLE    = 400
-PINS      = ["A", "B", "CI", "S", "CO"]
 
-# the carry mux's inputs, whose contacts cross in two of its columns
-CROSSING  = {"glean_fa_1": {"NOR", "NAND"}}
-
-CORE_P, CORE_N = 450, 300
-
-# an empty stretch of row over which a Metal2 bridge meets no branch, in two widths
-SPACER = [{"spacer": width} for width in (960, 1440)]
-OUT_P, OUT_N   = 1120, 740
-
-# ----------------------------------------------------------------------
-# Sub-gates of the schematics
-# ----------------------------------------------------------------------
-# Each row is a list of diffusion nets and gate nets, alternating and
-# starting with a diffusion. None marks a row with no device there.
-
-def inverter(gate, out, wide=False):
-    wp, wn = (OUT_P, OUT_N) if wide else (CORE_P, CORE_N)
-    return {"p": [out, gate, "VDD"], "n": [out, gate, "VSS"], "w": [(wp, wn)]}
+# each adder's generator, whose widths, start, pins and cuts the search takes
+GENERATORS = {"glean_fa_1": ROOT / "cells" / "glean_fa_1.py",
+              "fa_design2": ROOT / "tests" / "cases" / "fa_design2.py"}
 
 
-SUBGATES = {
-    "glean_fa_1": {
-        "inv_bn":  [inverter("B", "BN")],
-        "inv_hn":  [inverter("H", "HN")],
-        "inv_cin": [inverter("CI", "CIN")],
-        "out_s":   [inverter("SN", "S", wide=True)],
-        "out_co":  [inverter("CON", "CO", wide=True)],
-        "core_h":  [{"p": ["B", "A", "H", "B", "A"], "n": ["BN", "A", "H", "BN", "A"]}],
-        "core_s":  [{"p": ["HN", "CI", "SN", "HN", "CI"], "n": ["H", "CI", "SN", "H", "CI"]}],
-        "f1_nor":  [{"p": ["BN", "A", "NOR", None, None], "n": ["VSS", "A", "NOR", "B", "VSS"]},
-                    {"p": ["NOR", "A", "BN", None, None], "n": ["NOR", "A", "VSS", "B", "NOR"]}],
-        "f2_nand": [{"p": ["VDD", "A", "NAND", "B", "VDD"], "n": ["BN", "A", "NAND", None, None]},
-                    {"p": ["NAND", "A", "VDD", "B", "NAND"], "n": ["NAND", "A", "BN", None, None]}],
-        "mux":     [{"p": ["NOR", "CIN", "CON", "CI", "NAND"],
-                     "n": ["NAND", "CIN", "CON", "CI", "NOR"]}],
-        "spacer":  SPACER,
-    },
-    "fa_design2": {
-        "inv_bn":  [inverter("B", "BN")],
-        "inv_hn":  [inverter("H", "HN")],
-        "inv_cin": [inverter("CI", "CIN")],
-        "xor_h":   [{"p": ["B", "A", "H", "B", "A"], "n": ["BN", "A", "H", "BN", "A"]}],
-        "xor_s":   [{"p": ["H", "CI", "S", "H", "CI"], "n": ["HN", "CI", "S", "HN", "CI"]}],
-        "f1_and":  [{"p": ["A", "BN", "AND", None, None], "n": ["VSS", "BN", "AND", "H", "VSS"]},
-                    {"p": ["AND", "BN", "A", None, None], "n": ["AND", "BN", "VSS", "H", "AND"]}],
-        "f2_or":   [{"p": ["VDD", "BN", "OR", "HN", "VDD"], "n": ["A", "BN", "OR", None, None]},
-                    {"p": ["OR", "BN", "VDD", "HN", "OR"], "n": ["OR", "BN", "A", None, None]}],
-        "mux":     [{"p": ["OR", "CIN", "CO"], "n": ["AND", "CIN", "CO"]}],
-        "spacer":  SPACER,
-    },
-}
+def generator(name):
+    return load(str(GENERATORS[name]))
 
 
-def widths(block):
-    return block.get("w", [(CORE_P, CORE_N)] * (len(block["p"]) // 2))
+def vocabulary(name):
+    module = generator(name)
+    return subgates.subgates(name, module.CORE, getattr(module, "OUT", None))
 
 
-def flipped(block):
-    if "spacer" in block:
-        return block
-    return {"p": block["p"][::-1], "n": block["n"][::-1], "w": widths(block)[::-1]}
-
-
-def join(blocks):
-    """Slots of blocks placed left to right, sharing or breaking the diffusion between them.
-
-    A spacer block breaks the diffusion where it stands and widens that
-    column by its width.
-    """
-    blocks = list(blocks)
-    while blocks and "spacer" in blocks[0]:
-        blocks.pop(0)
-    rows = {"p": list(blocks[0]["p"]), "n": list(blocks[0]["n"])}
-    sizes = list(widths(blocks[0]))
-    pads = {}
-    space = 0
-    for block in blocks[1:]:
-        if "spacer" in block:
-            space += block["spacer"]
-            continue
-        for row in ("p", "n"):
-            left, right = rows[row][-1], block[row][0]
-            if left is None or right is None or (left == right and not space):
-                rows[row][-1] = left if right is None else right
-            else:
-                rows[row][-1] = (left, right)
-            rows[row].extend(block[row][1:])
-        if space:
-            pads[len(rows["p"]) - len(block["p"])] = space
-            space = 0
-        sizes.extend(widths(block))
-    slots = []
-    for index, (p, n) in enumerate(zip(rows["p"], rows["n"])):
-        if index % 2 == 0:
-            slots.append(Diff(p, n, pad=pads.get(index, 0)))
-        else:
-            wp, wn = sizes[index // 2]
-            slots.append(Gate(p, n, wp if p else None, wn if n else None))
-    return slots
-
-
-# ----------------------------------------------------------------------
-# Pads that bring every contact within a branch's reach of a Metal2 track
-# ----------------------------------------------------------------------
-
-def limits(template):
-    """How far a contact may lie from a Metal2 track for a branch beside a neighbour
-    contact at the contacted pitch, how far a jog reaches, and the room a landing
-    needs before a neighbour contact (half its short side, the Metal1 spacing and
-    half a contact's Metal1)."""
-    router = RowCell("limits", 2, [Diff()], 0, [], template).layout()[0]
-    rules = router.rules
-    clear = rules.via1_metal1[1] // 2 + rules.M1_b + rules.M1_a // 2
-    return rules.contacted_gap + rules.Gat_a - clear, router.jog, clear
-
-
-def padded(slots, template, name):
-    """The slots with diffusions widened until every contact lies within a branch's
-    reach of a Metal2 track, and each column where the carry mux's two inputs cross
-    can branch both ways.
-
-    The contacts are taken left to right. A contact is moved by the pad of
-    its own diffusion where that pad moves it, and otherwise, as for the
-    left contact of a break, by the pad of the diffusion before it. A
-    crossing column lies between two tracks, so that its top contact can
-    branch to one and its bottom contact to the other, with its neighbours
-    far enough for both jogs.
-    """
-    pitch = nm(template["tracks"]["Metal2"]["pitch"])
-    offset = nm(template["tracks"]["Metal2"]["offset"])
-    limit, jog, clear = limits(template)
-    step = 10
-    pads = [slot.pad if isinstance(slot, Diff) else 0 for slot in slots]
-
-    def build():
-        return [Diff(slot.p, slot.n, pad=pads[index]) if isinstance(slot, Diff) else slot
-                for index, slot in enumerate(slots)]
-
-    def shift(placement, contact):
-        """How a contact moves with its own diffusion's pad: not, half or whole."""
-        x, index, row = contact[:3]
-        kind = placement.kind(index, row)
-        if kind == "break":
-            first = min(c["x"] for c in placement.contacts if c["index"] == index)
-            return 1 if x > first else 0
-        return {"mid": 0.5, "right": 1, "left": 0}[kind]
-
-    def spread(placement, a, b):
-        """A diffusion whose pad moves contact b farther from contact a on its left."""
-        between = [index for index in range(a[1] + 1, b[1]) if isinstance(slots[index], Diff)]
-        if between:
-            return between[0]
-        if shift(placement, a) < 1:
-            return a[1]
-        return b[1]
-
-    def problem(placement):
-        """The first contact out of place, with the slot whose pad moves it."""
-        contacts = sorted((c["x"], c["index"], c["row"], c["net"]) for c in placement.contacts)
-        for contact in contacts:
-            x, index, row, net = contact
-            nets = {c[3] for c in contacts if c[0] == x}
-            left = (x - offset) % pitch
-            owner = index if shift(placement, contact) > 0 else index - 2
-            if len(nets) == 2 and nets <= CROSSING.get(name, set()):
-                before = [c for c in contacts if c[0] < x]
-                after = [c for c in contacts if c[0] > x]
-                if not pitch - jog <= left <= jog:
-                    return owner
-                if before and x - before[-1][0] < left + clear:
-                    return spread(placement, before[-1], contact)
-                if after and after[0][0] - x < pitch - left + clear:
-                    return spread(placement, contact, after[0])
-                continue
-            if min(left, pitch - left) > limit:
-                return owner
-        return None
-
-    for _ in range(len(slots) * pitch // step):
-        placement = RowCell(name, SITES, build(), START, [], template).placement
-        owner = problem(placement)
-        if owner is None:
-            return build()
-        if owner < 0:
-            raise CellError(f"{name}: the first contact lies out of place, and no pad moves it")
-        pads[owner] += step
-    raise CellError(f"{name}: no pads bring every contact within a branch's reach of a "
-                    f"Metal2 track")
+SUBGATES = {name: vocabulary(name) for name in GENERATORS}
 
 
 # ----------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------
 
-def placed(name, order, template, sites=SITES):
-    """The cell of one order: its sub-gates joined, padded and placed."""
-    gates = SUBGATES[name]
-    blocks = [gates[sub][variant] for sub, variant, _ in order]
-    blocks = [flipped(block) if flip else block for block, (_, _, flip) in zip(blocks, order)]
-    return RowCell(name, sites, padded(join(blocks), template, name), START, PINS, template,
-                   bridges=CUTS, sample=SAMPLE)
+def placed(name, order, template, tolerant=False):
+    """The cell of one order: its sub-gates joined, padded and placed on a wide row.
+
+    A tolerant cell is routed with the search's fewer tries and bridge
+    orders, and counts the connections it cannot draw.
+    """
+    module = generator(name)
+    settings = module.SETTINGS
+    if tolerant:
+        settings = Settings(tries=TRIES, cuts=settings.cuts, sample=settings.sample,
+                            bridge_orders=ORDERS, tolerant=True)
+    slots = subgates.slots(name, order, template, module.START, module.CORE,
+                           getattr(module, "OUT", None))
+    pins = beside(str(GENERATORS[name])).signals()
+    return RowCell(name, subgates.SITES, slots, module.START, pins, template, settings)
 
 
 def score(name, order, template):
@@ -247,25 +80,23 @@ def score(name, order, template):
     The stages are: 0 routed, 1 assigned but some connections not drawn, 2 no
     track assignment after the cuts, 3 a cycle or other error before assignment.
     """
-    cell = placed(name, order, template)
+    cell = placed(name, order, template, tolerant=True)
     width = cell.placement.right
     router, terminals, _ = cell.layout()
-    router.tries = TRIES
-    router.BRIDGE_ORDERS = ORDERS
-    router.tolerant = True
     try:
-        router.route(terminals)
-        routed = True
+        prepared = router.prepare(terminals)
     except RouterError:
-        routed = False
-    if router.prepared is None:
         return (3, 99, 99, 99, width), cell
-    overflow = router.overflow(router.prepared[0])
-    if routed:
-        return (0, 0, *overflow, width), cell
-    if router.fewest is None:
-        return (2, 99, *overflow, width), cell
-    return (1, router.fewest, *overflow, width), cell
+    excess = overflow(router.channel, prepared.nets)
+    try:
+        router.route(terminals, prepared)
+    except RouteFailure as failure:
+        if failure.fewest is None:
+            return (2, 99, *excess, width), cell
+        return (1, failure.fewest, *excess, width), cell
+    except RouterError:
+        return (2, 99, *excess, width), cell
+    return (0, 0, *excess, width), cell
 
 
 def neighbour(name, order, generator):
@@ -339,9 +170,7 @@ def search(name, seed, template):
 
 
 def describe(name, order):
-    return ", ".join(f"{sub}{' flipped' if flip else ''}"
-                     + (f" (variant {variant + 1})" if len(SUBGATES[name][sub]) > 1 else "")
-                     for sub, variant, flip in order)
+    return subgates.order_text(SUBGATES[name], order)
 
 
 def slots_text(slots):
@@ -370,7 +199,8 @@ def report(name, results, seconds, template):
              f"Which order of {name}'s sub-gates does the channel router wire? The probe places "
              f"each order with the project's own placement, widens diffusions so that every "
              f"contact lies within a branch's reach of a Metal2 track, and routes it with up to "
-             f"{CUTS} Metal2 cuts, {TRIES} track assignments and {ORDERS} bridge orders.", "",
+             f"{generator(name).SETTINGS.cuts} Metal2 cuts, {TRIES} track assignments and "
+             f"{ORDERS} bridge orders.", "",
              "## 2 Search", "",
              f"From each seed, {STARTS} shuffled orders are each improved by {DENSITY} moves "
              f"(swap two sub-gates, turn one round, or change its device order) on density "

@@ -255,12 +255,12 @@ def hand_unbuffered(cell):
     tg_n      = common.resistance(common.find_device(cell, "XNT"))
     tg_p      = common.resistance(common.find_device(cell, "XPT"))
     gate      = tg_n * tg_p / (tg_n + tg_p)
-    driver    = common.interpolate(common.RISE_DELAY, input_slew(), light)
+    driver    = common.interpolate(common.inverter().rise_delay, input_slew(), light)
     ramped    = 0.69 * gate * heavy
     path      = 0.69 * (pull_up + gate) * heavy
     current_p = common.saturation_current(common.find_device(cell, "XPT"), vdd)
     linear_n  = common.linear_resistance(common.INV_NMOS, vdd)
-    charge_x  = (LOAD_INVERTERS * common.INV_PIN + common.junctions_on(cell, "X")) * vdd / 2
+    charge_x  = (LOAD_INVERTERS * common.inverter().pin + common.junctions_on(cell, "X")) * vdd / 2
     pmos      = common.junctions_on(cell, "A", "sg13_lv_pmos") \
               + common.junctions_on(cell, "X", "sg13_lv_pmos")
     coupling  = (common.gate_capacitance(common.find_device(cell, "XPG")) + pmos) * vdd
@@ -270,7 +270,7 @@ def hand_unbuffered(cell):
         "pull_up": pull_up, "pull_down": common.resistance(common.INV_NMOS),
         "gate": gate, "current_p": current_p, "linear_n": linear_n, "charge_x": charge_x,
         "current_n": common.saturation_current(common.INV_NMOS, vdd),
-        "slew": common.interpolate(common.RISE_TRANSITION, input_slew(), light),
+        "slew": common.interpolate(common.inverter().rise_transition, input_slew(), light),
         "driver": driver, "ramp": ramped, "path_a_x": path, "path_in_x": path,
         "sta": driver + ramped,
         "peak_heavy": current_p * linear_n / vdd,
@@ -296,7 +296,7 @@ def hand_buffered(cell):
     output    = HEAVY_LOAD + common.junctions_on(cell, "X")
     core      = 0.69 * common.resistance(gdi_n) * core_node
     stage     = 0.69 * common.resistance(output_p) * output
-    driver    = common.interpolate(common.RISE_DELAY, input_slew(), light)
+    driver    = common.interpolate(common.inverter().rise_delay, input_slew(), light)
     linear_n  = common.linear_resistance(common.INV_NMOS, vdd)
     linear_p  = common.linear_resistance(common.INV_PMOS, vdd)
 
@@ -325,7 +325,7 @@ def hand_buffered(cell):
         "coupled": coupled, "inverted": inverted, "rise_bn": rise_bn,
         "bn_pull_up": common.resistance(inverter),
         "shared": shared, "gate_current": gate, "current": current,
-        "slew": common.interpolate(common.RISE_TRANSITION, input_slew(), light),
+        "slew": common.interpolate(common.inverter().rise_transition, input_slew(), light),
         "driver": driver, "ramp": core + stage, "path_a_x": core + stage,
         "path_in_x": driver + core + stage, "sta": driver + core + stage,
         "peak_heavy": peak, "peak_inverters": peak,
@@ -376,7 +376,7 @@ def hand_text_unbuffered(estimate):
         f"so A rises to {quantity('peak_heavy', 0.01, '%')} of VDD.",
 
         f"Peak on A at four inv_1 inputs. X holds {LOAD_INVERTERS} x "
-        f"{show(common.INV_PIN, 1e-15, 'fF')} (the Liberty pin capacitance) plus two "
+        f"{show(common.inverter().pin, 1e-15, 'fF')} (the Liberty pin capacitance) plus two "
         f"diffusion pairs. Half its charge, {quantity('charge_x', 1e-15, 'fC')}, leaves "
         f"through the transmission gate during the 50 ps edge, and the other half through "
         f"the GDI PMOS to B. That current through {quantity('linear_n', 1e3, 'kOhm')} gives "

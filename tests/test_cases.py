@@ -59,3 +59,9 @@ def test_device_count_matches_schematic(case):
     name, devices, cell = case
     assert len(schematic_devices(name)) == devices
     assert len(channels(cell)) == devices
+
+
+def test_fa_design2_order_is_the_best_of_its_search_report():
+    order = load("fa_design2").ORDER
+    report = (CASES.parent.parent / "reports" / "probe_fa_order_fa_design2.md").read_text()
+    assert f"The best order is {order} (seed" in report

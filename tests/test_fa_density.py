@@ -2,26 +2,27 @@
 # test_fa_density.py    glean_fa_1 placement and channel density
 # ----------------------------------------------------------------------
 
-import importlib.util
 import pathlib
 import re
 
 import pytest
 
+from glean import describe, subgates
+from glean.generate import load
+from glean.place import RowCell
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "cells" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 @pytest.fixture(scope="module")
 def fa(template):
-    module = load("glean_fa_1")
-    return module, module.placed(template)
+    """The generator of glean_fa_1 and its cell placed, not routed."""
+    module = load(str(ROOT / "cells" / "glean_fa_1.py"))
+    slots = subgates.slots("glean_fa_1", module.ORDER, template, module.START, module.CORE,
+                           module.OUT)
+    pins = describe.beside(str(ROOT / "cells" / "glean_fa_1.py")).signals()
+    return module, RowCell("glean_fa_1", module.SITES, slots, module.START, pins, template,
+                           module.SETTINGS)
 
 
 @pytest.fixture(scope="module")
@@ -43,7 +44,7 @@ def test_placement_holds_every_schematic_device(fa):
 
 def test_placement_fits_the_outline(fa):
     cell = fa[1]
-    assert cell.placement.right <= cell.cell.width
+    assert cell.placement.right <= cell.width
 
 
 # ----------------------------------------------------------------------
@@ -61,20 +62,33 @@ def test_density_at_the_f1_gate_by_hand(table):
     assert capacity == 4
 
 
+def test_order_is_the_best_of_the_search_report(fa):
+    report = (ROOT / "reports" / "probe_fa_order_glean_fa_1.md").read_text()
+    assert f"The best order is {fa[0].ORDER} (seed" in report
+
+
 def test_report_names_the_outcome(fa):
-    report = fa[0].density_report(fa[1])
+    report = "\n".join(fa[1].density_report(fa[1].density()))
     assert "3.985  5 / 4  over  A B BN H NOR" in report
     assert report.endswith("1 trunks over the free Metal1 tracks at the densest column, "
                            "which the router relieves with up to 6 Metal2 cuts")
 
 
-def test_report_marks_a_column_over_capacity(fa, monkeypatch):
-    def crowded():
-        return [(1000, ["A", "B", "C"], 2), (2000, ["A"], 4)]
-    monkeypatch.setattr(fa[1], "density", crowded)
-    report = fa[0].density_report(fa[1])
+@pytest.mark.parametrize("crowded", [
+    [(1000, ["A", "B", "C"], 2), (2000, ["A", "B", "C", "D"], 2), (3000, ["A"], 4)],
+    [(3000, ["A"], 4), (2000, ["A", "B", "C", "D"], 2), (1000, ["A", "B", "C"], 2)],
+], ids=["worst_second", "worst_first"])
+def test_report_marks_each_column_over_capacity_and_the_worst(fa, crowded):
+    report = "\n".join(fa[1].density_report(crowded))
     assert "1.000  3 / 2  over  A B C" in report
-    assert "1 trunks over the free Metal1 tracks" in report
+    assert "2.000  4 / 2  over  A B C D" in report
+    assert "3.000  1 / 4  A" in report
+    assert "2 trunks over the free Metal1 tracks" in report
+
+
+def test_report_of_a_channel_at_capacity(fa):
+    report = fa[1].density_report([(1000, ["A", "B"], 2), (2000, ["A"], 4)])
+    assert report[-1] == "glean_fa_1: every column fits the free Metal1 tracks"
 
 
 def test_only_the_f1_gate_is_over_and_a_cut_spans_it(fa, table):

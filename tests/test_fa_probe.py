@@ -122,7 +122,7 @@ def test_garbled_log(probe, common):
     measures = probe.excursion_measures(step, windows, {1: 11e-9, 2: 21e-9})
     lines = [f"{measure} = 1.2" for measure in measures][:-1] + ["co_2 = 1,2"]
 
-    with pytest.raises(common.ProbeError, match="no readable result for co_2"):
+    with pytest.raises(common.SpiceError, match="no readable result for co_2"):
         common.read_measures("excursion_tt_011_a", lines, measures)
 
 # ----------------------------------------------------------------------

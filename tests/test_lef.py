@@ -11,12 +11,16 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from glean import lef
+from glean import describe, lef
 from glean.lef import LefError
 
 CELLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells")
 DRAWN = ["glean_tiehl", "glean_fill_1"]
 RECT  = r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;"
+
+
+def cell_file(name, extension):
+    return os.path.join(CELLS, f"{name}.{extension}")
 
 
 def cell_module(name):
@@ -45,8 +49,8 @@ def views(template, template_file, tmp_path_factory):
     for name in DRAWN:
         gds, out = str(folder / f"{name}.gds"), folder / f"{name}.lef"
         cell_module(name).draw(template).write(gds)
-        schematic = os.path.join(CELLS, f"{name}.spice")
-        assert lef.main([gds, schematic, str(out), "--template", template_file]) == 0
+        schematic, description = cell_file(name, "spice"), cell_file(name, "toml")
+        assert lef.main([gds, schematic, description, str(out), "--template", template_file]) == 0
         built[name] = (gds, out.read_text())
     return built
 
@@ -158,12 +162,11 @@ def test_antenna_areas(rules, views, pin, drain, gate):
     assert float(re.search(r"ANTENNAGATEAREA\s+(\S+)", body).group(1)) == round(gate_area, 4)
 
 
-def test_antenna_area_through_metal2(template, tmp_path):
+def bridge_gds(path, template, active=((1.1, 0.45), (1.6, 0.9))):
+    """Pin A on Metal1, bridged by Metal2 to a contact over the given Activ, or over none."""
     layers = template["layers"]
     library = gdstk.Library()
     cell = library.new_cell("glean_bridge")
-
-    # pin on Metal1, bridged by Metal2 to a contacted diffusion
     shapes = [("prBoundary.boundary", (0, 0), (1.92, 3.78)),
               ("Metal1.drawing", (0.4, 1.0), (0.7, 2.0)),
               ("Metal1.pin", (0.4, 1.0), (0.7, 2.0)),
@@ -172,14 +175,19 @@ def test_antenna_area_through_metal2(template, tmp_path):
               ("Via1.drawing", (1.255, 1.805), (1.445, 1.995)),
               ("Metal1.drawing", (1.2, 0.5), (1.5, 2.0)),
               ("Cont.drawing", (1.27, 0.6), (1.43, 0.76)),
-              ("Activ.drawing", (1.1, 0.45), (1.6, 0.9)),
               ("Activ.drawing", (0.1, 3.0), (0.3, 3.3))]
+    if active is not None:
+        shapes.append(("Activ.drawing", *active))
     for name, low, high in shapes:
         cell.add(gdstk.rectangle(low, high, *layers[name]))
     layer, texttype = layers["Metal1.text"]
     cell.add(gdstk.Label("A", (0.5, 1.5), layer=layer, texttype=texttype))
-    path = str(tmp_path / "bridge.gds")
     library.write_gds(path)
+    return str(path)
+
+
+def test_antenna_area_through_metal2(template, tmp_path):
+    path = bridge_gds(tmp_path / "bridge.gds", template)
 
     abstract = lef.read_gds(path, template)
     assert abstract.antenna["A"] == (0, round(0.5 * 0.45, 4))
@@ -233,7 +241,8 @@ def run_main(arguments, capsys):
 
 def test_schematic_without_pininfo(views, template_file, case, tmp_path, capsys):
     schematic, out = case("no_pininfo.spice"), tmp_path / "out.lef"
-    arguments = [views["glean_fill_1"][0], schematic, str(out), "--template", template_file]
+    arguments = [views["glean_fill_1"][0], schematic, cell_file("glean_fill_1", "toml"), str(out),
+                 "--template", template_file]
 
     assert run_main(arguments, capsys) == (1, f"lef: {schematic}: no *.PININFO line")
     assert not out.exists()
@@ -241,7 +250,8 @@ def test_schematic_without_pininfo(views, template_file, case, tmp_path, capsys)
 
 def test_schematic_pin_missing_from_layout(views, template_file, case, tmp_path, capsys):
     gds, out = views["glean_fill_1"][0], tmp_path / "out.lef"
-    arguments = [gds, case("extra_pin.spice"), str(out), "--template", template_file]
+    arguments = [gds, case("extra_pin.spice"), case("extra_pin.toml"), str(out),
+                 "--template", template_file]
 
     assert run_main(arguments, capsys) == (1, f"lef: {gds}: the layout has no pin for A")
     assert not out.exists()
@@ -249,9 +259,10 @@ def test_schematic_pin_missing_from_layout(views, template_file, case, tmp_path,
 
 def test_missing_gds(template_file, tmp_path, capsys):
     gds, out = tmp_path / "absent.gds", tmp_path / "out.lef"
-    schematic = os.path.join(CELLS, "glean_fill_1.spice")
+    arguments = [str(gds), cell_file("glean_fill_1", "spice"), cell_file("glean_fill_1", "toml"),
+                 str(out), "--template", template_file]
 
-    code, line = run_main([str(gds), schematic, str(out), "--template", template_file], capsys)
+    code, line = run_main(arguments, capsys)
     assert code == 1
     assert line.startswith(f"lef: {gds}: cannot read the GDS")
     assert not out.exists()
@@ -260,8 +271,151 @@ def test_missing_gds(template_file, tmp_path, capsys):
 def test_schematic_not_utf8(views, template_file, tmp_path, capsys):
     schematic, out = tmp_path / "latin.spice", tmp_path / "out.lef"
     schematic.write_bytes(b"* glean_fill_1: 0.48 \xb5m filler\n*.PININFO VDD:B VSS:B\n")
-    arguments = [views["glean_fill_1"][0], str(schematic), str(out), "--template", template_file]
+    arguments = [views["glean_fill_1"][0], str(schematic), cell_file("glean_fill_1", "toml"),
+                 str(out), "--template", template_file]
 
     code, line = run_main(arguments, capsys)
     assert code == 1
     assert line.startswith(f"lef: {schematic}: ")
+
+
+def test_missing_description(views, template_file, tmp_path, capsys):
+    description, out = tmp_path / "absent.toml", tmp_path / "out.lef"
+    arguments = [views["glean_fill_1"][0], cell_file("glean_fill_1", "spice"), str(description),
+                 str(out), "--template", template_file]
+
+    code, line = run_main(arguments, capsys)
+    assert code == 1
+    assert line.startswith(f"lef: {description}: cannot read the description")
+    assert not out.exists()
+
+
+# ----------------------------------------------------------------------
+# Schematic, description and layout faults
+# ----------------------------------------------------------------------
+
+# layout, schematic, description and the one error line; a file is a cell's
+# own (cell:) or a case (case:)
+FAULTS = {
+    "subckt_lacks_pin":
+        ("glean_tiehl", "case:subckt_lacks_pin.spice", "cell:glean_tiehl.toml",
+         "{schematic}: *.PININFO lists L, which the .subckt line lacks"),
+    "pin_without_direction":
+        ("glean_tiehl", "case:pin_without_direction.spice", "cell:glean_tiehl.toml",
+         "{schematic}: *.PININFO gives no direction for L of the .subckt line"),
+    "port_only_in_description":
+        ("glean_fill_1", "cell:glean_fill_1.spice", "case:extra_pin.toml",
+         "{schematic} and {description}: the ports differ, A only in the description"),
+    "port_only_in_schematic":
+        ("glean_fill_1", "case:extra_pin.spice", "cell:glean_fill_1.toml",
+         "{schematic} and {description}: the ports differ, A only in the schematic"),
+    "direction_differs":
+        ("glean_fill_1", "cell:glean_fill_1.spice", "case:fill_vdd_input.toml",
+         "{schematic} and {description}: the direction of VDD differs "
+         "(inout in the schematic, input in the description)"),
+    "schematic_of_other_cell":
+        ("glean_fill_1", "cell:glean_fill_1.spice", "cell:glean_decap_4.toml",
+         "{schematic} and {description}: the schematic is of glean_fill_1, "
+         "the description of glean_decap_4"),
+    "layout_of_other_cell":
+        ("glean_fill_1", "cell:glean_decap_4.spice", "cell:glean_decap_4.toml",
+         "{gds} and {description}: the layout's top cell is glean_fill_1, "
+         "the description's cell glean_decap_4"),
+    "layout_pin_not_described":
+        ("glean_tiehl", "cell:glean_fill_1.spice", "cell:glean_fill_1.toml",
+         "{gds}: the layout has pin H, L, which {description} does not list"),
+    "no_subckt":
+        ("glean_fill_1", "case:no_subckt.spice", "cell:glean_fill_1.toml",
+         "{schematic}: 0 .subckt lines, one expected"),
+    "two_subckts":
+        ("glean_fill_1", "case:two_subckts.spice", "cell:glean_fill_1.toml",
+         "{schematic}: 2 .subckt lines, one expected"),
+    "subckt_unnamed":
+        ("glean_fill_1", "case:subckt_unnamed.spice", "cell:glean_fill_1.toml",
+         "{schematic}: the .subckt line names no cell"),
+    "subckt_port_twice":
+        ("glean_fill_1", "case:subckt_port_twice.spice", "cell:glean_fill_1.toml",
+         "{schematic}: the .subckt line lists VDD twice"),
+    "pininfo_twice":
+        ("glean_fill_1", "case:pininfo_twice.spice", "cell:glean_fill_1.toml",
+         "{schematic}: *.PININFO lists VDD twice"),
+}
+
+
+def source(reference, case):
+    folder, name = reference.split(":")
+    return cell_file(*name.split(".")) if folder == "cell" else case(name)
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_fault_names_its_file(views, template_file, case, tmp_path, capsys, fault):
+    layout, schematic, description, message = FAULTS[fault]
+    files = {"gds": views[layout][0],
+             "schematic": source(schematic, case),
+             "description": source(description, case)}
+    out = tmp_path / "out.lef"
+    arguments = [files["gds"], files["schematic"], files["description"], str(out),
+                 "--template", template_file]
+
+    assert run_main(arguments, capsys) == (1, "lef: " + message.format(**files))
+    assert not out.exists()
+
+
+def test_ports_differ_on_both_sides():
+    schematic = lef.Schematic("x.spice", "glean_x", ["A", "VDD"], {"A": "input", "VDD": "inout"})
+    description = describe.Description("x.toml", "glean_x", "Cell with an input.",
+                                       [describe.Port("B", "input", "signal"),
+                                        describe.Port("VDD", "inout", "power")], {}, [])
+
+    with pytest.raises(LefError) as caught:
+        lef.check_agreement(schematic, description)
+    assert str(caught.value) == ("x.spice and x.toml: the ports differ, "
+                                 "A only in the schematic and B only in the description")
+
+
+def test_continued_subckt_line(case):
+    schematic = lef.read_schematic(case("continued_subckt.spice"))
+
+    assert schematic.ports == ["H", "L", "VDD", "VSS"]
+    assert schematic.directions == {"H": "output", "L": "output", "VDD": "inout", "VSS": "inout"}
+
+
+# ----------------------------------------------------------------------
+# Diffusion inputs of the description against the layout
+# ----------------------------------------------------------------------
+
+def test_listed_diffusion_input_written(template, template_file, case, tmp_path, capsys):
+    gds, out = bridge_gds(tmp_path / "bridge.gds", template), tmp_path / "out.lef"
+    arguments = [gds, case("bridge.spice"), case("bridge.toml"), str(out),
+                 "--template", template_file]
+
+    assert run_main(arguments, capsys) == (0, "")
+    assert "ANTENNADIFFAREA 0.225 LAYER Metal1 ;" in lef_pins(out.read_text())["A"]
+
+
+# Activ under the bridge's contact, description, and the error after the two paths; the
+# least Activ lies inside the contact and gives the least area the LEF states
+DIFFUSION_FAULTS = {
+    "unlisted":
+        (((1.1, 0.45), (1.6, 0.9)), "bridge_unlisted.toml",
+         "input A reaches 0.225 um2 of diffusion in the layout, "
+         "but diffusion_inputs does not list it"),
+    "unlisted_least":
+        (((1.30, 0.65), (1.31, 0.66)), "bridge_unlisted.toml",
+         "input A reaches 0.0001 um2 of diffusion in the layout, "
+         "but diffusion_inputs does not list it"),
+    "listed_without":
+        (None, "bridge.toml",
+         "diffusion_inputs lists A, but in the layout it reaches no diffusion"),
+}
+
+
+@pytest.mark.parametrize("fault", DIFFUSION_FAULTS)
+def test_diffusion_fault(template, template_file, case, tmp_path, capsys, fault):
+    active, description, message = DIFFUSION_FAULTS[fault]
+    gds, out = bridge_gds(tmp_path / "bridge.gds", template, active), tmp_path / "out.lef"
+    description = case(description)
+    arguments = [gds, case("bridge.spice"), description, str(out), "--template", template_file]
+
+    assert run_main(arguments, capsys) == (1, f"lef: {gds} and {description}: {message}")
+    assert not out.exists()

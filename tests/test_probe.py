@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_probe.py    The XOR probe's run, parse and worst-state checks
+# test_probe.py    The XOR probe's exits, hand figures and worst-state checks
 # ----------------------------------------------------------------------
 
 import importlib
@@ -10,16 +10,6 @@ import pytest
 
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 KIT    = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-
-RC_DECK = """* rc step
-v1 in 0 pulse(0 1 1n 10p 10p 5n 10n)
-r1 in out 1k
-c1 out 0 1p
-.tran 10p 4n
-.meas tran settled find v(out) at=3.9n
-{extra}
-.end
-"""
 
 CELL = """\
 .subckt pair A Y VDD VSS
@@ -35,66 +25,49 @@ def probe(common):
     return importlib.import_module("xor_diffusion_input")
 
 # ----------------------------------------------------------------------
-# Running and parsing
+# Runner failures and kit figures
 # ----------------------------------------------------------------------
 
-def test_good_deck_reads_measure(common, tmp_path):
-    values = common.simulate(KIT, tmp_path, "rc_good", RC_DECK.format(extra=""), ["settled"])
+def test_runner_failure_exits(common, tmp_path):
+    decks = [common.Deck("rc_garbled", "* garbled\nq1 a b\n.tran 1n\n.end\n", ["settled"])]
 
-    # 1 V step through 1 kOhm into 1 pF, read 2.9 time constants later
-    assert values["settled"] == pytest.approx(1 - 2.718281828 ** -2.89, abs=0.01)
-
-
-def test_failed_measure(common, tmp_path):
-    deck = RC_DECK.format(extra=".meas tran never when v(out)=5 rise=1")
-
-    with pytest.raises(common.ProbeError, match="deck rc_never"):
-        common.simulate(KIT, tmp_path, "rc_never", deck, ["settled", "never"])
+    with pytest.raises(SystemExit) as caught:
+        common.run_main("probe", lambda: common.simulate_all(KIT, tmp_path, decks))
+    assert str(caught.value.code).startswith("probe: deck rc_garbled: ")
 
 
-def test_missing_result(common, tmp_path):
-    with pytest.raises(common.ProbeError) as caught:
-        common.simulate(KIT, tmp_path, "rc_missing", RC_DECK.format(extra=""),
-                        ["settled", "absent"])
-    assert str(caught.value).endswith("deck rc_missing: no readable result for absent")
+def test_liberty_failure_exits(common, tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    common.inverter.cache_clear()
+
+    try:
+        with pytest.raises(SystemExit) as caught:
+            common.run_main("probe", common.inverter)
+    finally:
+        common.inverter.cache_clear()
+    assert str(caught.value.code).startswith(f"probe: {tmp_path}")
+    assert "sg13g2_stdcell_typ_1p20V_25C.lib" in str(caught.value.code)
 
 
-def test_garbled_deck(common, tmp_path):
-    with pytest.raises(common.ProbeError, match="deck rc_garbled"):
-        common.simulate(KIT, tmp_path, "rc_garbled", "* garbled\nq1 a b\n.tran 1n\n.end\n",
-                        ["settled"])
+def test_inverter_hand_figures(common, pdk_root, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", pdk_root)
+    figures = common.inverter()
 
+    # rise and fall delay slopes between 180 and 300 fF at the fastest slew, over 0.69
+    assert common.resistance(common.INV_PMOS) == \
+        pytest.approx((849.492e-12 - 518.173e-12) / (300e-15 - 180e-15) / 0.69, rel=1e-9)
+    assert common.resistance(common.INV_NMOS) == \
+        pytest.approx((682.390e-12 - 417.664e-12) / (300e-15 - 180e-15) / 0.69, rel=1e-9)
+    assert figures.pin == pytest.approx(2.87e-15, abs=0.005e-15)
 
-def test_missing_simulator(common, tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
+    # at the table's fastest slew and lightest load: its corner, 20.5647 ps
+    assert common.interpolate(figures.rise_delay, 18.6e-12, 1e-15) == \
+        pytest.approx(20.5647e-12, rel=1e-9)
 
-    with pytest.raises(common.ProbeError, match="ngspice is not on PATH"):
-        common.simulate(KIT, tmp_path, "rc_alone", RC_DECK.format(extra=""), ["settled"])
-
-
-def test_missing_kit(common, monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-
-    with pytest.raises(common.ProbeError, match="PDK_ROOT"):
-        common.kit_folder()
-
-
-@pytest.mark.parametrize("lines", [
-    [],
-    ["peak_a = 1.2.3"],
-    ["peak_a = nan"],
-    ["peak_a =", "1.2"],
-    ["peak_a = 0.1", "peak_a = 0.2"],
-])
-def test_garbled_log(common, lines):
-    with pytest.raises(common.ProbeError, match="deck garbled"):
-        common.read_measures("garbled", lines, ["peak_a"])
-
-
-def test_log_with_time_suffix(common):
-    values = common.read_measures("good", ["high_rise = 1.19e+00 at= 1.05e-09"], ["high_rise"])
-
-    assert values == {"high_rise": 1.19}
+    # halfway in slew and load: the mean of the four corners
+    middle = common.interpolate(figures.rise_transition, 57.6e-12, 12.2e-15)
+    assert middle == pytest.approx((12.6307 + 100.854 + 29.4124 + 110.169) / 4 * 1e-12)
 
 # ----------------------------------------------------------------------
 # Excursion figures and worst states

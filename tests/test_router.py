@@ -12,8 +12,17 @@ import pytest
 from glean.cell import nm
 from glean.place import Diff, RowCell
 from glean.primitives import Rect
-from glean.router import (Conflict, Index, Route, Router, RouterError, Terminal, Trunk, clash,
-                          distance, pieces, union_area)
+from glean.route import metal2, router as router_module
+from glean.route.assign import assignments
+from glean.route.branches import via_row
+from glean.route.channel import Channel, cycle
+from glean.route.check import check_route
+from glean.route.cuts import stacked
+from glean.route.draw import draw
+from glean.route.geometry import Index, clash, connected, distance, union_area
+from glean.route.nets import (Conflict, Drawing, Route, RouterError, Settings, Terminal, Trunk,
+                              base, group, joint)
+from glean.route.router import Router
 
 CELLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells")
 
@@ -85,10 +94,32 @@ def xor2(template):
     lambda: Terminal("A", 480, "side", Rect("Metal1", 400, 3230, 560, 3490)),
     lambda: Terminal("A", 480, "top"),
     lambda: Terminal("A", 480, "gate"),
-], ids=["garbled_kind", "contact_without_metal1", "gate_without_pad_range"])
+    lambda: Terminal("A", 480, "piece", Rect("Metal1", 400, 3230, 560, 3490)),
+    lambda: Terminal("A", 480, "gate", pad_range=(840, 2940), gate_part="half"),
+], ids=["garbled_kind", "contact_without_metal1", "gate_without_pad_range",
+        "piece_without_side", "garbled_gate_part"])
 def test_garbled_terminal_is_refused(make):
     with pytest.raises(RouterError):
         make()
+
+
+@pytest.mark.parametrize("knobs, passes", [
+    ({"tries": 1, "cuts": 0, "sample": 1, "bridge_orders": 1, "steps": 1}, True),
+    ({"tries": 0}, False),
+    ({"cuts": -1}, False),
+    ({"sample": 0}, False),
+    ({"bridge_orders": 0}, False),
+    ({"steps": 0}, False),
+    ({"tries": True}, False),
+    ({"tries": 1.5}, False),
+], ids=["least", "no_tries", "negative_cuts", "no_sample", "no_bridge_order", "no_steps",
+        "flag_for_a_count", "fraction"])
+def test_router_settings_below_their_least_are_refused(knobs, passes):
+    if passes:
+        assert Settings(**knobs).tries == 1
+        return
+    with pytest.raises(RouterError, match="router setting"):
+        Settings(**knobs)
 
 
 def test_pin_without_terminal_fails(rules, channel):
@@ -234,7 +265,7 @@ def test_t4_pair_distance(rules, channel, farther, constrained):
     x = 1480 + close + farther
     terminals = [bottom("B", 480), bottom("B", 1480), top("T", x), top("T", 2980)]
     channel_router = router(rules, rows, columns, terminals)
-    edges = channel_router.constraints(channel_router.nets(terminals))
+    edges = channel_router.channel.constraints(group(terminals))
     found = tracks(channel_router.route(terminals))
 
     # unconstrained, the left-edge order puts the leftmost net B on top
@@ -250,7 +281,7 @@ def test_t4_cycle_broken_by_dogleg(rules, channel, split, other):
     terminals = [top(split, 480), bottom(other, 480), top(split, 1440),
                  top(other, 2480), bottom(split, 2480)]
     channel_router = router(rules, rows, columns, terminals)
-    loop = Router.cycle(channel_router.constraints(channel_router.nets(terminals)))
+    loop = cycle(channel_router.channel.constraints(group(terminals)))
     found = tracks(channel_router.route(terminals))
 
     assert sorted(loop) == ["A", "B"]
@@ -278,12 +309,12 @@ def test_t5_via1_spacing(rules, channel, along, closer, passes):
     route.add("A", Rect("Via1", 480, 1260, 480 + cut, 1260 + cut))
     route.add("A", Rect("Via1", 480 + dx, 1260 + dy, 480 + dx + cut, 1260 + dy + cut))
 
-    channel_router = Router(rules, rows, columns)
+    channel = Channel(rules, rows, columns)
     if passes:
-        channel_router.check(route)
+        check_route(channel, route)
     else:
         with pytest.raises(RouterError, match="Via1 spacing"):
-            channel_router.check(route)
+            check_route(channel, route)
 
 
 # ----------------------------------------------------------------------
@@ -303,7 +334,7 @@ def test_t6_branch_jog_grown_to_least_area(rules, channel):
                    960 + long // 2, middle + short // 2)
 
     own = [rect for net, rect in route.layer("Metal1") if net == "N"] + [metal]
-    (piece,) = [group for group in pieces(own) if metal in group]
+    (piece,) = [shapes for shapes in connected(own) if metal in shapes]
     assert union_area([metal, landing]) < rules.area("M1_d")
     assert union_area(piece) >= rules.area("M1_d")
 
@@ -322,12 +353,12 @@ def test_t6_least_area_check(rules, channel, shape, short, passes):
     for rect in rects:
         route.add("A", rect)
 
-    channel_router = Router(rules, rows, columns)
+    channel = Channel(rules, rows, columns)
     if passes:
-        channel_router.check(route)
+        check_route(channel, route)
     else:
         with pytest.raises(RouterError, match="below the least area"):
-            channel_router.check(route)
+            check_route(channel, route)
 
 
 # ----------------------------------------------------------------------
@@ -376,14 +407,14 @@ def nets_over(extra):
 
 @pytest.fixture
 def drawn(monkeypatch):
-    """Every entry into Router.draw, recorded before it draws."""
+    """Every entry into the router's draw, recorded before it draws."""
     calls = []
-    original = Router.draw
+    original = router_module.draw
 
-    def spy(self, *args):
+    def spy(*args):
         calls.append(args)
-        return original(self, *args)
-    monkeypatch.setattr(Router, "draw", spy)
+        return original(*args)
+    monkeypatch.setattr(router_module, "draw", spy)
     return calls
 
 
@@ -438,7 +469,7 @@ def test_cycle_broken_by_a_metal2_piece(rules, channel):
     assert len(route.pieces) == 1
     pieced = route.pieces[0][0]
     assert pieced in ("A", "B")
-    assert all(Router.base(trunk.net) != pieced for trunk in route.trunks)
+    assert all(base(trunk.net) != pieced for trunk in route.trunks)
 
 
 def test_cycle_with_no_cut_fails(rules, channel):
@@ -461,7 +492,8 @@ def test_metal2_cut_relieves_a_channel_over_capacity(rules, channel, cuts, route
     gates = [Terminal("C", x, "gate", pad_range=(rows[0], rows[1])) for x in (1000, 4000)]
     terminals = nets_over(False) + gates
     channel_router = Router(rules, rows[:2], columns,
-                            [(t.net, t.metal) for t in terminals if t.metal], bridge_tries=cuts)
+                            [(t.net, t.metal) for t in terminals if t.metal],
+                            settings=Settings(cuts=cuts))
     if not routes:
         with pytest.raises(RouterError, match="channel over capacity"):
             channel_router.route(terminals)
@@ -481,16 +513,14 @@ def test_metal2_cut_relieves_a_channel_over_capacity(rules, channel, cuts, route
 @pytest.mark.parametrize("closer, edge", [(0, False), (GRID, True), (-GRID, False)])
 def test_contact_out_of_branch_reach_orders_its_net(rules, channel, closer, edge):
     rows, columns = channel
-    channel_router = router(rules, rows, columns, [])
 
     # a foreign contact whose Metal1 begins at a Via1 landing's half width and the
     # Metal1 spacing past the track at 0.96 um leaves A's contact there one branch
     edge_x = 960 + rules.via1_metal1[1] // 2 + rules.M1_b - closer
     terminals = [top("A", 960), top("A", 1900), bottom("B", 100), bottom("B", 2500)]
-    channel_router.obstacles = [(t.net, t.metal) for t in terminals] + [
+    obstacles = [(t.net, t.metal) for t in terminals] + [
         ("Z", Rect("Metal1", edge_x, TOP_CONTACT[0], edge_x + 2 * CONTACT_HALF, TOP_CONTACT[1]))]
-    channel_router.reachable = {}
-    edges = channel_router.constraints(channel_router.nets(terminals))
+    edges = Channel(rules, rows, columns, obstacles).constraints(group(terminals))
     assert (("A", "B", 1) in edges) == edge
 
 
@@ -540,22 +570,21 @@ def test_cycle_broken_where_a_column_branches_both_ways(rules, channel, left, ri
 ], ids=["over_the_branch", "under_it_on_metal1", "walled"])
 def test_metal2_path_goes_round_a_branch(rules, channel, reach, wall, layers):
     rows, columns = channel
-    channel_router = router(rules, rows, columns, [])
-    channel_router.via_rows = []
+    bare = Channel(rules, rows, columns)
 
     # a foreign branch on the 1.44 um track from the bottom up to reach, and a
     # foreign Metal1 wall over the whole channel beside it
     shapes = [("Y", Rect("Metal2", 1340, 0, 1540, reach))]
     if wall:
         shapes.append(("Y", Rect("Metal1", 1340, 0, 1540, 3780)))
-    path = channel_router.maze("N", shapes, [(960, 1260)], [(1920, 1260)])
+    path = metal2.maze(bare, [], "N", shapes, [(960, 1260)], [(1920, 1260)])
     if layers is None:
         assert path is None
         return
     first, last, drawn = path
     assert (first, last) == ((960, 1260), (1920, 1260))
     assert {rect.layer for rect in drawn} == layers
-    assert all(distance(rect, other) >= channel_router.spacing(rect)
+    assert all(distance(rect, other) >= bare.spacing(rect)
                for rect in drawn for _, other in shapes if other.layer == rect.layer)
 
 
@@ -574,8 +603,8 @@ def test_assignment_keeps_a_lesson(rules, channel, lesson, apart, above):
     # A and B can share the top track, as the left-edge order puts them
     terminals = [top("A", 480), top("A", 960), top("B", 1920), top("B", 2880)]
     channel_router = router(rules, rows, columns, terminals)
-    grouped = channel_router.nets(terminals)
-    first = next(channel_router.assignments(grouped, [], [lesson] if lesson else []))
+    first = next(assignments(channel_router.channel, Settings(), group(terminals), [],
+                             [lesson] if lesson else []))
     assert (first["A"] != first["B"]) == apart
     if above:
         assert first[above] > first["A" if above == "B" else "B"]
@@ -591,9 +620,9 @@ def drawn_under(rules, channel, tolerant):
     beside = [("Z", Rect("Metal1", x - CONTACT_HALF, TOP_CONTACT[0], x + CONTACT_HALF,
                          TOP_CONTACT[1])) for x in (960 - 340, 960 + 340)]
     channel_router = router(rules, rows, columns, terminals, *beside)
-    channel_router.tolerant = tolerant
     with pytest.raises(Conflict) as caught:
-        channel_router.draw(channel_router.nets(terminals), {}, {"A": rows[0], "B": rows[-1]})
+        draw(channel_router.channel, Settings(tolerant=tolerant), [], group(terminals), {},
+             {"A": rows[0], "B": rows[-1]})
     return caught.value
 
 
@@ -622,11 +651,11 @@ LANES       = (205, 3575)
 
 def laned(rules, channel, lanes=LANES):
     rows, columns = channel
-    return Router(rules, rows, columns, [], lanes=lanes)
+    return Channel(rules, rows, columns, [], lanes=lanes)
 
 
 def test_lanes_keep_half_the_metal2_spacing_inside_the_outline(template, rules, channel):
-    router_ = RowCell("lanes", SITES, [Diff()], 0, [], template).layout()[0]
+    router_ = RowCell("lanes", SITES, [Diff()], 0, [], template).layout()[0].channel
     half = rules.via1_metal2[1] // 2
     height = nm(template["rails"]["vdd_y"])
     assert router_.lanes == [205, 3575]
@@ -650,7 +679,7 @@ def test_via_row_keeps_the_cap_clear_of_the_lane(rules, channel, kind, along, la
     # a landing along y keeps its outer edge on the contact's, so it stays
     low, high = CELL_TOP if kind == "top" else CELL_BOTTOM
     contact = Terminal("A", 960, kind, Rect("Metal1", 880, low, 1040, high))
-    assert laned(rules, channel, lanes).via_row(contact, along) == expected
+    assert via_row(laned(rules, channel, lanes), contact, along) == expected
 
 
 @pytest.mark.parametrize("shift, moved", [(0, True), (GRID, False)])
@@ -659,7 +688,7 @@ def test_via_row_stays_where_the_cut_would_leave_the_contact(rules, channel, shi
     # raising the contact by 5 nm more puts it on the edge, and 5 nm past that leaves it
     low, high = CELL_TOP[0] + GRID + shift, CELL_TOP[1] + GRID + shift
     contact = Terminal("A", 960, "top", Rect("Metal1", 880, low, 1040, high))
-    y = laned(rules, channel).via_row(contact, "x")
+    y = via_row(laned(rules, channel), contact, "x")
     assert (y == 3120) == moved
     if not moved:
         assert y == (low + high) // 2
@@ -672,13 +701,12 @@ def test_via_row_stays_where_the_cut_would_leave_the_contact(rules, channel, shi
 ], ids=["at_the_spacing", "5nm_closer", "no_lanes"])
 def test_bridge_passes_a_wall_of_branches_on_the_lane(rules, channel, lanes, top, path):
     channel_router = laned(rules, channel, lanes)
-    channel_router.via_rows = []
 
     # a foreign branch on the 1.44 um track from the cell's bottom up to top, with
     # Metal1 beside it over the whole channel, leaves only the upper lane
     shapes = [("Y", Rect("Metal2", 1340, 0, 1540, top)),
               ("Y", Rect("Metal1", 1340, 0, 1540, 3780))]
-    found = channel_router.maze("N", shapes, [(960, 1260)], [(1920, 1260)])
+    found = metal2.maze(channel_router, [], "N", shapes, [(960, 1260)], [(1920, 1260)])
     if not path:
         assert found is None
         return
@@ -689,37 +717,35 @@ def test_bridge_passes_a_wall_of_branches_on_the_lane(rules, channel, lanes, top
                for rect in drawn for _, other in shapes if other.layer == rect.layer)
 
 
-@pytest.mark.parametrize("tracks_past, found", [(Router.RUN_ON, True), (Router.RUN_ON + 1, False)])
+@pytest.mark.parametrize("tracks_past, found", [(metal2.RUN_ON, True), (metal2.RUN_ON + 1, False)])
 def test_bridge_seat_may_run_on_past_the_last_terminal(rules, channel, tracks_past, found):
     rows, columns = channel
-    channel_router = Router(rules, rows, columns, [])
-    trunk = Trunk("N", [top("N", 960)], rules.M1_a // 2)
-    trunk.track = rows[1]
+    bare = Channel(rules, rows, columns)
+    trunk = Trunk("N", [top("N", 960)], rules.M1_a // 2, rows[1])
 
     # foreign Metal2 covers every track up to the free one, tracks_past pitches on
     free = 960 + tracks_past * 480
     drawn = [("Y", Rect("Metal2", x - 100, 0, x + 100, 3780))
              for x in columns if x <= 4800 and x != free]
-    seats = channel_router.seats("N", drawn, trunk, 900, 1000, after=Router.RUN_ON * 480)
+    seats = metal2.seats(bare, "N", drawn, trunk, 900, 1000, after=metal2.RUN_ON * 480)
     assert seats == ([(free, rows[1])] if found else [])
 
 
 def test_bridge_seat_run_on_meets_foreign_metal1(rules, channel):
     rows, columns = channel
-    channel_router = Router(rules, rows, columns, [])
-    trunk = Trunk("N", [top("N", 960)], rules.M1_a // 2)
-    trunk.track = rows[1]
+    bare = Channel(rules, rows, columns)
+    trunk = Trunk("N", [top("N", 960)], rules.M1_a // 2, rows[1])
     drawn = [("Y", Rect("Metal2", x - 100, 0, x + 100, 3780)) for x in columns if x < 1440]
-    free = channel_router.seats("N", drawn, trunk, 900, 1000, after=960)
+    free = metal2.seats(bare, "N", drawn, trunk, 900, 1000, after=960)
     assert free and free[0] == (1440, rows[1])
 
     # a foreign pad on the same track between the trunk and the seat
     drawn.append(("Y", Rect("Metal1", 1150, rows[1] - 80, 1200, rows[1] + 80)))
-    assert channel_router.seats("N", drawn, trunk, 900, 1000, after=960) == []
+    assert metal2.seats(bare, "N", drawn, trunk, 900, 1000, after=960) == []
 
 
 class FakeBridges:
-    """Bridges drawn by a stand-in for Router.bridge: Q fails once P is drawn."""
+    """Bridges drawn by a stand-in for metal2.bridge: Q fails once P is drawn."""
 
     def __init__(self, orders, blocking=True):
         self.orders = orders
@@ -729,49 +755,46 @@ class FakeBridges:
     def install(self, monkeypatch):
         fake = self
 
-        def bridge(router_, route, drawn, grouped, net, left_end, right_end):
+        def bridge(drawing, grouped, net, left_end, right_end):
             fake.calls.append(net)
             if net == "Q" and (fake.blocking == "always" or
-                               (fake.blocking and any(n == "P" for n, _ in drawn))):
+                               (fake.blocking and any(n == "P" for n, _ in drawing.drawn))):
                 raise RouterError(f"the Metal2 bridge of {net} finds no path")
-            rect = Rect("Metal2", left_end[0], 3475, right_end[0], 3675)
-            route.add(net, rect)
-            drawn.append((net, rect))
-            route.jumpers.append((net, left_end[0], right_end[0], 3575))
+            drawing.add(net, Rect("Metal2", left_end[0], 3475, right_end[0], 3675))
+            drawing.route.jumpers.append((net, left_end[0], right_end[0], 3575))
             left_end[1].grow(left_end[0] - 145, left_end[0] + 145)
 
-        monkeypatch.setattr(Router, "bridge", bridge)
-        monkeypatch.setattr(Router, "BRIDGE_ORDERS", self.orders)
+        monkeypatch.setattr(metal2, "bridge", bridge)
+
+    def drawing(self, channel, route, shapes):
+        return Drawing(channel, Settings(bridge_orders=self.orders), [], route, shapes)
 
 
 def two_bridges(rules, channel):
     rows, columns = channel
-    channel_router = Router(rules, rows, columns, [])
+    bare = Channel(rules, rows, columns)
     grouped, trunks = {}, []
     for net, (x0, x1), y in (("P", (960, 2400), rows[0]), ("Q", (1440, 2880), rows[1])):
         for part, (x, partner, other) in enumerate(((x0, x1, x0 - 480), (x1, x0, x1 + 480))):
             name = f"{net}~{part}"
-            grouped[name] = [top(name, other),
-                             Router.joint(name, x, partner)]
-            trunk = Trunk(name, grouped[name], rules.M1_a // 2)
-            trunk.track = y
-            trunks.append(trunk)
-    return channel_router, grouped, trunks
+            grouped[name] = [top(name, other), joint(name, x, partner)]
+            trunks.append(Trunk(name, grouped[name], rules.M1_a // 2, y))
+    return bare, grouped, trunks
 
 
 @pytest.mark.parametrize("orders, drawn", [(2, True), (1, False)])
 def test_failed_bridge_is_drawn_first_next_time(rules, channel, monkeypatch, orders, drawn):
     fake = FakeBridges(orders)
     fake.install(monkeypatch)
-    channel_router, grouped, trunks = two_bridges(rules, channel)
+    bare, grouped, trunks = two_bridges(rules, channel)
     extents = [(trunk.x0, trunk.x1) for trunk in trunks]
     route, shapes = Route(), []
     if not drawn:
         with pytest.raises(RouterError, match="bridge of Q"):
-            channel_router.jumpers(route, shapes, trunks, grouped)
+            metal2.jumpers(fake.drawing(bare, route, shapes), trunks, grouped)
         assert fake.calls == ["P", "Q"]
         return
-    channel_router.jumpers(route, shapes, trunks, grouped)
+    metal2.jumpers(fake.drawing(bare, route, shapes), trunks, grouped)
 
     # the first order's P is taken up with every trunk it grew, and Q goes first
     assert fake.calls == ["P", "Q", "Q", "P"]
@@ -784,32 +807,32 @@ def test_failed_bridge_is_drawn_first_next_time(rules, channel, monkeypatch, ord
 def test_bridge_failing_in_every_order_raises_the_first_failure(rules, channel, monkeypatch):
     fake = FakeBridges(8, blocking="always")
     fake.install(monkeypatch)
-    channel_router, grouped, trunks = two_bridges(rules, channel)
+    bare, grouped, trunks = two_bridges(rules, channel)
     route, shapes = Route(), []
     with pytest.raises(RouterError, match="bridge of Q"):
-        channel_router.jumpers(route, shapes, trunks, grouped)
+        metal2.jumpers(fake.drawing(bare, route, shapes), trunks, grouped)
 
     # Q failed after P, then failed first, so no third order was tried; nothing stays drawn
     assert fake.calls == ["P", "Q", "Q"]
     assert route.shapes == [] and shapes == [] and route.jumpers == []
 
 
-@pytest.mark.parametrize("spans, stacked", [
+@pytest.mark.parametrize("spans, count", [
     ([(960, 4800), (1440, 4320), (1920, 3840)], 1),
     ([(960, 4800), (1440, 4320), (5280, 6720)], 0),
     ([(960, 4800), (1440, 4320), (1920, 2880)], 0),
     ([(960, 1920), (5280, 6720), (5760, 7200), (6240, 7680)], 1),
     ([(5280, 6720), (5760, 7200), (6240, 7680), (960, 1920)], 1),
 ], ids=["three_long", "two_long", "third_short", "worst_on_the_right", "listed_first"])
-def test_stacked_counts_long_cuts_past_the_lanes(rules, channel, spans, stacked):
+def test_stacked_counts_long_cuts_past_the_lanes(rules, channel, spans, count):
     # a cut of two Metal2 pitches (0.96 um) is short; the worst column is found
     # wherever it lies, and whatever order the nets come in
     grouped = {}
     for index, (x0, x1) in enumerate(spans):
         net = f"N{index}"
-        grouped[f"{net}~0"] = [Router.joint(f"{net}~0", x0, x1)]
-        grouped[f"{net}~1"] = [Router.joint(f"{net}~1", x1, x0)]
-    assert laned(rules, channel).stacked(grouped) == stacked
+        grouped[f"{net}~0"] = [joint(f"{net}~0", x0, x1)]
+        grouped[f"{net}~1"] = [joint(f"{net}~1", x1, x0)]
+    assert stacked(laned(rules, channel), grouped) == count
 
 
 def test_index_agrees_with_a_plain_scan(rules):

@@ -1,12 +1,8 @@
-#!/usr/bin/env python3
 # ----------------------------------------------------------------------
 # gdi_xor2.py    Test case: plain 2T GDI XOR layout
 # ----------------------------------------------------------------------
 
-import sys
-
-from glean.cell import build
-from glean.place import Diff, Gate, RowCell
+from glean.place import Diff, Gate, routed
 
 # ----------------------------------------------------------------------
 # Devices, in nanometres, as in tests/cases/gdi_xor2.spice
@@ -30,12 +26,5 @@ SLOTS = [
 ]
 
 
-def draw(template=None):
-    cell = RowCell("gdi_xor2", SITES, SLOTS, START, ["A", "B", "X"], template)
-    cell.build()
-    print(cell.report())
-    return cell.cell
-
-
-if __name__ == "__main__":
-    sys.exit(build(draw(), sys.argv))
+def draw(template):
+    return routed(__file__, SITES, SLOTS, START, template)

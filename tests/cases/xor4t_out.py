@@ -1,12 +1,8 @@
-#!/usr/bin/env python3
 # ----------------------------------------------------------------------
 # xor4t_out.py    Test case: 4T XOR with X on the pass network
 # ----------------------------------------------------------------------
 
-import sys
-
-from glean.cell import build
-from glean.place import Diff, Gate, RowCell
+from glean.place import Diff, Gate, routed
 
 # ----------------------------------------------------------------------
 # Devices, in nanometres, as in tests/cases/xor4t_out.spice
@@ -33,12 +29,5 @@ SLOTS = [
 ]
 
 
-def draw(template=None):
-    cell = RowCell("xor4t_out", SITES, SLOTS, START, ["A", "B", "X"], template)
-    cell.build()
-    print(cell.report())
-    return cell.cell
-
-
-if __name__ == "__main__":
-    sys.exit(build(draw(), sys.argv))
+def draw(template):
+    return routed(__file__, SITES, SLOTS, START, template)

@@ -1,0 +1,107 @@
+# ----------------------------------------------------------------------
+# branches.py    Metal2 branches from a contact to its trunk
+# ----------------------------------------------------------------------
+
+from glean.primitives import Rect, via1
+from glean.route.geometry import union_area
+
+# landing orientation and the way a short jog grows, in the order tried
+FORMS = (("x", "channel"), ("y", "channel"), ("x", "side"), ("y", "side"))
+
+
+class Branch:
+    """A contact's way to its trunk over one Metal2 track.
+
+    contact holds the Via1, its landing, its cap and the Metal1 jog at the
+    contact, trunk the Via1 on the trunk's track, and wire the Metal2
+    between them.
+    """
+
+    def __init__(self, x, contact_y, contact, trunk, wire):
+        self.x = x
+        self.contact_y = contact_y
+        self.contact = contact
+        self.trunk = trunk
+        self.wire = wire
+
+    @property
+    def shapes(self):
+        return self.contact + self.trunk + [self.wire]
+
+
+def via_row(grid, terminal, along):
+    """The height of a contact's Via1.
+
+    A landing along y keeps its outer edge on the contact Metal1's outer
+    edge, so it reaches no nearer the rail than the contact does and
+    leaves no notch beside it. A landing along x is centred on the
+    contact Metal1, and moves towards the channel until its Metal2 cap
+    keeps the Metal2 spacing from a wire on the lane beyond the contact
+    row, as long as the cut still lies over the contact Metal1;
+    otherwise it stays, and a lane wire keeps clear of it.
+    """
+    metal = terminal.metal
+    if along == "y":
+        if terminal.kind == "top":
+            return metal.y1 - grid.land_long // 2
+        return metal.y0 + grid.land_long // 2
+    y = (metal.y0 + metal.y1) // 2
+    if not grid.lanes:
+        return y
+    clearance = grid.cap_short // 2 + grid.space2 + grid.cap_long // 2
+    if terminal.kind == "top":
+        moved = min(y, grid.lanes[-1] - clearance)
+    else:
+        moved = max(y, grid.lanes[0] + clearance)
+    cut = grid.rules.via1_cut // 2
+    if metal.y0 <= moved - cut and moved + cut <= metal.y1:
+        return moved
+    return y
+
+
+def branch(grid, x, track_y, terminal, along, tail="channel"):
+    """Jog, Via1, Metal2 wire grown to the least area, Via1 on the trunk.
+
+    The Via1 sits where via_row() puts it. A jog below the least Metal1
+    area grows towards the channel, or with tail "side" along x away
+    from the contact.
+    """
+    rules = grid.rules
+    metal = terminal.metal
+    contact_y = via_row(grid, terminal, along)
+    contact = via1(rules, x, contact_y, along)
+    landing = contact[1]
+    jog_half = grid.land_short // 2
+    jog = Rect("Metal1", min(landing.x0, metal.x0), contact_y - jog_half,
+               max(landing.x1, metal.x1), contact_y + jog_half)
+    contact.append(jog)
+
+    # a jog below the least area grows a step at a time
+    grown = [metal, landing, jog]
+    grow = 0
+    away = x >= terminal.x
+    while union_area(grown) < rules.area("M1_d"):
+        grow += rules.grid
+        if tail == "side" and away:
+            extra = Rect("Metal1", landing.x0, landing.y0, landing.x1 + grow, landing.y1)
+        elif tail == "side":
+            extra = Rect("Metal1", landing.x0 - grow, landing.y0, landing.x1, landing.y1)
+        elif terminal.kind == "top":
+            extra = Rect("Metal1", landing.x0, landing.y0 - grow, landing.x1, landing.y1)
+        else:
+            extra = Rect("Metal1", landing.x0, landing.y0, landing.x1, landing.y1 + grow)
+        grown = [metal, landing, jog, extra]
+    if grow:
+        contact.append(grown[-1])
+    return Branch(x, contact_y, contact, via1(rules, x, track_y),
+                  grid.metal2_wire(x, contact_y, track_y))
+
+
+def branch_options(grid, terminal, track_y):
+    """Each branch a contact may take to track_y, on the Metal2 tracks within a jog,
+    nearest first, and in every form on each track."""
+    for x in sorted(grid.metal2_tracks, key=lambda value: abs(value - terminal.x)):
+        if abs(x - terminal.x) > grid.jog:
+            return
+        for along, tail in FORMS:
+            yield branch(grid, x, track_y, terminal, along, tail)

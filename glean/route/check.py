@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------
+# check.py    Spacing and least-area check of what was drawn
+# ----------------------------------------------------------------------
+
+from glean.route.geometry import connected, distance, union_area
+from glean.route.nets import RouterError
+
+
+def where(what, a, b):
+    return (f"{what} at ({a.x0 / 1000:.3f}, {a.y0 / 1000:.3f}) and "
+            f"({b.x0 / 1000:.3f}, {b.y0 / 1000:.3f})")
+
+
+def check_route(channel, route):
+    """Spacing between nets, Via1 spacing and least areas, on the route and obstacles."""
+    rules = channel.rules
+    everything = channel.obstacles + route.shapes
+    limits = {"Metal1": channel.space1, "Metal2": channel.space2, "Via1": channel.space_via,
+              "GatPoly": rules.Gat_b}
+    for index, (net, rect) in enumerate(everything):
+        space = limits.get(rect.layer)
+        if space is None:
+            continue
+        for other_net, other in everything[index + 1:]:
+            if other.layer != rect.layer:
+                continue
+            if rect.layer == "Via1":
+                same = (rect.x0, rect.y0, rect.x1, rect.y1) == (other.x0, other.y0,
+                                                                other.x1, other.y1)
+                if not same and distance(rect, other) < space:
+                    raise RouterError(where("Via1 spacing", rect, other))
+                continue
+            if other_net != net and distance(rect, other) < space:
+                raise RouterError(where(f"{rect.layer} spacing between {net} and {other_net}",
+                                        rect, other))
+
+    # each connected shape of a net against the least area
+    for layer, rule in (("Metal1", "M1_d"), ("Metal2", "Mn_d")):
+        by_net = {}
+        for net, rect in everything:
+            if rect.layer == layer:
+                by_net.setdefault(net, []).append(rect)
+        for net, rects in by_net.items():
+            for shape in connected(rects):
+                if union_area(shape) < rules.area(rule):
+                    box = shape[0]
+                    raise RouterError(f"{layer} shape of {net} at ({box.x0 / 1000:.3f}, "
+                                      f"{box.y0 / 1000:.3f}) is below the least area "
+                                      f"{rules.values[rule]} um2")

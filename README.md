@@ -21,8 +21,8 @@ The project needs the tools in the following table on the machine.
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, originality, models and specification rows |
 | IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | the template, the DRC deck and the device models |
-| KLayout with its Python module, gdstk, pytest, GNU make | layout, abstracts and tests (.ci/run installs the Python packages) |
-| ngspice | the probes |
+| KLayout with its Python module, gdstk, liberty-parser, pytest, GNU make | layout, abstracts, kit Liberty figures and tests (.ci/run installs the Python packages) |
+| ngspice | the probes, through glean/spice.py |
 
 Only the last line of `signoff run` says whether the library is signed off, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints on every run.
 
@@ -38,13 +38,13 @@ The cells drawn so far are listed in the following table. Every other cell of th
 | glean_xor2_1 | X = A ^ B from a 4T full-swing XNOR core, the B_N inverter and an output inverter | 7 | 8 |
 | glean_fa_1 | S = A ^ B ^ CI and CO = the majority of A, B and CI, from the Design 2 GDI cores with a transmission-gate carry mux and an output inverter on S and on CO | 28 | 28 |
 
-glean_fa_1's sub-gate order is the best order of `python3 probes/fa_order.py glean_fa_1 --report` (reports/probe_fa_order_glean_fa_1.md), and the published 22-device adder's is the best of the same search for fa_design2 (reports/probe_fa_order_fa_design2.md). In glean_fa_1 one column, F1's A gate, holds five trunks over four free tracks, and the router carries H past it on a Metal2 bridge, which runs along the upper lane and then the lower one and which the generator's report lists with the Metal2 tracks it crosses. `make` prints its area over the bounding box of every layer, which is how signoff measures the stretch row area_fa, as 61.1088 um2 against the row's 61.1088 um2: the row is met with nothing to spare, because the kit composition is 28 sites wide too, and the order's devices end at 13.21 um (reports/probe_fa_order_glean_fa_1.md), past 27 sites. Inside its outline the cell covers 50.8032 um2. `make` also prints 46.475 um of Metal2 that blocks 23 of the 28 Metal2 tracks over the cell; the routed block is to judge whether the block router still passes it.
+glean_fa_1's sub-gate order is the best order of `python3 probes/fa_order.py glean_fa_1 --report` (reports/probe_fa_order_glean_fa_1.md), and the published 22-device adder's is the best of the same search for fa_design2 (reports/probe_fa_order_fa_design2.md). Each generator states its order in sub-gates (ORDER), and glean/subgates.py, which the search shares, joins them into device rows and widens the diffusions that need it. In glean_fa_1 one column, F1's A gate, holds five trunks over four free tracks, and the router carries H past it on a Metal2 bridge, which runs along the upper lane and then the lower one and which the generator's report lists with the Metal2 tracks it crosses. `make` prints its area over the bounding box of every layer, which is how signoff measures the stretch row area_fa, as 61.1088 um2 against the row's 61.1088 um2: the row is met with nothing to spare, because the kit composition is 28 sites wide too, and the order's devices end at 13.21 um (reports/probe_fa_order_glean_fa_1.md), past 27 sites. Inside its outline the cell covers 50.8032 um2. `make` also prints 46.475 um of Metal2 that blocks 23 of the 28 Metal2 tracks over the cell; the routed block is to judge whether the block router still passes it.
 
 Every cell is drawn on the template's frame: Metal1 rails 0.44 um wide on y = 0 and 3.78 um, the NWell band from 1.75 to 4.17 um, the pSD bands, and a tie strip under each rail with one contact at the centre of each site. These figures are read from the kit into build/template.json, each with the file it came from. One exception is made on purpose. A pSD band that extends the template's 0.07 um past each side of a one-site cell covers 0.62 by 0.36 um, or 0.223 um2, which misses the kit's rule pSD.k (0.25 um2), so the frame widens such a band to 0.11 um past each side. A neighbour's band covers the extra width in a row.
 
 ## 4 Logic cells
 
-A logic cell is one P row over one N row. Its generator lists the diffusion and gate columns from left to right, and glean/place.py places them at the rule pitch (0.51 um between contacted diffusions), with each source and drain contact at the outer end of its diffusion. A diffusion may be widened (a pad) so that its contacts lie within a branch's reach of a Metal2 track. The channel router in glean/router.py then wires the signal nets in the following steps.
+A logic cell is one P row over one N row. Its generator lists the diffusion and gate columns from left to right, or the adders' sub-gates in order, and glean/place.py places them at the rule pitch (0.51 um between contacted diffusions), with each source and drain contact at the outer end of its diffusion. A device whose width or length is off the 5 nm grid or below the kit's least is refused with the cell and the device named. A diffusion may be widened (a pad) so that its contacts lie within a branch's reach of a Metal2 track. The channel router in glean/route/ then wires the signal nets of the cell's description in the following steps.
 
 1. Each net that spans more than one column gets a trunk on a Metal1 track of the template (0.84 to 2.94 um). A net in one column with no gate takes a Metal1 strap instead, and so does a pin in one column where no other trunk passes. The density of every column is compared with its free tracks before anything is drawn, and a column over capacity is an error that names it.
 2. A net whose contact lies above another net's contact in the same column must take a higher track, and so must the P half of a split gate. A contact with no Metal2 track within a branch's reach must see no other trunk between it and its own, so its net is ordered against every trunk that passes its column.
@@ -56,16 +56,38 @@ A logic cell is one P row over one N row. Its generator lists the diffusion and 
 8. Each pin then gets an access point where a Metal2 track crosses its trunk or strap, clear of cell Metal2, and a trunk may run on by up to two Metal2 pitches to reach one.
 9. The drawn shapes are checked for Metal1, Metal2, Via1 and poly spacing between nets and for the least Metal1 and Metal2 areas.
 
-A stub that fails teaches the assignment, which starts again: two trunks on one track that left a branch no room are kept apart, and a trunk that a stub would cross is ordered past it. The router gives up after a fixed count of track assignments, and the error names the first failure. The generator prints the density table, the trunks, and the Metal2 branches, jumpers, bridges and pieces. `make` prints each drawn cell's area, its Metal2 length and the Metal2 tracks its Metal2 blocks, all read from the GDS (glean/measure.py).
+A stub that fails teaches the assignment, which starts again: two trunks on one track that left a branch no room are kept apart, and a trunk that a stub would cross is ordered past it. The router gives up after a fixed count of track assignments, and the error names the first failure.
 
-## 5 Repository
+The router is a package with one module for each phase, and each module imports only those above it in the following table. glean/route/router.py holds `Router`, whose `prepare()` groups the nets, takes the straps and breaks the cycles, and whose `route()` runs the assignment loop above. What one phase finds is passed to the next as a value, and the router's effort (track assignments, search steps, Metal2 cuts, sorted assignments, bridge orders and a tolerant draw that counts what it leaves undrawn) is one `Settings` value that the generator passes in.
+
+| module | phase |
+|---|---|
+| nets.py | errors, settings, terminals, trunks, the route and the parts of a cut net |
+| geometry.py | distances, clash tests, the binned shape index, union areas and the channel's wire sizes |
+| branches.py | a contact's Metal2 branches and the heights of its Via1 |
+| channel.py | free tracks, straps, density and the vertical constraint graph |
+| cuts.py | doglegs, jumpers, Metal2 bridges and pieces, overflow and stacking |
+| assign.py | the track assignment search over the channel and its cuts |
+| metal2.py | jumpers, bridges and pieces drawn as paths through the maze |
+| draw.py | stubs, branches, gate pads and pin access points on one assignment |
+| check.py | spacing and least areas of what was drawn |
+| router.py | step 1's straps, step 3's cycles and the assignment loop |
+
+Each generator (cells/CELL.py, tests/cases/NAME.py) offers one `draw(template)` that returns the cell and prints nothing. `python3 -m glean.generate GENERATOR OUT` draws it, prints a row cell's density table, trunks, and Metal2 branches, jumpers, bridges and pieces, and writes the GDS with a fixed timestamp, so that a rebuild is byte for byte the same. `make` prints each drawn cell's area, its Metal2 length and the Metal2 tracks its Metal2 blocks, all read from the GDS (glean/measure.py). The template depends on the kit files it reads and on PDK_ROOT, so `make` rebuilds every view when the kit changes and fails when a kit file is missing.
+
+## 5 Descriptions and views
+
+Each cell has a description (cells/CELL.toml, and tests/cases/NAME.toml for a test case) that gives its ports in order with their direction and use, the function of each output as a Liberty expression, and the inputs that reach source or drain diffusion. glean/describe.py reads it, and a row cell's router takes its signal pins from it. `python3 -m glean.lef GDS SCHEMATIC DESCRIPTION OUT` writes the LEF with the directions and uses of the description, and fails, naming the file that holds the fault, where the schematic's `.subckt` line and its `*.PININFO` line disagree, where the schematic and the description disagree on a port or a direction, or where an input's diffusion in the layout disagrees with the description.
+
+## 6 Repository
 
 The folders are listed in the following table.
 
 | path | contents |
 |---|---|
-| glean/ | template reader, drawing primitives, row-cell frame, device placement, channel router, LEF writer |
-| cells/ | one generator (CELL.py) and one schematic written apart from the layout (CELL.spice) for each cell |
+| glean/ | template reader, drawing primitives, row-cell frame, device placement, the adders' sub-gates, the generator driver, the description reader, LEF writer, the ngspice deck runner (spice.py) and the kit Liberty reader (kitlib.py) |
+| glean/route/ | the channel router, one module a phase |
+| cells/ | one generator (CELL.py), one description (CELL.toml) and one schematic written apart from the layout (CELL.spice) for each cell |
 | lef/, verilog/ | committed views |
 | signoff/ | glean.toml, the locked glean.limits.toml and the pending list |
 | tests/ | unit tests; tests/cases/ holds inputs the project writes, among them the test cases gdi_xor2 (the plain 2T GDI XOR), xor4t_out (the 4T XOR with its output on the pass network) and fa_design2 (the published 22-device Design 2 adder), which `make cases` draws and `signoff extract signoff/cases.toml` extracts into build/extracted/ |

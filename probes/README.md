@@ -18,7 +18,7 @@ The probes are listed in the following table.
 | fa_inputs.py | logic of every node in every input state, and the static-input excursion in every state at both corners | glean_fa_1 | reports/probe_fa_inputs.md |
 | fa_order.py | orders of an adder's sub-gates, each placed with branch pads and routed by the project's channel router, with no simulation | glean_fa_1, fa_design2 | reports/probe_fa_order_glean_fa_1.md, reports/probe_fa_order_fa_design2.md |
 
-The helpers that the two simulating probes use (deck runs, log parsing, cell reading, kit figures for hand calculations) are in common.py.
+The two simulating probes write deck headers, run their decks and read their logs with the library module glean/spice.py. Their other helpers (corners, cell reading, figures for hand calculations) are in common.py, which reads the sg13g2_inv_1 figures from the kit's typical Liberty with glean/kitlib.py.
 
 ## 3 Running
 
@@ -31,4 +31,4 @@ Run times on two processors, measured with `taskset -c 0,1` in front of each com
 | `python3 probes/xor_diffusion_input.py` | 32 | 8 s |
 | `python3 probes/fa_inputs.py` | 64 | 28 s |
 
-fa_order.py runs one worker for each seed and takes about ten minutes a cell with eight workers (the time is in each report), so `make probes` and CI do not run it. Its best order for glean_fa_1 is the slot list in cells/glean_fa_1.py, whose placement tests/test_fa_density.py checks on every run, and its best order for fa_design2 is the slot list in tests/cases/fa_design2.py.
+fa_order.py runs one worker for each seed and takes about ten minutes a cell with eight workers (the time is in each report), so `make probes` and CI do not run it. It takes each adder's widths, start, pins and router settings from its generator, and its sub-gates from glean/subgates.py. Its best order for glean_fa_1 is the ORDER of cells/glean_fa_1.py, which tests/test_fa_density.py finds in the report and whose placement it checks on every run, and its best order for fa_design2 is the ORDER of tests/cases/fa_design2.py.

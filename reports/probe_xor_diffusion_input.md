@@ -57,7 +57,7 @@ The simulated figures and their hand calculations are given in the following tab
 | unbuffered | 1 | delay_in_x_driven_300fF | unbuffered_driven_tt_b0_heavy | 1305 ps | 1221 ps | 1.07 |
 | unbuffered | 1 | delay_in_x_sta_estimate | unbuffered_driven_tt_b0_light and unbuffered_ramp_heavy | 602.2 ps | 417.6 ps | 1.44 |
 | unbuffered | 2 | peak_a_300fF | unbuffered_disturb_heavy | 32.82 % | 26.63 % | 1.23 |
-| unbuffered | 2 | peak_a_4_inv_1 | unbuffered_disturb_inverters | 13.59 % | 18.36 % | 0.74 |
+| unbuffered | 2 | peak_a_4_inv_1 | unbuffered_disturb_inverters | 13.59 % | 18.35 % | 0.74 |
 | unbuffered | 3 | cell_vdd_charge | unbuffered_driven_tt_b0_heavy | 1.758 fC | 4.58 fC | bound |
 | unbuffered | 3 | pin_a_charge | unbuffered_driven_tt_b0_heavy | 361.5 fC | 367.4 fC | 0.98 |
 | unbuffered | 3 | load_cv2 | unbuffered_driven_tt_b0_heavy | 432 fJ | 432 fJ | 1.00 |
@@ -130,7 +130,7 @@ The unbuffered form:
 4. Resistances. The Liberty delay slopes of sg13g2_inv_1 between 0.18 and 0.30 pF, divided by 0.69, give R_p = 4.001 kOhm and R_n = 3.197 kOhm for devices of the kit inverter's sizes, which this form uses throughout. The transmission gate is taken as R_n and R_p in parallel, 1.777 kOhm.
 5. Delays at 300 fF. The ideal ramp gives 0.69 x 1.777 kOhm x 306.2 fF = 375.5 ps. With the driver, R_p is in series, which gives 1221 ps. This one figure checks both the driver input to X and the A to X delay, because A passes 50 % while X is still low. The STA estimate is 42.13 ps plus 375.5 ps.
 6. Peak on A at 300 fF. X stays near 1.20 V, so the transmission gate PMOS is saturated and gives 0.75 VDD / R_p = 224.9 uA. The inv_1 NMOS sinks this current in its linear region with (VDD - 0.4 V) / (2 x 281.5 uA) = 1.421 kOhm, so A rises to 26.63 % of VDD.
-7. Peak on A at four inv_1 inputs. X holds 4 x 2.87 fF (the Liberty pin capacitance) plus two diffusion pairs. Half its charge, 7.754 fC, leaves through the transmission gate during the 50 ps edge, and the other half through the GDI PMOS to B. That current through 1.421 kOhm gives 18.36 % of VDD.
+7. Peak on A at four inv_1 inputs. X holds 4 x 2.867 fF (the Liberty pin capacitance) plus two diffusion pairs. Half its charge, 7.748 fC, leaves through the transmission gate during the 50 ps edge, and the other half through the GDI PMOS to B. That current through 1.421 kOhm gives 18.35 % of VDD.
 8. Cell VDD charge. The GDI NMOS barely conducts, because the transmission gate holds A within a threshold of X. What remains is coupling to the NWell, bounded by the GDI PMOS gate and three PMOS diffusions times VDD, 4.58 fC. This is a bound and not an estimate.
 9. Energy. C V^2 is 300 fF x (1.20 V)^2 = 432 fJ. With the cell's VDD charge near zero, the plan's figure is about -432 fJ.
 
