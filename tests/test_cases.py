@@ -2,11 +2,12 @@
 # test_cases.py    Test-case generators against their schematics
 # ----------------------------------------------------------------------
 
-import importlib.util
 import pathlib
 import re
 
 import pytest
+
+from glean import generate
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 PINS  = {"gdi_xor2": {"A", "B", "X", "VDD", "VSS"}, "xor4t_out": {"A", "B", "X", "VDD", "VSS"},
@@ -14,10 +15,7 @@ PINS  = {"gdi_xor2": {"A", "B", "X", "VDD", "VSS"}, "xor4t_out": {"A", "B", "X",
 
 
 def load(name):
-    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return generate.load(str(CASES / f"{name}.py"))
 
 
 def schematic_devices(name):

@@ -2,7 +2,6 @@
 # test_lef.py    LEF writer against the GDS it reads
 # ----------------------------------------------------------------------
 
-import importlib.util
 import json
 import os
 import re
@@ -11,7 +10,7 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from glean import describe, lef
+from glean import describe, generate, lef
 from glean.lef import LefError
 
 CELLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells")
@@ -24,10 +23,7 @@ def cell_file(name, extension):
 
 
 def cell_module(name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(CELLS, f"{name}.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return generate.load(os.path.join(CELLS, f"{name}.py"))
 
 
 # ----------------------------------------------------------------------

@@ -3,13 +3,13 @@
 # ----------------------------------------------------------------------
 
 import copy
-import importlib.util
 import os
 import re
 
 import pytest
 
 from glean.cell import nm
+from glean.generate import load
 from glean.place import Diff, RowCell
 from glean.primitives import Rect
 from glean.route import metal2, router as router_module
@@ -76,14 +76,7 @@ def channel(template):
 
 @pytest.fixture(scope="module")
 def xor2(template):
-    spec = importlib.util.spec_from_file_location("glean_xor2_1",
-                                                  os.path.join(CELLS, "glean_xor2_1.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    cell = RowCell("glean_xor2_1", module.SITES, module.SLOTS, module.START, ["A", "B", "X"],
-                   template)
-    cell.build()
-    return cell
+    return load(os.path.join(CELLS, "glean_xor2_1.py")).draw(template)
 
 
 # ----------------------------------------------------------------------

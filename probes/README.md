@@ -24,11 +24,11 @@ The two simulating probes write deck headers, run their decks and read their log
 
 A probe needs ngspice on PATH and PDK_ROOT pointing at the folder that holds ihp-sg13g2. It is run from the repository root, for example `python3 probes/fa_inputs.py`.
 
-Run times on two processors, measured with `taskset -c 0,1` in front of each command, are given in the following table.
+Run times on two processors, measured with `taskset -c 0,1` in front of each command after the inverter figures moved to the kit's Liberty, are given in the following table. On the same machine the XOR probe took 12.7 s before that move, so reading the Liberty adds about a second.
 
 | command | decks | time |
 |---|---|---|
-| `python3 probes/xor_diffusion_input.py` | 32 | 8 s |
-| `python3 probes/fa_inputs.py` | 64 | 28 s |
+| `python3 probes/xor_diffusion_input.py` | 32 | 14 s |
+| `python3 probes/fa_inputs.py` | 64 | 55 s |
 
 fa_order.py runs one worker for each seed and takes about ten minutes a cell with eight workers (the time is in each report), so `make probes` and CI do not run it. It takes each adder's widths, start, pins and router settings from its generator, and its sub-gates from glean/subgates.py. Its best order for glean_fa_1 is the ORDER of cells/glean_fa_1.py, which tests/test_fa_density.py finds in the report and whose placement it checks on every run, and its best order for fa_design2 is the ORDER of tests/cases/fa_design2.py.
