@@ -40,11 +40,14 @@ def subgates(name, core, out=None):
     core gives the P and N width of every device but the output inverters,
     which take out.
     """
+    inverters = {
+        "inv_bn":  [inverter("B", "BN", core)],
+        "inv_hn":  [inverter("H", "HN", core)],
+        "inv_cin": [inverter("CI", "CIN", core)],
+    }
     if name == "glean_fa_1":
         return {
-            "inv_bn":  [inverter("B", "BN", core)],
-            "inv_hn":  [inverter("H", "HN", core)],
-            "inv_cin": [inverter("CI", "CIN", core)],
+            **inverters,
             "out_s":   [inverter("SN", "S", out)],
             "out_co":  [inverter("CON", "CO", out)],
             "core_h":  [block(["B", "A", "H", "B", "A"], ["BN", "A", "H", "BN", "A"], core)],
@@ -60,9 +63,7 @@ def subgates(name, core, out=None):
         }
     if name == "fa_design2":
         return {
-            "inv_bn":  [inverter("B", "BN", core)],
-            "inv_hn":  [inverter("H", "HN", core)],
-            "inv_cin": [inverter("CI", "CIN", core)],
+            **inverters,
             "xor_h":   [block(["B", "A", "H", "B", "A"], ["BN", "A", "H", "BN", "A"], core)],
             "xor_s":   [block(["H", "CI", "S", "H", "CI"], ["HN", "CI", "S", "HN", "CI"], core)],
             "f1_and":  [block(["A", "BN", "AND", None, None], ["VSS", "BN", "AND", "H", "VSS"], core),
