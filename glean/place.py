@@ -356,13 +356,13 @@ class RowCell(Cell):
     def density(self):
         """The density table of the placed channel, before any routing."""
         router, terminals, _ = self.layout()
-        return router.density_table(terminals)
+        return router.channel.density_table(terminals)
 
     def build(self):
         """Route the cell, draw it and return it."""
         rules = self.rules
         router, terminals, shapes = self.layout()
-        self.table = router.density_table(terminals)
+        self.table = router.channel.density_table(terminals)
         self.route = route = router.route(terminals)
         self.add([rect for _, rect in shapes + route.shapes])
 

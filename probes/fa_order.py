@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import dataclasses
+import functools
 import multiprocessing
 import os
 import pathlib
@@ -19,7 +21,7 @@ from glean.describe import beside             # noqa: E402
 from glean.generate import load               # noqa: E402
 from glean.place import Diff, RowCell         # noqa: E402
 from glean.route.cuts import overflow         # noqa: E402
-from glean.route.nets import RouteFailure, RouterError, Settings  # noqa: E402
+from glean.route.nets import RouteFailure, RouterError  # noqa: E402
 
 COMMAND = "python3 probes/fa_order.py"
 
@@ -40,8 +42,14 @@ GENERATORS = {"glean_fa_1": ROOT / "cells" / "glean_fa_1.py",
               "fa_design2": ROOT / "tests" / "cases" / "fa_design2.py"}
 
 
+@functools.cache
 def generator(name):
     return load(str(GENERATORS[name]))
+
+
+@functools.cache
+def pins(name):
+    return beside(str(GENERATORS[name])).signals()
 
 
 def vocabulary(name):
@@ -65,12 +73,11 @@ def placed(name, order, template, tolerant=False):
     module = generator(name)
     settings = module.SETTINGS
     if tolerant:
-        settings = Settings(tries=TRIES, cuts=settings.cuts, sample=settings.sample,
-                            bridge_orders=ORDERS, tolerant=True)
+        settings = dataclasses.replace(settings, tries=TRIES, bridge_orders=ORDERS,
+                                       tolerant=True)
     slots = subgates.slots(name, order, template, module.START, module.CORE,
                            getattr(module, "OUT", None))
-    pins = beside(str(GENERATORS[name])).signals()
-    return RowCell(name, subgates.SITES, slots, module.START, pins, template, settings)
+    return RowCell(name, subgates.SITES, slots, module.START, pins(name), template, settings)
 
 
 def score(name, order, template):

@@ -33,9 +33,6 @@ class Router:
         self.channel = Channel(rules, tracks, metal2_tracks, obstacles, pin_nets, lanes)
         self.settings = settings
 
-    def density_table(self, terminals):
-        return self.channel.density_table(terminals)
-
     def prepare(self, terminals):
         """The channel's nets, straps, constraint edges and columns, with cycles broken."""
         channel = self.channel
@@ -46,9 +43,9 @@ class Router:
                            if t.kind in ("top", "bottom") for along in ("x", "y")})
 
         # single-column nets take a strap and no trunk
-        straps = {net: terminals for net, terminals in grouped.items()
-                  if channel.takes_strap(net, terminals, grouped)}
-        nets = {net: terminals for net, terminals in grouped.items() if net not in straps}
+        straps = {net: members for net, members in grouped.items()
+                  if channel.takes_strap(net, members, grouped)}
+        nets = {net: members for net, members in grouped.items() if net not in straps}
         columns = [t.x for t in terminals]
 
         # doglegs, Metal2 pieces and jumpers break cycles, one net of a cycle at a time
