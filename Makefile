@@ -12,11 +12,18 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 # ----------------------------------------------------------------------
 DRAWN := glean_fill_1 glean_decap_4 glean_tiehl glean_xor2_1 glean_fa_1
 
-TEMPLATE := build/template.json
-GDS      := $(DRAWN:%=build/gds/%.gds)
-LEF      := $(DRAWN:%=build/lef/%.lef)
-LIBRARY  := glean/__init__.py glean/cell.py glean/primitives.py glean/place.py \
-            glean/subgates.py glean/generate.py $(wildcard glean/route/*.py)
+TEMPLATE      := build/template.json
+GDS           := $(DRAWN:%=build/gds/%.gds)
+LEF           := $(DRAWN:%=build/lef/%.lef)
+DESCRIPTIONS  := $(DRAWN:%=cells/%.toml)
+EXTRACTED     := $(DRAWN:%=build/extracted/%.spice)
+VERILOG       := $(DRAWN:%=build/verilog/%.v)
+CORNERS       := typ_1p20V_25C slow_1p08V_125C
+LIBS          := $(CORNERS:%=build/lib/%/glean.lib)
+LIBRARY       := glean/__init__.py glean/cell.py glean/primitives.py glean/place.py \
+                 glean/subgates.py glean/generate.py $(wildcard glean/route/*.py)
+CHARACTERISER := glean/characterise.py glean/liberty.py glean/kitlib.py glean/spice.py \
+                 glean/describe.py signoff/glean.limits.toml
 
 # the kit files that the template reads, so that a changed or missing kit rebuilds or fails
 KIT_FILES := $(shell $(PYTHON) -m glean.template --inputs --pdk-root "$(PDK_ROOT)")
@@ -27,7 +34,7 @@ endif
 .PHONY: all measure views unit probes pending signoff test clean FORCE
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(LEF) measure
+all: $(GDS) $(LEF) $(LIBS) $(VERILOG) measure
 
 # ----------------------------------------------------------------------
 # Template, layout and abstract
@@ -50,10 +57,25 @@ build/lef/%.lef: build/gds/%.gds cells/%.spice cells/%.toml glean/lef.py glean/d
 measure: $(GDS) glean/measure.py
 	$(PYTHON) -m glean.measure $(GDS)
 
+# ----------------------------------------------------------------------
+# Extraction, characterisation and behaviour
+# ----------------------------------------------------------------------
+build/extracted/%.spice: build/gds/%.gds build/lef/%.lef cells/%.spice signoff/glean.toml
+	signoff extract signoff/glean.toml $*
+
+# every cell at every corner in one pool of single-threaded ngspice runs
+$(LIBS) &: $(EXTRACTED) $(LEF) $(DESCRIPTIONS) $(CHARACTERISER)
+	$(PYTHON) -m glean.characterise --limits signoff/glean.limits.toml $(DESCRIPTIONS)
+
+$(VERILOG) &: build/lib/typ_1p20V_25C/glean.lib $(DESCRIPTIONS) glean/verilog.py glean/describe.py
+	$(PYTHON) -m glean.verilog build/lib/typ_1p20V_25C/glean.lib build/verilog $(DESCRIPTIONS)
+
 # committed views are refreshed only on request, so that the rebuilt
 # check compares them with a fresh build
 views: all
 	cp $(LEF) lef/
+	$(foreach corner,$(CORNERS),mkdir -p lib/$(corner) && cp build/lib/$(corner)/glean.lib lib/$(corner)/;)
+	cp $(VERILOG) verilog/
 
 # ----------------------------------------------------------------------
 # Test cases, drawn and extracted like cells

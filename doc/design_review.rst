@@ -30,12 +30,12 @@ The findings of the first review are given in the following table.
      - The 2T GDI carry mux of the published Design 2 adder passes a threshold-dropped level at (A, B, CI) = (0, 0, 1) and (1, 1, 0), so CO creeps for microseconds and the A and B to CO arcs cannot be characterised.
      - high
      - glean_fa_1 makes the carry mux a transmission-gate pair, with output inverters on S and CO (28 devices). The published 22-device adder becomes a test case that must miss the swing bound in those two states.
-     - The schematic's logic settles within 0.001 % of each rail in all 8 states at both corners (reports/probe_fa_inputs.md). glean_fa_1 is drawn with the transmission-gate carry mux and both output inverters, and passes signoff's drc, lvs (28 devices and 7 ports match), pex, lef, abutment and original in CI. The 22-device adder is drawn as the test case fa_design2, which passes signoff's drc and lvs in ``make cases``, where ``signoff extract`` writes its netlist. Pending until the swing bench and the characteriser exist: ``glean:spec:swing_fa_co``, ``glean:spec:swing_fa_s``, ``glean:logic:glean_fa_1/*``, ``glean:arcs`` and ``case:fa_design2``.
+     - The schematic's logic settles within 0.001 % of each rail in all 8 states at both corners (reports/probe_fa_inputs.md). glean_fa_1 is drawn with the transmission-gate carry mux and both output inverters, and passes signoff's drc, lvs (28 devices and 7 ports match), pex, lef, abutment and original in CI. The 22-device adder is drawn as the test case fa_design2, which passes signoff's drc and lvs in ``make cases``, where ``signoff extract`` writes its netlist. The characteriser takes every arc of glean_fa_1, the A and B to CO arcs among them, from its extracted netlist at both corners, and signoff's logic, liberty and arcs checks pass on it in CI. Pending until the swing bench exists: ``glean:spec:swing_fa_co``, ``glean:spec:swing_fa_s`` and ``case:fa_design2``.
    * - R2
      - A diffusion input's charge over swing grows with the output load, so a pin capacitance taken at the largest load fails signoff's arcs check.
      - high
      - Pin capacitance is charge over swing at the lightest grid load. The datasheet states the load-dependent input charge.
-     - Pending until the characteriser exists: ``glean:arcs``, ``part:characteriser`` and ``study:chain``. Case 1 of section 3 adds to this finding.
+     - The characteriser takes pin capacitance at the lightest grid load, and signoff's arcs check (its capacitance items) passes on every diffusion input of glean_xor2_1 and glean_fa_1 at both corners in CI. The load-dependent input charge and its effect in a path are pending as ``glean:spec:inputs_xor2_charge``, ``glean:spec:inputs_fa_charge`` and ``glean:spec:chain_sta``. Case 1 of section 3 adds to this finding.
    * - R3
      - At kit device sizes only one Metal1 track is free between the diffusions, and the adder needs four to five trunks.
      - high
@@ -49,8 +49,8 @@ The findings of the first review are given in the following table.
    * - R5
      - Views written straight into the committed folders make each rebuilt pair name one file twice.
      - high
-     - Views are written into build/, and ``make views`` alone copies them into lef/. ``make test`` never copies.
-     - signoff's rebuilt check on every CI run, which compares lef/ with build/lef/ for the three drawn cells.
+     - Views are written into build/, and ``make views`` alone copies them into lef/, lib/ and verilog/. ``make test`` never copies.
+     - signoff's rebuilt check on every CI run, which compares lef/, lib/ and verilog/ with build/lef/, build/lib/ and build/verilog/ for the five drawn cells.
    * - R6
      - The platform's track file gives Metal1 a 0.48 um and Metal2 a 0.42 um pitch, the reverse of the technology LEF, and the core origin is off the site grid.
      - medium
@@ -98,7 +98,7 @@ The cases and their state are given in the following table.
    * - 3
      - Internal energy taken as supply charge less the load's CV2 goes negative when the load is charged through an input.
      - yes
-     - Fixed by the output inverter, which charges the load from the cell's supply. The same formula gave -429.9 fJ on the unbuffered form and +4.681 fJ on glean_xor2_1 at 300 fF (tt). The suggested fix of adding the charge delivered through inputs is not taken, because signoff's arcs check compares the supply definition (finding R13). Pending as ``review:internal_energy`` with ``part:characteriser``.
+     - Fixed by the output inverter, which charges the load from the cell's supply. The same formula gave -429.9 fJ on the unbuffered form and +4.681 fJ on glean_xor2_1 at 300 fF (tt). The suggested fix of adding the charge delivered through inputs is not taken, because signoff's arcs check compares the supply definition (finding R13). The characteriser writes internal energy in the supply definition, and signoff's arcs check passes its energy items on glean_xor2_1 and glean_fa_1 at both corners in CI. The energy that static inputs deliver is pending as ``review:internal_energy`` until the inputs bench exists.
    * - 4
      - The spare cell has no input pins, so no metal-only change can use its gates.
      - not simulated
@@ -132,7 +132,7 @@ The findings S1 to S4 and R10 to R14 came from the second review and from checki
      - Internal energy goes negative when an input charges the load.
      - high
      - The output inverter charges the load from the supply.
-     - The probe above (case 3). signoff's arcs check and the inputs bench's energy figure are pending with ``part:characteriser`` and ``glean:arcs``.
+     - The probe above (case 3), and signoff's arcs check, whose energy items pass on glean_xor2_1 and glean_fa_1 at both corners in CI. The inputs bench's energy figure is pending as ``review:internal_energy``.
    * - S4
      - The spare cell's gates cannot be reached by a repair.
      - medium
@@ -157,7 +157,7 @@ The findings S1 to S4 and R10 to R14 came from the second review and from checki
      - The plan's energy definition differed from the one signoff's arcs check compares.
      - medium
      - Liberty uses the supply definition, and the inputs bench states the energy that static inputs deliver.
-     - Pending with ``part:characteriser``, ``glean:arcs`` and the inputs bench rows.
+     - The Liberty internal energy is that the supply delivers, less leakage and the charge that the supply puts on the load (glean/tables.py, with a hand figure on an ideal-switch cell in ``tests/test_characterise.py``), and signoff's arcs check passes its energy items in CI. The inputs bench rows and ``review:internal_energy`` are pending.
    * - R14
      - A locked row pending under a project key makes signoff fail.
      - medium

@@ -268,15 +268,20 @@ def beside(generator):
     return load(os.path.splitext(generator)[0] + ".toml")
 
 
-def load(path):
-    """The validated description in a cell's .toml file."""
+def read_toml(path, error, what):
+    """The table of a TOML file, or error naming the file and what it should hold."""
     try:
         with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except OSError as error:
-        raise DescriptionError(f"{path}: cannot read the description ({error.strerror})") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DescriptionError(f"{path}: not a TOML description ({error})") from None
+            return tomllib.load(handle)
+    except OSError as reason:
+        raise error(f"{path}: cannot read the {what} ({reason.strerror})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as reason:
+        raise error(f"{path}: not a TOML {what} ({reason})") from None
+
+
+def load(path):
+    """The validated description in a cell's .toml file."""
+    table = read_toml(path, DescriptionError, "description")
 
     check_keys(path, "the description", table, KEYS)
     name = word(path, "name", table["name"], NAME)

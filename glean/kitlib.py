@@ -32,6 +32,11 @@ def typical_liberty(kit):
     """The kit's typical Liberty, 1.20 V and 25 C, under the kit folder (ihp-sg13g2)."""
     return os.path.join(kit, STDCELL_LIBERTY, TYPICAL_LIBERTY)
 
+
+def corner_liberty(kit, corner):
+    """The kit's Liberty of a corner named as the kit names it (slow_1p08V_125C)."""
+    return os.path.join(kit, STDCELL_LIBERTY, f"sg13g2_stdcell_{corner}.lib")
+
 # ----------------------------------------------------------------------
 # Values and units
 # ----------------------------------------------------------------------
@@ -87,23 +92,28 @@ def numbers(path, values, unit, where):
 # Cells, pins and arcs
 # ----------------------------------------------------------------------
 
-def read_library(path, name):
-    """The library group of a Liberty file, parsed with only the cell name kept."""
+def unquoted(name):
+    return text(name).strip().strip('"')
+
+
+def read_library(path, names):
+    """The library group of a Liberty file, parsed with only the named cells kept."""
     try:
         with open(path, encoding="utf-8") as handle:
             data = handle.read()
     except FileNotFoundError:
         raise KitLibError(f"{path}: no such Liberty file") from None
     except (OSError, UnicodeDecodeError) as error:
-        raise KitLibError(f"{path}: cannot read ({error})") from None
+        raise KitLibError(f"{path}: cannot read the Liberty file ({error})") from None
     parser = LibertyParser()
-    parser.set_cell_name_filter(lambda cell: cell == name)
+    parser.set_cell_name_filter(lambda cell: unquoted(cell) in names)
     try:
         library = parser.parse_liberty(data)
     except LibertyParserError as error:
         raise KitLibError(f"{path}: not a readable Liberty file ({error})") from None
-    if library.group_name != "library":
-        raise KitLibError(f"{path}: the top group is {library.group_name}, not library")
+    if library is None or library.group_name != "library":
+        top = "none" if library is None else library.group_name
+        raise KitLibError(f"{path}: the top group is {top}, not library")
     return library
 
 
@@ -160,7 +170,7 @@ def read_cell(path, name, arcs=(), pins=()):
     """One kit cell of a Liberty file: the capacitance in farads of each pin that gives
     one, which every pin in pins must, and for each (related pin, output pin) in arcs
     the Arc of its index grids and tables."""
-    library = read_library(path, name)
+    library = read_library(path, {name})
     units   = header_units(path, library)
     cell    = find_group(path, library, "cell", name, "the library")
 
@@ -177,3 +187,39 @@ def read_cell(path, name, arcs=(), pins=()):
 
     found = {(related, pin): read_arc(path, cell, related, pin, units) for related, pin in arcs}
     return KitCell(name, capacitance, found)
+
+# ----------------------------------------------------------------------
+# Library header
+# ----------------------------------------------------------------------
+
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall",
+              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+              "slew_derate_from_library")
+
+
+def read_header(path, templates):
+    """The thresholds of a Liberty file, each a float, and for each named table
+    template its index lists, index_1 in seconds and index_2 (where it has one) in farads."""
+    library = read_library(path, ())
+    seconds, farads = header_units(path, library)
+
+    thresholds = {}
+    for key in THRESHOLDS:
+        word = text(attribute(path, library, key, "the library"))
+        thresholds[key] = number(path, word, decimal.Decimal(1), f"the library's {key}")
+
+    found = {}
+    for name in templates:
+        groups = [group for kind in ("lu_table_template", "power_lut_template")
+                  for group in library.get_groups(kind, name)]
+        if len(groups) != 1:
+            raise KitLibError(f"{path}: the library has {len(groups)} templates {name}, not one")
+        where = f"template {name}"
+        first = numbers(path, attribute(path, groups[0], "index_1", where), seconds, where)
+        second = ()
+        if groups[0].get_attributes("index_2"):
+            second = numbers(path, attribute(path, groups[0], "index_2", where), farads, where)[0]
+        found[name] = (first[0], second)
+    return thresholds, found

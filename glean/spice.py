@@ -113,6 +113,11 @@ def simulate(kit, runs, name, text, measures):
     return read_measures(name, run_deck(kit, runs, name, text), measures)
 
 
+def workers():
+    """One worker for each processor this process may run on, as nproc counts them."""
+    return len(os.sched_getaffinity(0))
+
+
 def simulate_all(kit, runs, decks):
     """The measures of every deck by its name, from a pool of one worker per processor."""
     names = [deck.name for deck in decks]
@@ -121,7 +126,7 @@ def simulate_all(kit, runs, decks):
         raise SpiceError("two decks share a name: deck " + ", deck ".join(shared))
 
     # one single-threaded ngspice process for each deck
-    with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
         results = pool.map(lambda deck: simulate(kit, runs, deck.name, deck.text,
                                                  deck.measures), decks)
         return dict(zip(names, results))

@@ -116,7 +116,7 @@ def test_every_deck_in_its_folder(tmp_path, monkeypatch):
     values = spice.simulate_all(KIT, runs, decks)
 
     assert values == {"one": {"settled": 0.5}, "two": {"settled": 0.5}}
-    assert workers == [os.cpu_count()]
+    assert workers == [len(os.sched_getaffinity(0))]
     for name in ("one", "two"):
         assert (runs / name / "arguments").read_text() == f"-b -o {name}.log {name}.cir\n"
         assert (runs / name / "environment").read_text() == \

@@ -8,10 +8,10 @@ The library is built and tested with the two commands in the following table, ru
 
 | command | what it does |
 |---|---|
-| `make` | reads the template from the kit and builds every view of the library from source into build/ |
+| `make` | reads the template from the kit and builds every view of the library from source into build/: GDS, LEF, the netlists that `signoff extract` writes, Liberty at both corners and the Verilog models |
 | `make test` | builds, runs the unit tests and the probes, draws and extracts the test cases, prints the open items of signoff/pending and ends with `signoff run signoff/glean.toml` |
 
-`make views` copies the views just built into the committed folders (lef/). CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
+`make views` copies the views just built into the committed folders (lef/, lib/ and verilog/). CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
 
 ## 2 Tools
 
@@ -22,7 +22,8 @@ The project needs the tools in the following table on the machine.
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, originality, models and specification rows |
 | IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | the template, the DRC deck and the device models |
 | KLayout with its Python module, gdstk, liberty-parser, pytest, GNU make | layout, abstracts, kit Liberty figures and tests (.ci/run installs the Python packages) |
-| ngspice | the probes, through glean/spice.py |
+| ngspice | the characteriser and the probes, through glean/spice.py |
+| Icarus Verilog | the tests of the Verilog models |
 
 Only the last line of `signoff run` says whether the library is signed off, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints on every run.
 
@@ -79,16 +80,54 @@ Each generator (cells/CELL.py, tests/cases/NAME.py) offers one `draw(template)` 
 
 Each cell has a description (cells/CELL.toml, and tests/cases/NAME.toml for a test case) that gives its ports in order with their direction and use, the function of each output as a Liberty expression, and the inputs that reach source or drain diffusion. glean/describe.py reads it, and a row cell's router takes its signal pins from it. `python3 -m glean.lef GDS SCHEMATIC DESCRIPTION OUT` writes the LEF with the directions and uses of the description, and fails, naming the file that holds the fault, where the schematic's `.subckt` line and its `*.PININFO` line disagree, where the schematic and the description disagree on a port or a direction, or where an input's diffusion in the layout disagrees with the description.
 
-## 6 Repository
+## 6 Characterisation and models
+
+Every cell is characterised on the netlist that `signoff extract signoff/glean.toml CELL` writes into build/extracted/, with the kit's ngspice models and OSDI set-up, at each corner of the locked limits (typ_1p20V_25C and slow_1p08V_125C). `python3 -m glean.characterise --limits signoff/glean.limits.toml cells/CELL.toml ...` writes build/lib/CORNER/glean.lib, and `python3 -m glean.verilog build/lib/typ_1p20V_25C/glean.lib build/verilog cells/CELL.toml ...` writes one behaviour model a cell from the typical Liberty. `make` runs both.
+
+The method is summarised in the following table.
+
+| item | how it is taken |
+|---|---|
+| grid | TIMING_DELAY_7x7ds1 and POWER_7x7ds1 of the kit's Liberty of the same corner (7 slews by 7 loads), with the kit's thresholds |
+| input edge | a straight ramp whose 20 % to 80 % time is the table's slew, starting from the DC solution of the state before it |
+| delay, slew | 50 % of the input to the last 50 % crossing of the output, and the output's last 20 % and 80 % crossings |
+| side states | every state of the other inputs in which the input moves an output, each a timing group with `when`; a group without `when` takes, at each grid point and for each output edge, the slowest state's delay and that state's slew |
+| end of a run | the input ramp is over, every output that moves lies within 0.5 % of VDD of its rail, and the currents of VDD and of the input are both below 1 uA, or 50 ns pass, which is an error |
+| internal energy | the energy that VDD delivers, less leakage and the charge that VDD put on the load times VDD, shared equally by the outputs that move together (S and CO of glean_fa_1); the group without `when` takes the state whose rise and fall delays add up to the most |
+| pin capacitance | charge over swing of the input's source at the lightest grid load, the mean over every slew and state, for each edge |
+| leakage | the power that every source delivers in each static input state, and its mean |
+| max_capacitance | the largest grid load at which every slew of the output stays within the grid |
+| fill and decap | area, leakage, `is_filler_cell` or `is_decap_cell` (a cell with no signal pin and no device is a filler) |
+
+Each input that reaches source or drain diffusion carries `glean_diffusion_input : true`, a pin attribute that the library declares with `define`. A cell in which an input toggles no output in some state (glean_and2_1, for one) is refused for now, because the energy of such a toggle has no table here yet.
+
+Each grid point of an input's rising and falling edge in one state is one transient with a time step of at most 10 ps, and all 98 of them run in one ngspice process, in its own folder under build/char/CORNER/CELL/. A pool of one worker a processor (`nproc`) runs the processes, each with one ngspice thread, the largest cells first, and prints a line as each cell is done at each corner. A run that fails, a measure that is missing or does not read as a number, or an output that does not settle stops the cell with a message that names the deck and the arc, and no Liberty is written. The five cells at both corners took 379 s on two processors (`taskset -c 0,1 python3 -m glean.characterise ...`, 2 workers) and 129 s on eight, and CI prints the time of its own run. Two runs give the same Liberty byte for byte.
+
+The Verilog models take their port order from the descriptions and their functions from the Liberty, and fail where the two disagree. Each `specify` path is one timing group of the Liberty, `if` for a group with `when` and `ifnone` for the one without, and its delays are cell_rise and cell_fall at the second slew and the second load of that group's tables.
+
+glean_fill_1 and glean_decap_4 have no logic, so the decap bench (benches/decap.sp) measures the capacitance between the rails (small-signal at 1 MHz) and the leakage of both, beside sg13g2_decap_4 and sg13g2_fill_1 in the same run. Its rows bound glean_decap_4's capacitance at no less than the kit cell's and its leakage at no more, and glean_fill_1's leakage at 1 pW. The following table gives the figures of `signoff sim signoff/glean.toml decap` at each corner.
+
+| figure | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| glean_decap_4 capacitance | 26.4 fF | 25.2 fF |
+| sg13g2_decap_4 capacitance | 18.0 fF | 17.2 fF |
+| glean_decap_4 leakage | 653 pW | 159 pW |
+| sg13g2_decap_4 leakage | 393 pW | 97.7 pW |
+| glean_fill_1 capacitance | 0.060 fF | 0.060 fF |
+
+glean_decap_4 therefore misses its leakage row, which is pending. Note that its capacitance falls to 11.3 fF at 1 GHz at typ, because each gate is held through the other device's channel, while the kit cell's stays at 18.0 fF.
+
+## 7 Repository
 
 The folders are listed in the following table.
 
 | path | contents |
 |---|---|
-| glean/ | template reader, drawing primitives, row-cell frame, device placement, the adders' sub-gates, the generator driver, the description reader, LEF writer, the ngspice deck runner (spice.py) and the kit Liberty reader (kitlib.py) |
+| glean/ | template reader, drawing primitives, row-cell frame, device placement, the adders' sub-gates, the generator driver, the description reader, LEF writer, the ngspice deck runner (spice.py), the kit Liberty reader (kitlib.py), the characteriser (characterise.py), the Liberty writer (liberty.py) and the Verilog writer (verilog.py) |
 | glean/route/ | the channel router, one module a phase |
 | cells/ | one generator (CELL.py), one description (CELL.toml) and one schematic written apart from the layout (CELL.spice) for each cell |
-| lef/, verilog/ | committed views |
+| lef/, lib/, verilog/ | committed views: LEF, Liberty at each corner (lib/CORNER/glean.lib) and Verilog |
+| benches/ | ngspice decks that signoff runs as [[bench]] entries (decap.sp) |
 | signoff/ | glean.toml, the locked glean.limits.toml and the pending list |
 | tests/ | unit tests; tests/cases/ holds inputs the project writes, among them the test cases gdi_xor2 (the plain 2T GDI XOR), xor4t_out (the 4T XOR with its output on the pass network) and fa_design2 (the published 22-device Design 2 adder), which `make cases` draws and `signoff extract signoff/cases.toml` extracts into build/extracted/ |
 | doc/ | design_review.rst, the project's table of review findings |
