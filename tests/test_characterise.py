@@ -68,6 +68,19 @@ def test_delay_slew_charge_and_energy_of_an_rc_cell(tmp_path):
     assert abs(down) < 0.01 * C_OUT * 1.2 ** 2
 
 
+def test_leakage_counts_every_source_in_each_state(tmp_path):
+    cell = describe.load(CASES / "rc_cell.toml")
+    netlist = CASES / "rc_cell_leaky.spice"
+    text = decks.leakage_deck(cell, rc_setup(), netlist, characterise.netlist_ports(netlist, cell))
+    lines = spice.run_deck(spice.kit_folder(), tmp_path, "leakage", text)
+    names = decks.leakage_names(cell)
+    values = decks.read_values("leakage", lines, names, names.get)
+
+    # 12 Mohm across the rails, and 24 Mohm from A to VSS that A's source feeds when high
+    assert values["p_0"] == pytest.approx(1.2 ** 2 / 12e6, rel=0.001)
+    assert values["p_1"] == pytest.approx(1.2 ** 2 / 12e6 + 1.2 ** 2 / 24e6, rel=0.001)
+
+
 def test_an_output_that_never_crosses_half_names_the_arc(tmp_path):
     with pytest.raises(CharacteriseError) as caught:
         run_sweep(tmp_path, CASES / "rc_cell_stuck.spice", rc_setup())

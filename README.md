@@ -101,7 +101,7 @@ The method is summarised in the following table.
 
 Each input that reaches source or drain diffusion carries `glean_diffusion_input : true`, a pin attribute that the library declares with `define`. A cell in which an input toggles no output in some state (glean_and2_1, for one) is refused for now, because the energy of such a toggle has no table here yet.
 
-Each grid point of an input's rising and falling edge in one state is one transient with a time step of at most 10 ps, and all 98 of them run in one ngspice process, in its own folder under build/char/CORNER/CELL/. A pool of one worker a processor (`nproc`) runs the processes, each with one ngspice thread, the largest cells first, and prints a line as each cell is done at each corner. A run that fails, a measure that is missing or does not read as a number, or an output that does not settle stops the cell with a message that names the deck and the arc, and no Liberty is written. The five cells at both corners took 379 s on two processors (`taskset -c 0,1 python3 -m glean.characterise ...`, 2 workers) and 129 s on eight, and CI prints the time of its own run. Two runs give the same Liberty byte for byte.
+Each grid point of an input's rising and falling edge in one state is one transient with a time step of at most 10 ps, and all 98 of them run in one ngspice process, in its own folder under build/char/CORNER/CELL/. A pool of one worker a processor (`nproc`) runs the processes, each with one ngspice thread, the largest cells first, and prints a line as each cell is done at each corner. A run that fails, a measure that is missing or does not read as a number, or an output that does not settle stops the cell with a message that names the deck and the arc, and no Liberty is written. The five cells at both corners took 379 s on two processors (`taskset -c 0,1 python3 -m glean.characterise ...`, 2 workers) and 129 s on eight, and CI prints the time of its own run. Two runs give the same Liberty byte for byte. In `make test` on a clean clone, signoff's logic, liberty and arcs checks pass on every item of glean_tiehl, glean_xor2_1 and glean_fa_1 at both corners, and its rebuilt check finds lib/ and verilog/ equal to the views just built.
 
 The Verilog models take their port order from the descriptions and their functions from the Liberty, and fail where the two disagree. Each `specify` path is one timing group of the Liberty, `if` for a group with `when` and `ifnone` for the one without, and its delays are cell_rise and cell_fall at the second slew and the second load of that group's tables.
 
