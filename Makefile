@@ -18,18 +18,24 @@ LEF           := $(DRAWN:%=build/lef/%.lef)
 DESCRIPTIONS  := $(DRAWN:%=cells/%.toml)
 EXTRACTED     := $(DRAWN:%=build/extracted/%.spice)
 VERILOG       := $(DRAWN:%=build/verilog/%.v)
-CORNERS       := typ_1p20V_25C slow_1p08V_125C
-LIBS          := $(CORNERS:%=build/lib/%/glean.lib)
+LIBS           = $(CORNERS:%=build/lib/%/glean.lib)
 LIBRARY       := glean/__init__.py glean/cell.py glean/primitives.py glean/place.py \
                  glean/subgates.py glean/generate.py $(wildcard glean/route/*.py)
-CHARACTERISER := glean/characterise.py glean/liberty.py glean/kitlib.py glean/spice.py \
-                 glean/describe.py signoff/glean.limits.toml
+CHARACTERISER := glean/characterise.py glean/decks.py glean/tables.py glean/liberty.py \
+                 glean/kitlib.py glean/spice.py glean/describe.py signoff/glean.limits.toml
 
 # the kit files that the template reads, so that a changed or missing kit rebuilds or fails
 KIT_FILES := $(shell $(PYTHON) -m glean.template --inputs --pdk-root "$(PDK_ROOT)")
 ifeq ($(KIT_FILES),)
 $(error cannot list the kit files that glean/template.py reads)
 endif
+
+# the corners of the locked limits, and the kit's Liberty of each, whose grid the tables take
+CORNERS := $(shell $(PYTHON) -m glean.characterise --limits signoff/glean.limits.toml --corners)
+ifeq ($(CORNERS),)
+$(error cannot read the corners of signoff/glean.limits.toml)
+endif
+KIT_LIBS := $(CORNERS:%=$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_%.lib)
 
 .PHONY: all measure views unit probes pending signoff test clean FORCE
 .DELETE_ON_ERROR:
@@ -64,10 +70,11 @@ build/extracted/%.spice: build/gds/%.gds build/lef/%.lef cells/%.spice signoff/g
 	signoff extract signoff/glean.toml $*
 
 # every cell at every corner in one pool of single-threaded ngspice runs
-$(LIBS) &: $(EXTRACTED) $(LEF) $(DESCRIPTIONS) $(CHARACTERISER)
+$(LIBS) &: $(EXTRACTED) $(LEF) $(DESCRIPTIONS) $(CHARACTERISER) $(KIT_LIBS)
 	$(PYTHON) -m glean.characterise --limits signoff/glean.limits.toml $(DESCRIPTIONS)
 
-$(VERILOG) &: build/lib/typ_1p20V_25C/glean.lib $(DESCRIPTIONS) glean/verilog.py glean/describe.py
+$(VERILOG) &: build/lib/typ_1p20V_25C/glean.lib $(DESCRIPTIONS) glean/verilog.py glean/describe.py \
+              glean/kitlib.py
 	$(PYTHON) -m glean.verilog build/lib/typ_1p20V_25C/glean.lib build/verilog $(DESCRIPTIONS)
 
 # committed views are refreshed only on request, so that the rebuilt

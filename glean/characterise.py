@@ -16,7 +16,7 @@ import klayout.db as db
 from glean import describe, kitlib, liberty, spice
 from glean.decks import (CharacteriseError, Corner, Setup, leakage_deck, leakage_names,
                          read_values, states, sweep_deck, sweep_names, sweeps)
-from glean.tables import cell_model, sweep_points
+from glean.tables import Leakage, cell_model, sweep_points
 
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
@@ -28,19 +28,30 @@ POWER_TEMPLATE = "POWER_7x7ds1"
 def read_corners(path):
     """The [[corner]] tables of a limits file, each with name, process, vdd and temp."""
     table = describe.read_toml(path, CharacteriseError, "limits")
+    entries = table.get("corner", [])
+    if not isinstance(entries, list) or not entries:
+        raise CharacteriseError(f"{path}: no [[corner]] is given")
 
     corners = []
-    for entry in table.get("corner", []):
+    for number, entry in enumerate(entries, 1):
+        if not isinstance(entry, dict):
+            raise CharacteriseError(f"{path}: corner {number} is not a table")
         missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
         if missing:
-            raise CharacteriseError(f"{path}: a corner lacks {', '.join(missing)}")
-        if not isinstance(entry["vdd"], (int, float)) or entry["vdd"] <= 0:
+            raise CharacteriseError(f"{path}: corner {number} lacks {', '.join(missing)}")
+        for key in ("name", "process"):
+            if not isinstance(entry[key], str) or not entry[key]:
+                raise CharacteriseError(f"{path}: corner {number} has {key} {entry[key]!r}")
+        for key in ("vdd", "temp"):
+            if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
+                raise CharacteriseError(f"{path}: corner {entry['name']} has {key} "
+                                        f"{entry[key]!r}, which is no number")
+        if entry["vdd"] <= 0:
             raise CharacteriseError(f"{path}: corner {entry['name']} has vdd {entry['vdd']!r}")
-        corners.append(Corner(str(entry["name"]), str(entry["process"]),
-                              float(entry["vdd"]), float(entry["temp"])))
-    if not corners:
-        raise CharacteriseError(f"{path}: no [[corner]] is given")
+        corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                              float(entry["temp"])))
     return corners
+
 
 def kit_setup(kit, corner):
     path = kitlib.corner_liberty(kit, corner.name)
@@ -159,6 +170,9 @@ def run_job(kit, runs, job):
     try:
         lines = spice.run_deck(kit, folder, job.name, job.text)
     except spice.SpiceError as error:
+        reason = str(error).removeprefix(f"deck {job.name}: ")
+        raise CharacteriseError(f"deck {deck}: {reason}") from None
+    except OSError as error:
         raise CharacteriseError(f"deck {deck}: {error}") from None
     values = read_values(deck, lines, job.names, job.names.get)
     if job.sweep is None:
@@ -169,11 +183,14 @@ def run_job(kit, runs, job):
 def assemble(cell, setup, done):
     """The cell's model at one corner from the results of its jobs."""
     description = cell.description
-    leakage = {tuple(sorted(state)): done["leakage"][f"p_{number}"]
+    leakage = {tuple(sorted(state)): Leakage(done["leakage"][f"p_{number}"],
+                                             done["leakage"][f"l_{number}"])
                for number, state in enumerate(states(description))}
     kind = kind_of(description, cell.netlist)
     if kind:
-        return liberty.CellModel(description.name, cell.area, list(leakage.items()), [], [], kind)
+        return liberty.CellModel(description.name, cell.area,
+                                 [(state, watts.total) for state, watts in leakage.items()],
+                                 [], [], kind)
     results = [(sweep, done[sweep]) for sweep in sweeps(description)]
     return cell_model(description, setup, results, leakage, cell.area)
 
@@ -195,34 +212,44 @@ def characterise(cells, setups, runs, workers, report=progress):
     runs_of = collections.Counter(job.key for job in jobs)
     pending = collections.Counter(runs_of)
     done = collections.defaultdict(dict)
-    failed = {}
+    failed = collections.defaultdict(list)
     models = collections.defaultdict(list)
     start = time.monotonic()
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run_job, kit, runs, job): job for job in jobs}
+        futures = {pool.submit(run_job, kit, runs, job): (number, job)
+                   for number, job in enumerate(jobs)}
         for future in concurrent.futures.as_completed(futures):
-            job = futures[future]
-            try:
-                done[job.key]["leakage" if job.sweep is None else job.sweep] = future.result()
-            except CharacteriseError as error:
-                failed.setdefault(job.key, str(error))
-            pending[job.key] -= 1
+            number, job = futures[future]
+            if future.cancelled():
+                pending[job.key] -= 1
+            else:
+                try:
+                    done[job.key]["leakage" if job.sweep is None else job.sweep] = future.result()
+                except CharacteriseError as error:
+                    # a failed run stops its cell: runs of it not yet started are dropped
+                    failed[job.key].append((number, str(error)))
+                    for other, (_, queued) in futures.items():
+                        if queued.key == job.key:
+                            other.cancel()
+                pending[job.key] -= 1
             if pending[job.key]:
                 continue
 
             name, corner = job.key
-            if job.key not in failed:
+            if not failed[job.key]:
                 try:
                     models[corner].append(assemble(job.cell, job.setup, done[job.key]))
                 except CharacteriseError as error:
-                    failed[job.key] = f"{name} at {corner}: {error}"
-            status = "failed" if job.key in failed else "done"
+                    failed[job.key].append((len(jobs), f"{name} at {corner}: {error}"))
+            status = "failed" if failed[job.key] else "done"
             report(f"characterise: {name} at {corner} {status}, {runs_of[job.key]} runs, "
                    f"{time.monotonic() - start:.0f} s since the start")
 
-    if failed:
-        raise CharacteriseError("\n".join(failed[key] for key in sorted(failed)))
+    # the first failure of each cell in the order of the plan
+    messages = [min(failed[key])[1] for key in sorted(failed) if failed[key]]
+    if messages:
+        raise CharacteriseError("\n".join(messages))
     return models
 
 # ----------------------------------------------------------------------
@@ -233,8 +260,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m glean.characterise",
                                      description="Characterise extracted GLEAN cells into "
                                                  "Liberty at every corner of a limits file.")
-    parser.add_argument("descriptions", nargs="+", help="cells/CELL.toml of each cell")
+    parser.add_argument("descriptions", nargs="*", help="cells/CELL.toml of each cell")
     parser.add_argument("--limits", required=True, help="the limits file that gives the corners")
+    parser.add_argument("--corners", action="store_true",
+                        help="print the names of the limits file's corners and stop")
     parser.add_argument("--extracted", default="build/extracted",
                         help="folder of CELL.spice from signoff extract")
     parser.add_argument("--lef", default="build/lef", help="folder of CELL.lef")
@@ -245,14 +274,23 @@ def main(argv=None):
 
     start = time.monotonic()
     try:
+        corners = read_corners(arguments.limits)
+        if arguments.corners:
+            print(" ".join(corner.name for corner in corners))
+            return 0
+        if not arguments.descriptions:
+            raise CharacteriseError("no cell description is given")
         if arguments.workers < 1:
             raise CharacteriseError(f"--workers {arguments.workers} is less than one")
-        corners = read_corners(arguments.limits)
         kit = spice.kit_folder()
         setups = [kit_setup(kit, corner) for corner in corners]
+        descriptions = [describe.load(path) for path in arguments.descriptions]
+        names = [description.name for description in descriptions]
+        for description in descriptions:
+            if names.count(description.name) > 1:
+                raise CharacteriseError(f"{description.path}: {description.name} is given twice")
         cells = []
-        for path in arguments.descriptions:
-            description = describe.load(path)
+        for description in descriptions:
             netlist = pathlib.Path(arguments.extracted) / f"{description.name}.spice"
             ports = netlist_ports(netlist, description)
             area = lef_area(pathlib.Path(arguments.lef) / f"{description.name}.lef",

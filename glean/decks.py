@@ -9,12 +9,14 @@ import re
 
 from glean import describe, spice
 
-TIME_STEP = "10p"
-START     = 20e-12
-SETTLE    = 0.005
-QUIET     = 1e-6
-LIMIT     = 50e-9
-EDGES     = ("rise", "fall")
+STEP       = 10e-12
+LIGHT_STEP = 2e-12
+LIGHT_LOAD = 10e-15
+START      = 20e-12
+SETTLE     = 0.005
+QUIET      = 1e-6
+LIMIT      = 50e-9
+EDGES      = ("rise", "fall")
 
 
 class CharacteriseError(Exception):
@@ -52,6 +54,18 @@ class Setup:
 
     def level(self, kind, edge):
         return self.corner.vdd * self.thresholds[f"{kind}_pct_{edge}"] / 100
+
+    def step(self, load):
+        """The largest time step. Under a light load the output's edge lasts only tens
+        of ps, and a 10 ps step puts its slew 2 ps high, so the step is 2 ps there."""
+        return LIGHT_STEP if load < LIGHT_LOAD else STEP
+
+    def stop(self, slew, edge):
+        """The time at which a run that has not settled ends."""
+        return START + self.ramp(slew, edge) + LIMIT
+
+    def at(self, i, j):
+        return f"at slew {self.slews[i] * 1e9:g} ns and load {self.loads[j] * 1e12:g} pF"
 
 # ----------------------------------------------------------------------
 # Cells and the states that make an output sensitive
@@ -109,22 +123,18 @@ def node(description, port):
 
 
 def circuit(description, setup, netlist, ports, title):
-    """Title, models, the cell, its supplies and a DC source on every input."""
-    kit = spice.kit_folder()
-    models = kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-    uses = description.uses()
+    """The kit's header, the cell and its supplies."""
+    uses = list(description.uses().values())
     for use in ("power", "ground"):
-        if list(uses.values()).count(use) != 1:
-            raise CharacteriseError(f"{description.name}: {list(uses.values()).count(use)} "
-                                    f"{use} ports, and one is supplied")
-    lines = [f"* {title}",
-             f".lib {models} {setup.corner.section}",
-             f".include {pathlib.Path(netlist).resolve()}",
-             f".temp {setup.corner.temperature:g}",
-             f"vvdd vdd 0 {setup.corner.vdd:g}",
-             "vvss vss 0 0",
-             f"xdut {' '.join(node(description, port) for port in ports)} {description.name}"]
-    return lines
+        if uses.count(use) != 1:
+            raise CharacteriseError(f"{description.name}: {uses.count(use)} {use} ports, "
+                                    "and one is supplied")
+    header = spice.deck_header(title, spice.kit_folder(), setup.corner)
+    return header.splitlines() + [
+        f".include {pathlib.Path(netlist).resolve()}",
+        f"vvdd vdd 0 {setup.corner.vdd:g}",
+        "vvss vss 0 0",
+        f"xdut {' '.join(node(description, port) for port in ports)} {description.name}"]
 
 
 def sweep_deck(description, setup, netlist, ports, sweep):
@@ -143,8 +153,7 @@ def sweep_deck(description, setup, netlist, ports, sweep):
     for edge in EDGES:
         conditions = [f"time > {{{START:g}+ramp}}"]
         for output, change in sweep.changes:
-            final = change if edge == "rise" else opposite(change)
-            if final == "rise":
+            if follows(change, edge) == "rise":
                 conditions.append(f"v({output.lower()}) > {vdd * (1 - SETTLE):.6g}")
             else:
                 conditions.append(f"v({output.lower()}) < {vdd * SETTLE:.6g}")
@@ -154,24 +163,24 @@ def sweep_deck(description, setup, netlist, ports, sweep):
     lines.append(".control")
     for edge, (i, slew), (j, load) in itertools.product(EDGES, enumerate(setup.slews),
                                                          enumerate(setup.loads)):
-        ramp = setup.ramp(slew, edge)
         low, high = (0, vdd) if edge == "rise" else (vdd, 0)
         point = f"{edge[0]}_{i}_{j}"
         end = f"t_{point}"
-        lines += [f"alterparam ramp = {ramp:.6e}",
+        step = setup.step(load)
+        lines += [f"alterparam ramp = {setup.ramp(slew, edge):.6e}",
                   f"alterparam load = {load:.6e}",
                   f"alterparam lo = {low:g}",
                   f"alterparam hi = {high:g}",
                   "reset",
                   f"stop when v(done_{edge}) > 0.5",
-                  f"tran {TIME_STEP} {START + ramp + LIMIT:.6e} 0 {TIME_STEP}",
+                  f"tran {step:g} {setup.stop(slew, edge):.6e} 0 {step:g}",
                   f"let {end} = time[length(time)-1]",
                   f"print {end}",
                   f"meas tran e_{point} integ i(vvdd) from=0 to=$&{end}",
                   f"meas tran q_{point} integ i(v{pin}) from=0 to=$&{end}"]
         for output, change in sweep.changes:
             out = output.lower()
-            final = change if edge == "rise" else opposite(change)
+            final = follows(change, edge)
             first, second = ("slew_lower_threshold", "slew_upper_threshold")
             if final == "fall":
                 first, second = second, first
@@ -190,7 +199,8 @@ def sweep_deck(description, setup, netlist, ports, sweep):
 
 
 def leakage_deck(description, setup, netlist, ports):
-    """The power drawn from every source in each static input state."""
+    """The power that every source delivers in each static input state (p), and that
+    VDD alone delivers (l), which the energy of a sweep counts."""
     vdd = setup.corner.vdd
     lines = circuit(description, setup, netlist, ports,
                     f"{description.name} {setup.corner.name} leakage")
@@ -201,7 +211,8 @@ def leakage_deck(description, setup, netlist, ports):
         lines += [f"alter v{pin.lower()} dc = {level * vdd:g}" for pin, level in state]
         sources = [f"{vdd:g} * i(vvdd)"] + [f"{vdd:g} * i(v{pin.lower()})"
                                             for pin, level in state if level]
-        lines += ["op", f"let p_{number} = -({' + '.join(sources)})", f"print p_{number}"]
+        lines += ["op", f"let p_{number} = -({' + '.join(sources)})",
+                  f"let l_{number} = -({sources[0]})", f"print p_{number} l_{number}"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -209,11 +220,16 @@ def leakage_deck(description, setup, netlist, ports):
 def opposite(edge):
     return "fall" if edge == "rise" else "rise"
 
+
+def follows(change, edge):
+    """The output's edge for an input edge, where change is its edge for a rising input."""
+    return change if edge == "rise" else opposite(change)
+
 # ----------------------------------------------------------------------
 # Reading a run
 # ----------------------------------------------------------------------
 
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(?:\s|$)")
+VALUE = spice.MEASURE
 WORDY = re.compile(r"^\s*(\w+)\s*=")
 ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
 
@@ -249,25 +265,26 @@ def sweep_names(setup, sweep):
     names = {}
     for edge, i, j in itertools.product(EDGES, range(len(setup.slews)), range(len(setup.loads))):
         point = f"{edge[0]}_{i}_{j}"
-        where = (f"{sweep.pin} {edge} where {state_text(sweep.side)} at "
-                 f"slew {setup.slews[i] * 1e9:g} ns and load {setup.loads[j] * 1e12:g} pF")
+        where = f"{sweep.pin} {edge} where {state_text(sweep.side)} {setup.at(i, j)}"
         names[f"t_{point}"] = f"the end time of {where}"
         names[f"e_{point}"] = f"the supply energy of {where}"
         names[f"q_{point}"] = f"the input charge of {where}"
         for output, change in sweep.changes:
-            final = change if edge == "rise" else opposite(change)
-            arc = f"the arc {sweep.pin} {edge} to {output} {final} where {state_text(sweep.side)}"
-            at = f"at slew {setup.slews[i] * 1e9:g} ns and load {setup.loads[j] * 1e12:g} pF"
-            names[f"d_{output.lower()}_{point}"] = f"the delay of {arc} {at} (no 50 % crossing)"
-            names[f"s_{output.lower()}_{point}"] = f"the slew of {arc} {at}"
-            names[f"u_{output.lower()}_{point}"] = f"the start level of {arc} {at}"
-            names[f"w_{output.lower()}_{point}"] = f"the end level of {arc} {at}"
+            arc = (f"the arc {sweep.pin} {edge} to {output} {follows(change, edge)} where "
+                   f"{state_text(sweep.side)} {setup.at(i, j)}")
+            names[f"d_{output.lower()}_{point}"] = f"the delay of {arc} (no 50 % crossing)"
+            names[f"s_{output.lower()}_{point}"] = f"the slew of {arc}"
+            names[f"u_{output.lower()}_{point}"] = f"the start level of {arc}"
+            names[f"w_{output.lower()}_{point}"] = f"the end level of {arc}"
     return names
 
 
 def leakage_names(description):
-    return {f"p_{number}": f"the leakage where {state_text(state)}"
-            for number, state in enumerate(states(description))}
+    names = {}
+    for number, state in enumerate(states(description)):
+        names[f"p_{number}"] = f"the leakage where {state_text(state)}"
+        names[f"l_{number}"] = f"the leakage from VDD where {state_text(state)}"
+    return names
 
 
 def state_text(side):

@@ -94,13 +94,17 @@ def run_deck(kit, runs, name, text):
     except FileNotFoundError:
         raise SpiceError(f"deck {name}: ngspice is not on PATH") from None
     (folder / f"{name}.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SpiceError(f"deck {name}: ngspice exited with code {result.returncode}")
-
     log = folder / f"{name}.log"
+    lines = log.read_text(errors="replace").splitlines() if log.exists() else []
+    if result.returncode != 0:
+        # the exit code alone does not say why, so the first error line goes with it
+        errors = [line.strip() for line in lines + (result.stdout + result.stderr).splitlines()
+                  if "error" in line.lower()]
+        cause = f" ({errors[0]})" if errors else ""
+        raise SpiceError(f"deck {name}: ngspice exited with code {result.returncode}{cause}")
     if not log.exists():
         raise SpiceError(f"deck {name}: ngspice wrote no log")
-    return log.read_text(errors="replace").splitlines()
+    return lines
 
 
 def fresh_folder(runs):

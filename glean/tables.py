@@ -6,150 +6,173 @@ import collections
 import itertools
 
 from glean import liberty
-from glean.decks import EDGES, LIMIT, SETTLE, CharacteriseError, opposite, state_text
+from glean.decks import EDGES, LIMIT, SETTLE, CharacteriseError, follows, state_text
 
+Point   = collections.namedtuple("Point", "end energy charge outputs")
+Edge    = collections.namedtuple("Edge", "delay slew start finish")
+Leakage = collections.namedtuple("Leakage", "total supply")
+State   = collections.namedtuple("State", "side sense tables")
 
-Point = collections.namedtuple("Point", "end energy charge outputs")
-Edge  = collections.namedtuple("Edge", "delay slew start finish")
-
+# ----------------------------------------------------------------------
+# Points of one sweep
+# ----------------------------------------------------------------------
 
 def sweep_points(setup, sweep, values, deck):
-    """Point values by (edge, i, j), each output's edge checked to have settled."""
+    """Point values by (edge, i, j). Each output that moves must start at its rail and
+    the run must have stopped on settling, not at its time limit."""
     vdd = setup.corner.vdd
     points = {}
     for edge, i, j in itertools.product(EDGES, range(len(setup.slews)), range(len(setup.loads))):
         point = f"{edge[0]}_{i}_{j}"
+        where = f"{sweep.pin} {edge} where {state_text(sweep.side)} {setup.at(i, j)}"
+        if values[f"t_{point}"] >= setup.stop(setup.slews[i], edge) - setup.step(setup.loads[j]):
+            raise CharacteriseError(f"deck {deck}: {where}, the outputs and currents did not "
+                                    f"settle in {LIMIT * 1e9:g} ns")
         outputs = {}
         for output, change in sweep.changes:
             out = output.lower()
-            final = change if edge == "rise" else opposite(change)
-            finish = values[f"w_{out}_{point}"]
-            target = vdd if final == "rise" else 0.0
-            if abs(finish - target) > 2 * SETTLE * vdd:
-                raise CharacteriseError(
-                    f"deck {deck}: {output} ends at {finish:.4g} V, not within "
-                    f"{2 * SETTLE:.1%} of {target:g} V, after {sweep.pin} {edge} where "
-                    f"{state_text(sweep.side)} at slew {setup.slews[i] * 1e9:g} ns and load "
-                    f"{setup.loads[j] * 1e12:g} pF in {LIMIT * 1e9:g} ns")
+            start = values[f"u_{out}_{point}"]
+            rail = 0.0 if follows(change, edge) == "rise" else vdd
+            if abs(start - rail) > SETTLE * vdd:
+                raise CharacteriseError(f"deck {deck}: {output} starts at {start:.4g} V, not at "
+                                        f"its {rail:g} V rail, before {where}")
             outputs[output] = Edge(values[f"d_{out}_{point}"], values[f"s_{out}_{point}"],
-                                   values[f"u_{out}_{point}"], finish)
+                                   start, values[f"w_{out}_{point}"])
         points[edge, i, j] = Point(values[f"t_{point}"], -values[f"e_{point}"] * vdd,
                                    -values[f"q_{point}"], outputs)
     return points
 
 
 def internal_energy(setup, point, load, leakage):
-    """The supply's energy less leakage and what charged the loads, shared equally
-    by the outputs that switched."""
+    """VDD's energy less its leakage and the charge it put on the loads, shared
+    equally by the outputs that moved."""
     vdd = setup.corner.vdd
     energy = point.energy - leakage * point.end
-    for output, edge in point.outputs.items():
+    for edge in point.outputs.values():
         if edge.finish > edge.start:
             energy -= load * vdd * (edge.finish - edge.start)
     return energy / len(point.outputs)
 
+# ----------------------------------------------------------------------
+# The cell
+# ----------------------------------------------------------------------
 
-def leakage_of(levels, leakage):
-    return leakage[tuple(sorted(levels.items()))]
+def blank(setup):
+    return [[None] * len(setup.loads) for _ in setup.slews]
+
+
+def grid(setup):
+    return list(itertools.product(range(len(setup.slews)), range(len(setup.loads))))
+
+
+def key(levels):
+    return tuple(sorted(levels.items()))
+
+
+def state_tables(setup, sweep, points, output, change, leakage):
+    """Delay, slew and energy tables of one output in one sweep, by output edge."""
+    side = dict(sweep.side)
+    average = (leakage[key({**side, sweep.pin: 0})].supply
+               + leakage[key({**side, sweep.pin: 1})].supply) / 2
+    tables = {}
+    for final in EDGES:
+        # the input edge that moves the output to final, as the mapping is its own inverse
+        edge = follows(change, final)
+        delays, slews, energies = blank(setup), blank(setup), blank(setup)
+        for i, j in grid(setup):
+            point = points[edge, i, j]
+            delays[i][j] = point.outputs[output].delay
+            slews[i][j] = point.outputs[output].slew
+            energies[i][j] = internal_energy(setup, point, setup.loads[j], average)
+        tables[f"cell_{final}"] = delays
+        tables[f"{final}_transition"] = slews
+        tables[f"{final}_power"] = energies
+    return tables
+
+
+def input_pin(description, setup, pin, charges):
+    """Charge over swing at the lightest load, the mean over every slew and state."""
+    capacitances = []
+    for edge, sign in (("rise", 1), ("fall", -1)):
+        values = [sign * charge / setup.corner.vdd for charge in charges[pin, edge]]
+        mean = sum(values) / len(values)
+        if mean <= 0:
+            raise CharacteriseError(f"{pin}: the {edge} charge over swing is {mean:.4g} F, "
+                                    "not above zero")
+        capacitances.append(mean)
+    return liberty.InputPin(pin, *capacitances, setup.slews[-1],
+                            pin in description.diffusion_inputs)
 
 
 def cell_model(description, setup, results, leakage, area):
-    """The Liberty view of one cell at one corner from its runs."""
-    vdd = setup.corner.vdd
-    grid = list(itertools.product(range(len(setup.slews)), range(len(setup.loads))))
-    arcs = collections.defaultdict(list)
-    charges = collections.defaultdict(lambda: {"rise": [], "fall": []})
-
+    """The Liberty view of one cell at one corner, from its sweeps in the order of
+    decks.sweeps and the leakage of each state."""
+    states = collections.defaultdict(list)
+    charges = collections.defaultdict(list)
     for sweep, points in results:
-        side = dict(sweep.side)
-        before = leakage_of({**side, sweep.pin: 0}, leakage)
-        after = leakage_of({**side, sweep.pin: 1}, leakage)
-        for edge in EDGES:
-            for i in range(len(setup.slews)):
-                charges[sweep.pin][edge].append(abs(points[edge, i, 0].charge) / vdd)
+        for edge, i in itertools.product(EDGES, range(len(setup.slews))):
+            charges[sweep.pin, edge].append(points[edge, i, 0].charge)
         for output, change in sweep.changes:
             sense = "positive_unate" if change == "rise" else "negative_unate"
-            tables = {}
-            for final in EDGES:
-                edge = final if change == "rise" else opposite(final)
-                rows = [[None] * len(setup.loads) for _ in setup.slews]
-                slews = [[None] * len(setup.loads) for _ in setup.slews]
-                power = [[None] * len(setup.loads) for _ in setup.slews]
-                for i, j in grid:
-                    point = points[edge, i, j]
-                    rows[i][j] = point.outputs[output].delay
-                    slews[i][j] = point.outputs[output].slew
-                    average = (before + after) / 2
-                    power[i][j] = internal_energy(setup, point, setup.loads[j], average)
-                tables[f"cell_{final}"] = rows
-                tables[f"{final}_transition"] = slews
-                tables[f"{final}_power"] = power
-            arcs[output, sweep.pin].append((sweep.side, sense, tables))
+            states[output, sweep.pin].append(
+                State(sweep.side, sense, state_tables(setup, sweep, points, output, change,
+                                                      leakage)))
 
     outputs = []
     for output in description.names("output"):
         timing, energy = [], []
         for pin in description.names("input"):
-            found = arcs.get((output, pin), [])
-            if not found:
-                continue
-            timing += arc_groups(pin, found, grid)
-            energy += power_groups(pin, found, grid)
+            if states[output, pin]:
+                timing += arc_groups(pin, states[output, pin], grid(setup))
+                energy += power_groups(pin, states[output, pin])
         outputs.append(liberty.OutputPin(output, description.functions[output],
                                          max_load(setup, output, timing), setup.loads[0],
                                          timing, energy))
 
-    inputs = []
-    for pin in description.names("input"):
-        rise, fall = charges[pin]["rise"], charges[pin]["fall"]
-        inputs.append(liberty.InputPin(pin, sum(rise) / len(rise), sum(fall) / len(fall),
-                                       setup.slews[-1], pin in description.diffusion_inputs))
-
-    leaks = [(levels, watts) for levels, watts in sorted(leakage.items())]
+    inputs = [input_pin(description, setup, pin, charges) for pin in description.names("input")]
+    leaks = [(levels, watts.total) for levels, watts in sorted(leakage.items())]
     return liberty.CellModel(description.name, area, leaks, inputs, outputs, None)
 
+# ----------------------------------------------------------------------
+# Groups of an output and an input
+# ----------------------------------------------------------------------
 
-def arc_groups(pin, found, grid):
+def arc_groups(pin, found, points):
     """A timing group for each sensitising state, and one without a condition that
-    takes, at each grid point, the slowest state's delay and its slew."""
+    takes, at each grid point and output edge, the slowest state's delay and its slew."""
     groups = []
     if len(found) > 1:
-        for side, sense, tables in found:
-            groups.append(liberty.TimingArc(pin, sense, side, *[tables[name] for name in
-                                            liberty.TIMING_TABLES]))
-    senses = {sense for _, sense, _ in found}
-    sense = senses.pop() if len(senses) == 1 else "non_unate"
-    slowest = {}
+        groups += [liberty.TimingArc(pin, state.sense, state.side,
+                                     *[state.tables[name] for name in liberty.TIMING_TABLES])
+                   for state in found]
+    senses = {state.sense for state in found}
+    slowest = {name: [row[:] for row in found[0].tables[name]] for name in liberty.TIMING_TABLES}
     for final in EDGES:
-        delays = [[None] * len(found[0][2]["cell_rise"][0]) for _ in found[0][2]["cell_rise"]]
-        slews = [[None] * len(delays[0]) for _ in delays]
-        for i, j in grid:
-            worst = max(found, key=lambda item: item[2][f"cell_{final}"][i][j])[2]
-            delays[i][j] = worst[f"cell_{final}"][i][j]
-            slews[i][j] = worst[f"{final}_transition"][i][j]
-        slowest[f"cell_{final}"], slowest[f"{final}_transition"] = delays, slews
-    groups.append(liberty.TimingArc(pin, sense, (), *[slowest[name] for name in
-                                                      liberty.TIMING_TABLES]))
+        for i, j in points:
+            worst = max(found, key=lambda state: state.tables[f"cell_{final}"][i][j])
+            slowest[f"cell_{final}"][i][j] = worst.tables[f"cell_{final}"][i][j]
+            slowest[f"{final}_transition"][i][j] = worst.tables[f"{final}_transition"][i][j]
+    sense = senses.pop() if len(senses) == 1 else "non_unate"
+    groups.append(liberty.TimingArc(pin, sense, (),
+                                    *[slowest[name] for name in liberty.TIMING_TABLES]))
     return groups
 
 
-def power_groups(pin, found, grid):
+def power_groups(pin, found):
     """An energy group for each sensitising state, and one without a condition that
-    takes, at each grid point, the state whose rise and fall delays add up to the most."""
+    holds the tables of the state whose rise and fall delays add up to the most over
+    the grid."""
     groups = []
     if len(found) > 1:
-        for side, _, tables in found:
-            groups.append(liberty.PowerArc(pin, side, tables["rise_power"], tables["fall_power"]))
-    slowest = {}
-    for final in EDGES:
-        slowest[final] = [[None] * len(found[0][2]["rise_power"][0])
-                          for _ in found[0][2]["rise_power"]]
-    for i, j in grid:
-        tables = max(found, key=lambda item: item[2]["cell_rise"][i][j]
-                     + item[2]["cell_fall"][i][j])[2]
-        for final in EDGES:
-            slowest[final][i][j] = tables[f"{final}_power"][i][j]
-    groups.append(liberty.PowerArc(pin, (), slowest["rise"], slowest["fall"]))
+        groups += [liberty.PowerArc(pin, state.side, state.tables["rise_power"],
+                                    state.tables["fall_power"]) for state in found]
+
+    def total(state):
+        return sum(sum(row) for name in ("cell_rise", "cell_fall") for row in state.tables[name])
+
+    slowest = max(found, key=total)
+    groups.append(liberty.PowerArc(pin, (), slowest.tables["rise_power"],
+                                   slowest.tables["fall_power"]))
     return groups
 
 

@@ -24,13 +24,15 @@ RISE_ENERGY = [[1.5e-15, 1.6e-15], [1.7e-15, 1.8e-15]]
 FALL_ENERGY = [[-0.1e-15, 2.6e-15], [2.7e-15, 2.8e-15]]
 
 
-def model():
-    timing = [liberty.TimingArc("A", "negative_unate", (), RISE, RISE_SLEW, FALL, FALL_SLEW)]
+def model(name="inv"):
+    timing = [liberty.TimingArc("A", "negative_unate", (), RISE, RISE_SLEW, FALL, FALL_SLEW),
+              liberty.TimingArc("A", "positive_unate", (("B", 0), ("C", 1)),
+                                FALL, FALL_SLEW, RISE, RISE_SLEW)]
     power = [liberty.PowerArc("A", (), RISE_ENERGY, FALL_ENERGY)]
     output = liberty.OutputPin("Y", "!A", 50e-15, 1e-15, timing, power)
     pin = liberty.InputPin("A", 3e-15, 5e-15, 100e-12, True)
     leakage = [((("A", 0),), 40e-12), ((("A", 1),), 80e-12)]
-    return liberty.CellModel("inv", 5.4432, leakage, [pin], [output], None)
+    return liberty.CellModel(name, 5.4432, leakage, [pin], [output], None)
 
 
 def read_back():
@@ -50,7 +52,7 @@ def test_units_and_tables_read_back():
     output = cell.get_groups("pin", "Y")[0]
     assert output["max_capacitance"] == 0.05
     timing = output.get_groups("timing")[0]
-    assert timing["timing_sense"] == "negative_unate"
+    assert timing["timing_sense"] == "negative_unate" and not timing.get_attributes("when")
     assert values(timing, "cell_rise") == [[0.011, 0.012], [0.013, 0.014]]
     assert values(timing, "cell_fall") == [[0.021, 0.022], [0.023, 0.024]]
     assert values(timing, "rise_transition") == [[0.031, 0.032], [0.033, 0.034]]
@@ -92,3 +94,29 @@ def test_conditions_and_numbers():
     assert liberty.sdf_text(side) == "(A == 1'b0 && CI == 1'b1)"
     assert liberty.number(-0.0) == "0"
     assert liberty.number(1.234567891e-3) == "0.00123457"
+
+
+def test_a_group_with_a_side_state_carries_when_and_sdf_cond():
+    _, cell = read_back()
+    timing = cell.get_groups("pin", "Y")[0].get_groups("timing")[1]
+    assert str(timing["when"]).strip('"') == "!B&C"
+    assert str(timing["sdf_cond"]).strip('"') == "(B == 1'b0 && C == 1'b1)"
+    assert timing["timing_sense"] == "positive_unate"
+    assert values(timing, "cell_rise") == [[0.021, 0.022], [0.023, 0.024]]
+
+
+def test_cells_are_written_in_order_of_name_whatever_their_order_given():
+    first = liberty.library_text(HEADER, [model("inv"), model("buf")])
+    assert first == liberty.library_text(HEADER, [model("buf"), model("inv")])
+    assert first.index("cell (buf)") < first.index("cell (inv)")
+
+
+def test_fill_and_decap_cells_are_marked_and_kept_from_synthesis():
+    fill = liberty.CellModel("fill", 1.8144, [((), 0.0)], [], [], "fill")
+    decap = liberty.CellModel("decap", 7.2576, [((), 1.5e-10)], [], [], "decap")
+    library = parse_liberty(liberty.library_text(HEADER, [fill, decap]))
+    cells = {cell.args[0]: cell for cell in library.get_groups("cell")}
+    assert cells["fill"]["is_filler_cell"] and cells["fill"]["dont_use"]
+    assert cells["decap"]["is_decap_cell"] and cells["decap"]["dont_touch"]
+    assert cells["decap"]["cell_leakage_power"] == pytest.approx(150)
+    assert not cells["decap"].get_groups("leakage_power")

@@ -28,8 +28,11 @@ def kit_root(tmp_path_factory, pdk_root):
 
 @pytest.fixture
 def tree(tmp_path):
-    """A copy of the Makefile and the package, with nothing built."""
+    """A copy of the Makefile, the package and the limits that give the corners,
+    with nothing built."""
     shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "glean.limits.toml", tmp_path / "signoff")
     shutil.copytree(ROOT / "glean", tmp_path / "glean",
                     ignore=shutil.ignore_patterns("__pycache__"))
     return tmp_path

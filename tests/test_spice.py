@@ -168,3 +168,12 @@ def test_log_with_time_suffix():
     values = spice.read_measures("good", ["high_rise = 1.19e+00 at= 1.05e-09"], ["high_rise"])
 
     assert values == {"high_rise": 1.19}
+
+
+def test_a_failed_run_names_its_first_error(tmp_path):
+    deck = RC_DECK.format(extra="x1 in out nosuchcell")
+    with pytest.raises(SpiceError) as caught:
+        spice.run_deck(KIT, tmp_path, "broken", deck)
+    message = str(caught.value)
+    assert message.startswith("deck broken: ngspice exited with code 1 (")
+    assert "nosuchcell" in message

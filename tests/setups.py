@@ -1,0 +1,24 @@
+# ----------------------------------------------------------------------
+# setups.py    Corners, thresholds and the rc_cell figures the tests share
+# ----------------------------------------------------------------------
+
+import pathlib
+
+from glean.decks import Corner, Setup
+
+ROOT  = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+TYPICAL    = Corner("typ_1p20V_25C", "tt", 1.2, 25)
+THRESHOLDS = {"input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
+              "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+              "slew_lower_threshold_pct_rise": 20, "slew_lower_threshold_pct_fall": 20,
+              "slew_upper_threshold_pct_rise": 80, "slew_upper_threshold_pct_fall": 80,
+              "slew_derate_from_library": 1}
+
+# rc_cell: 2 kohm up, 5 kohm down, 5 fF on A and 2 fF on X, switching at 0.6 V
+R_UP, R_DOWN, C_IN, C_OUT = 2e3, 5e3, 5e-15, 2e-15
+
+
+def setup(slews, loads, thresholds=THRESHOLDS):
+    return Setup(TYPICAL, tuple(slews), tuple(loads), thresholds)

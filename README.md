@@ -92,16 +92,17 @@ The method is summarised in the following table.
 | input edge | a straight ramp whose 20 % to 80 % time is the table's slew, starting from the DC solution of the state before it |
 | delay, slew | 50 % of the input to the last 50 % crossing of the output, and the output's last 20 % and 80 % crossings |
 | side states | every state of the other inputs in which the input moves an output, each a timing group with `when`; a group without `when` takes, at each grid point and for each output edge, the slowest state's delay and that state's slew |
-| end of a run | the input ramp is over, every output that moves lies within 0.5 % of VDD of its rail, and the currents of VDD and of the input are both below 1 uA, or 50 ns pass, which is an error |
-| internal energy | the energy that VDD delivers, less leakage and the charge that VDD put on the load times VDD, shared equally by the outputs that move together (S and CO of glean_fa_1); the group without `when` takes the state whose rise and fall delays add up to the most |
+| time step | at most 10 ps, and at most 2 ps under a load below 10 fF, where the output's edge lasts tens of ps and a 10 ps step put its slew up to 2 ps high |
+| end of a run | the input ramp is over, every output that moves lies within 0.5 % of VDD of its rail, and the currents of VDD and of the input are both below 1 uA; a run that reaches 50 ns past its ramp, or whose output does not start within 0.5 % of its rail, is an error |
+| internal energy | the energy that VDD delivers, less VDD's leakage and the charge that VDD put on the load times VDD, shared equally by the outputs that move together (S and CO of glean_fa_1); the group without `when` holds the tables of the state whose rise and fall delays add up to the most over the grid |
 | pin capacitance | charge over swing of the input's source at the lightest grid load, the mean over every slew and state, for each edge |
 | leakage | the power that every source delivers in each static input state, and its mean |
 | max_capacitance | the largest grid load at which every slew of the output stays within the grid |
-| fill and decap | area, leakage, `is_filler_cell` or `is_decap_cell` (a cell with no signal pin and no device is a filler) |
+| fill and decap | area, leakage, `dont_touch`, `dont_use`, and `is_filler_cell` or `is_decap_cell` (a cell with no signal pin and no device is a filler) |
 
-Each input that reaches source or drain diffusion carries `glean_diffusion_input : true`, a pin attribute that the library declares with `define`. A cell in which an input toggles no output in some state (glean_and2_1, for one) is refused for now, because the energy of such a toggle has no table here yet.
+Each input that reaches source or drain diffusion carries `glean_diffusion_input : true`, a pin attribute that the library declares with `define`. The energy that an input's source delivers is not in the tables, because Liberty has no place for it, so the internal energy of a state in which a diffusion input charges an internal node can be below zero (down to -1.6 fJ in glean_xor2_1's fall_power from A where B is high, at typ_1p20V_25C). A cell in which an input toggles no output in some state (glean_and2_1, for one) is refused for now, because the energy of such a toggle has no table here yet.
 
-Each grid point of an input's rising and falling edge in one state is one transient with a time step of at most 10 ps, and all 98 of them run in one ngspice process, in its own folder under build/char/CORNER/CELL/. A pool of one worker a processor (`nproc`) runs the processes, each with one ngspice thread, the largest cells first, and prints a line as each cell is done at each corner. A run that fails, a measure that is missing or does not read as a number, or an output that does not settle stops the cell with a message that names the deck and the arc, and no Liberty is written. The five cells at both corners took 379 s on two processors (`taskset -c 0,1 python3 -m glean.characterise ...`, 2 workers) and 129 s on eight, and CI prints the time of its own run. Two runs give the same Liberty byte for byte. In `make test` on a clean clone, signoff's logic, liberty and arcs checks pass on every item of glean_tiehl, glean_xor2_1 and glean_fa_1 at both corners, and its rebuilt check finds lib/ and verilog/ equal to the views just built.
+Each grid point of an input's rising and falling edge in one state is one transient, and all 98 of them run in one ngspice process, in its own folder under build/char/CORNER/CELL/. A pool of one worker a processor (`nproc`) runs the processes, each with one ngspice thread, the largest cells first, and prints a line as each cell is done at each corner. A run that fails, a measure that is missing or does not read as a number, or an output that does not settle stops the cell. Its runs not yet started are dropped, the message names the deck and the arc (the first in the plan's order where several fail), and no Liberty is written. The five cells at both corners took 350 s of the 546 s that `make test` took when `.ci/run` ran on two processors (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 1a7414d), and 119 s on eight. CI prints the time of its own run. Two runs give the same Liberty byte for byte. In `make test` on a clean clone, signoff's logic, liberty and arcs checks pass on every item of glean_tiehl, glean_xor2_1 and glean_fa_1 at both corners, and its rebuilt check finds lib/ and verilog/ equal to the views just built.
 
 The Verilog models take their port order from the descriptions and their functions from the Liberty, and fail where the two disagree. Each `specify` path is one timing group of the Liberty, `if` for a group with `when` and `ifnone` for the one without, and its delays are cell_rise and cell_fall at the second slew and the second load of that group's tables.
 
