@@ -11,7 +11,7 @@ from liberty.parser import LibertyParser, LibertyParserError
 from liberty.types import EscapedString
 
 STDCELL_LIBERTY = os.path.join("libs.ref", "sg13g2_stdcell", "lib")
-TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+TYPICAL         = "typ_1p20V_25C"
 TABLES          = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 # unit prefixes of the header's time_unit and capacitive_load_unit
@@ -30,7 +30,7 @@ class KitLibError(Exception):
 
 def typical_liberty(kit):
     """The kit's typical Liberty, 1.20 V and 25 C, under the kit folder (ihp-sg13g2)."""
-    return os.path.join(kit, STDCELL_LIBERTY, TYPICAL_LIBERTY)
+    return corner_liberty(kit, TYPICAL)
 
 
 def corner_liberty(kit, corner):

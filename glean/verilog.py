@@ -125,12 +125,8 @@ def check_function(path, where, tree, expected, inputs):
 # ----------------------------------------------------------------------
 
 def decimal_text(path, word, where):
-    try:
-        number = decimal.Decimal(word)
-    except decimal.InvalidOperation:
-        number = None
-    if number is None or not number.is_finite():
-        raise VerilogError(f"{path}: {where} holds an unreadable number {word!r}")
+    """The word as written, once kitlib has read it as a finite number."""
+    kit_call(kitlib.number, path, word, decimal.Decimal(1), where)
     return word
 
 

@@ -102,7 +102,7 @@ The method is summarised in the following table.
 
 Each input that reaches source or drain diffusion carries `glean_diffusion_input : true`, a pin attribute that the library declares with `define`. The energy that an input's source delivers is not in the tables, because Liberty has no place for it, so the internal energy of a state in which a diffusion input charges an internal node can be below zero (down to -1.6 fJ in glean_xor2_1's fall_power from A where B is high, at typ_1p20V_25C). A cell in which an input toggles no output in some state (glean_and2_1, for one) is refused for now, because the energy of such a toggle has no table here yet.
 
-Each grid point of an input's rising and falling edge in one state is one transient, and all 98 of them run in one ngspice process, in its own folder under build/char/CORNER/CELL/. A pool of one worker a processor (`nproc`) runs the processes, each with one ngspice thread, the largest cells first, and prints a line as each cell is done at each corner. A run that fails, a measure that is missing or does not read as a number, or an output that does not settle stops the cell. Its runs not yet started are dropped, the message names the deck and the arc (the first in the plan's order where several fail), and no Liberty is written. The five cells at both corners took 350 s of the 546 s that `make test` took when `.ci/run` ran on two processors (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 1a7414d), and 119 s on eight. CI prints the time of its own run. Two runs give the same Liberty byte for byte. In `make test` on a clean clone, signoff's logic, liberty and arcs checks pass on every item of glean_tiehl, glean_xor2_1 and glean_fa_1 at both corners, and its rebuilt check finds lib/ and verilog/ equal to the views just built.
+Each grid point of an input's rising and falling edge in one state is one transient, and all 98 of them run in one ngspice process, in its own folder under build/char/CORNER/CELL/. A pool of one worker a processor (`nproc`) runs the processes, each with one ngspice thread, the largest cells first, and prints a line as each cell is done at each corner. A run that fails, a measure that is missing or does not read as a number, or an output that does not settle stops the cell. Its runs not yet started are dropped, the message names the deck and the arc (the first in the plan's order where several fail), and no Liberty is written. The five cells at both corners took 391 s of the 594 s that `make test` took when `.ci/run` ran on two processors (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 701b416), and 130 s on eight (`make views` at the same commit). CI prints the time of its own run. Those two runs gave the same Liberty byte for byte. In `make test` on a clean clone, signoff's logic, liberty and arcs checks pass on every item of glean_tiehl, glean_xor2_1 and glean_fa_1 at both corners, and its rebuilt check finds lib/ and verilog/ equal to the views just built.
 
 The Verilog models take their port order from the descriptions and their functions from the Liberty, and fail where the two disagree. Each `specify` path is one timing group of the Liberty, `if` for a group with `when` and `ifnone` for the one without, and its delays are cell_rise and cell_fall at the second slew and the second load of that group's tables.
 
