@@ -216,23 +216,28 @@ def characterise(cells, setups, runs, workers, report=progress):
     models = collections.defaultdict(list)
     start = time.monotonic()
 
+    # a failed run stops its cell: the worker that saw it marks the cell, and runs of
+    # the cell that start after that are dropped
+    stopped = set()
+
+    def attempt(job):
+        if job.key in stopped:
+            return None
+        try:
+            return run_job(kit, runs, job)
+        except CharacteriseError:
+            stopped.add(job.key)
+            raise
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run_job, kit, runs, job): (number, job)
-                   for number, job in enumerate(jobs)}
+        futures = {pool.submit(attempt, job): (number, job) for number, job in enumerate(jobs)}
         for future in concurrent.futures.as_completed(futures):
             number, job = futures[future]
-            if future.cancelled():
-                pending[job.key] -= 1
-            else:
-                try:
-                    done[job.key]["leakage" if job.sweep is None else job.sweep] = future.result()
-                except CharacteriseError as error:
-                    # a failed run stops its cell: runs of it not yet started are dropped
-                    failed[job.key].append((number, str(error)))
-                    for other, (_, queued) in futures.items():
-                        if queued.key == job.key:
-                            other.cancel()
-                pending[job.key] -= 1
+            pending[job.key] -= 1
+            try:
+                done[job.key]["leakage" if job.sweep is None else job.sweep] = future.result()
+            except CharacteriseError as error:
+                failed[job.key].append((number, str(error)))
             if pending[job.key]:
                 continue
 

@@ -165,14 +165,17 @@ def test_a_cell_is_characterised_with_a_progress_line(tmp_path):
 
 
 def test_a_failed_run_stops_the_cell_naming_its_deck(tmp_path):
+    # one worker takes the sweep first, so the leakage run is still queued when it fails
     lines = []
     with pytest.raises(CharacteriseError) as caught:
         characterise.characterise([rc_job_cell(CASES / "rc_cell_stuck.spice")],
-                                  [setup((18.6e-12,), (0.3e-12,))], tmp_path, 2,
+                                  [setup((18.6e-12,), (0.3e-12,))], tmp_path, 1,
                                   report=lines.append)
-    deck = tmp_path / "typ_1p20V_25C" / "rc_cell" / "a" / "a.cir"
+    folder = tmp_path / "typ_1p20V_25C" / "rc_cell"
+    deck = folder / "a" / "a.cir"
     assert f"deck {deck}: no value for the delay of the arc A rise to X fall" in str(caught.value)
-    assert len(lines) == 1 and "rc_cell at typ_1p20V_25C failed" in lines[0]
+    assert len(lines) == 1 and "rc_cell at typ_1p20V_25C failed, 2 runs" in lines[0]
+    assert not (folder / "leakage").exists()
 
 
 def test_an_unknown_model_section_names_its_cause(tmp_path):
