@@ -16,7 +16,7 @@ import klayout.db as db
 from glean import describe, kitlib, liberty, spice
 from glean.decks import (CharacteriseError, Corner, Setup, leakage_deck, leakage_names,
                          read_values, states, sweep_deck, sweep_names, sweeps)
-from glean.tables import Leakage, cell_model, sweep_points
+from glean.tables import Leakage, cell_model, state_key, sweep_points
 
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
@@ -183,8 +183,8 @@ def run_job(kit, runs, job):
 def assemble(cell, setup, done):
     """The cell's model at one corner from the results of its jobs."""
     description = cell.description
-    leakage = {tuple(sorted(state)): Leakage(done["leakage"][f"p_{number}"],
-                                             done["leakage"][f"l_{number}"])
+    leakage = {state_key(dict(state)): Leakage(done["leakage"][f"p_{number}"],
+                                               done["leakage"][f"l_{number}"])
                for number, state in enumerate(states(description))}
     kind = kind_of(description, cell.netlist)
     if kind:

@@ -64,6 +64,14 @@ class Setup:
         """The time at which a run that has not settled ends."""
         return START + self.ramp(slew, edge) + LIMIT
 
+    def points(self):
+        """Every (slew index, load index) of the grid."""
+        return list(itertools.product(range(len(self.slews)), range(len(self.loads))))
+
+    def runs(self):
+        """(input edge, slew index, load index) of every transient of a sweep."""
+        return [(edge, i, j) for edge in EDGES for i, j in self.points()]
+
     def at(self, i, j):
         return f"at slew {self.slews[i] * 1e9:g} ns and load {self.loads[j] * 1e12:g} pF"
 
@@ -161,8 +169,8 @@ def sweep_deck(description, setup, netlist, ports, sweep):
         lines.append(f"bdone_{edge} done_{edge} 0 v = ({' && '.join(conditions)}) ? 1 : 0")
 
     lines.append(".control")
-    for edge, (i, slew), (j, load) in itertools.product(EDGES, enumerate(setup.slews),
-                                                         enumerate(setup.loads)):
+    for edge, i, j in setup.runs():
+        slew, load = setup.slews[i], setup.loads[j]
         low, high = (0, vdd) if edge == "rise" else (vdd, 0)
         point = f"{edge[0]}_{i}_{j}"
         end = f"t_{point}"
@@ -263,7 +271,7 @@ def read_values(deck, lines, wanted, meaning):
 def sweep_names(setup, sweep):
     """Every value a sweep deck prints, with the words that name it in an error."""
     names = {}
-    for edge, i, j in itertools.product(EDGES, range(len(setup.slews)), range(len(setup.loads))):
+    for edge, i, j in setup.runs():
         point = f"{edge[0]}_{i}_{j}"
         where = f"{sweep.pin} {edge} where {state_text(sweep.side)} {setup.at(i, j)}"
         names[f"t_{point}"] = f"the end time of {where}"

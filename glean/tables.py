@@ -22,7 +22,7 @@ def sweep_points(setup, sweep, values, deck):
     the run must have stopped on settling, not at its time limit."""
     vdd = setup.corner.vdd
     points = {}
-    for edge, i, j in itertools.product(EDGES, range(len(setup.slews)), range(len(setup.loads))):
+    for edge, i, j in setup.runs():
         point = f"{edge[0]}_{i}_{j}"
         where = f"{sweep.pin} {edge} where {state_text(sweep.side)} {setup.at(i, j)}"
         if values[f"t_{point}"] >= setup.stop(setup.slews[i], edge) - setup.step(setup.loads[j]):
@@ -61,25 +61,22 @@ def blank(setup):
     return [[None] * len(setup.loads) for _ in setup.slews]
 
 
-def grid(setup):
-    return list(itertools.product(range(len(setup.slews)), range(len(setup.loads))))
-
-
-def key(levels):
+def state_key(levels):
+    """A state's pins and levels in order of pin name, as the leakage is kept."""
     return tuple(sorted(levels.items()))
 
 
 def state_tables(setup, sweep, points, output, change, leakage):
     """Delay, slew and energy tables of one output in one sweep, by output edge."""
     side = dict(sweep.side)
-    average = (leakage[key({**side, sweep.pin: 0})].supply
-               + leakage[key({**side, sweep.pin: 1})].supply) / 2
+    average = (leakage[state_key({**side, sweep.pin: 0})].supply
+               + leakage[state_key({**side, sweep.pin: 1})].supply) / 2
     tables = {}
     for final in EDGES:
         # the input edge that moves the output to final, as the mapping is its own inverse
         edge = follows(change, final)
         delays, slews, energies = blank(setup), blank(setup), blank(setup)
-        for i, j in grid(setup):
+        for i, j in setup.points():
             point = points[edge, i, j]
             delays[i][j] = point.outputs[output].delay
             slews[i][j] = point.outputs[output].slew
@@ -123,7 +120,7 @@ def cell_model(description, setup, results, leakage, area):
         timing, energy = [], []
         for pin in description.names("input"):
             if states[output, pin]:
-                timing += arc_groups(pin, states[output, pin], grid(setup))
+                timing += arc_groups(pin, states[output, pin], setup.points())
                 energy += power_groups(pin, states[output, pin])
         outputs.append(liberty.OutputPin(output, description.functions[output],
                                          max_load(setup, output, timing), setup.loads[0],
