@@ -4,7 +4,8 @@
 
 PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # ----------------------------------------------------------------------
@@ -24,8 +25,10 @@ LIBRARY       := glean/__init__.py glean/cell.py glean/primitives.py glean/place
 CHARACTERISER := glean/characterise.py glean/decks.py glean/tables.py glean/liberty.py \
                  glean/kitlib.py glean/spice.py glean/describe.py signoff/glean.limits.toml
 
-# the kit files that the template reads, so that a changed or missing kit rebuilds or fails
-KIT_FILES := $(shell $(PYTHON) -m glean.template --inputs --pdk-root "$(PDK_ROOT)")
+# the kit and platform files that the template reads, so that a changed or missing one
+# rebuilds or fails
+KIT_FILES := $(shell $(PYTHON) -m glean.template --inputs --pdk-root "$(PDK_ROOT)" \
+                                   --flow-home "$(FLOW_HOME)")
 ifeq ($(KIT_FILES),)
 $(error cannot list the kit files that glean/template.py reads)
 endif
@@ -45,12 +48,12 @@ all: $(GDS) $(LEF) $(LIBS) $(VERILOG) measure
 # ----------------------------------------------------------------------
 # Template, layout and abstract
 # ----------------------------------------------------------------------
-# the PDK root of the last template, rewritten only when it changes
+# the PDK root and flow of the last template, rewritten only when they change
 build/pdk_root: FORCE
 	@mkdir -p build
-	@echo "$(PDK_ROOT)" | cmp -s - $@ || echo "$(PDK_ROOT)" > $@
+	@echo "$(PDK_ROOT) $(FLOW_HOME)" | cmp -s - $@ || echo "$(PDK_ROOT) $(FLOW_HOME)" > $@
 
-$(TEMPLATE): glean/template.py build/pdk_root $(KIT_FILES)
+$(TEMPLATE): glean/template.py glean/platform.py build/pdk_root $(KIT_FILES)
 	$(PYTHON) -m glean.template --out $@
 
 build/gds/%.gds: cells/%.py $(LIBRARY) $(TEMPLATE)
@@ -106,6 +109,42 @@ cases: $(CASES_GDS) $(CASES_LEF)
 	signoff run signoff/cases.toml --only drc,lvs
 
 # ----------------------------------------------------------------------
+# Library-QA checks
+# ----------------------------------------------------------------------
+QA       := build/qa
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+KIT_GDS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
+
+.PHONY: qa qa-tracks qa-phases qa-kit
+
+# on-grid access on the technology LEF's tracks, from each cell's GDS
+qa-tracks: $(GDS) $(TEMPLATE)
+	@mkdir -p $(QA)
+	$(PYTHON) -m glean.qa.tracks --template $(TEMPLATE) --tech-lef $(TECH_LEF) \
+	    --report $(QA)/tracks_glean.md $(GDS)
+
+# OpenROAD's pin access at every phase and orientation of the platform's tracks
+qa-phases: $(LEF)
+	@mkdir -p $(QA)
+	$(PYTHON) -m glean.qa.phases --flow-home $(FLOW_HOME) --run-dir $(QA)/phases \
+	    --report $(QA)/phases_glean.md $(LEF)
+
+qa: qa-tracks qa-phases
+	$(PYTHON) -m glean.qa.report --kind glean --title "Library-QA checks of the GLEAN cells" \
+	    --out reports/qa_glean.md $(QA)/tracks_glean.md $(QA)/phases_glean.md
+
+# the kit's cells and the platform's files, reported and not gated
+qa-kit: $(TEMPLATE)
+	@mkdir -p $(QA)
+	$(PYTHON) -m glean.qa.tracks --template $(TEMPLATE) --tech-lef $(TECH_LEF) \
+	    --kit $(KIT_GDS) --platform-tracks $(PLATFORM)/make_tracks.tcl \
+	    --report $(QA)/tracks_kit.md
+	$(PYTHON) -m glean.qa.report --kind kit \
+	    --title "Library-QA findings on sg13g2_stdcell and the flow platform" \
+	    --out reports/qa_kit.md $(QA)/tracks_kit.md
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 unit:
@@ -122,7 +161,7 @@ pending:
 signoff: all
 	signoff run signoff/glean.toml
 
-test: all unit probes cases pending signoff
+test: all unit probes cases qa qa-kit pending signoff
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ GLEAN design review: findings table
 1 Scope
 =======
 
-The findings R1 to R9 below come from the review of the plan that preceded any design work. A second review of the plan, by reading only, raised four cases, which are entered in section 3, and the findings that followed from them are in section 4. For each finding the table names the test or run that covers it today, or the pending row that stands until that test exists. Pending rows are those of signoff/pending, which ``make test`` prints on every run.
+The findings R1 to R9 below come from the review of the plan that preceded any design work. A second review of the plan, by reading only, raised four cases, which are entered in section 3, and the findings that followed from them are in section 4. Section 5 holds the findings on pin access that placing the cells in a block raised. For each finding the table names the test or run that covers it today, or the pending row that stands until that test exists. Pending rows are those of signoff/pending, which ``make test`` prints on every run.
 
 2 First review
 ==============
@@ -40,12 +40,12 @@ The findings of the first review are given in the following table.
      - At kit device sizes only one Metal1 track is free between the diffusions, and the adder needs four to five trunks.
      - high
      - The channel is every Metal1 track between the rail clearances, contacts sit at the outer end of each diffusion, and the router checks density before drawing.
-     - The primitives test the contact packing (``tests/test_primitives.py``). The router's rule T8 has its test at and over capacity (``tests/test_router.py``). At the adder's density the four middle Metal1 tracks are not enough: in glean_fa_1's order one column, F1's A gate, holds five trunks (``tests/test_fa_density.py``, with a hand count). The router relieves such a column with Metal2 bridges and pieces, which may run on two Metal2 lanes beyond the contact rows, half the Metal2 spacing inside the outline, and it redraws the bridges in another order where one finds no path (``tests/test_router.py``: the lane at the spacing and 5 nm closer, a bridge's run-on seat at its limit and one pitch past it, bridge orders). glean_xor2_1 and glean_fa_1 are routed and pass signoff's drc, lvs and abutment in CI, and the 22-device test case passes drc and lvs in ``make cases``. The sub-gate orders come from the order search (reports/probe_fa_order_glean_fa_1.md and reports/probe_fa_order_fa_design2.md). glean_fa_1's Metal2, 46.475 um that blocks 23 of the 28 Metal2 tracks over it as ``make`` prints, is judged only by the routed block, which is pending as ``glean:routed``.
+     - The primitives test the contact packing (``tests/test_primitives.py``). The router's rule T8 has its test at and over capacity (``tests/test_router.py``). At the adder's density the four middle Metal1 tracks are not enough: in glean_fa_1's order one column, F1's A gate, holds five trunks (``tests/test_fa_density.py``, with a hand count). The router relieves such a column with Metal2 bridges and pieces, which may run on two Metal2 lanes beyond the contact rows, half the Metal2 spacing inside the outline, and it redraws the bridges in another order where one finds no path (``tests/test_router.py``: the lane at the spacing and 5 nm closer, a bridge's run-on seat at its limit and one pitch past it, bridge orders). glean_xor2_1 and glean_fa_1 are routed and pass signoff's drc, lvs and abutment in CI, and the 22-device test case passes drc and lvs in ``make cases``. The sub-gate orders come from the order search (reports/probe_fa_order_glean_fa_1.md and reports/probe_fa_order_fa_design2.md). glean_fa_1's Metal2, 48.395 um that blocks 27 of the 32 Metal2 tracks over it as ``make`` prints, is judged only by the routed block, which is pending as ``glean:routed``.
    * - R4
      - Terminal columns on the 0.48 um site grid make glean_xor2_1 25 % larger than sg13g2_xor2_1.
      - high
      - Devices are placed at the rule pitch, which ``Rules.contacted_gap`` derives from the kit's rule values.
-     - The locked row ``area_xor2`` passes in CI: glean_xor2_1 is 7 sites wide against the kit cell's 8 (16.86 um2 against 18.96 um2, both measured over the bounding box of every layer). ``area_xnor2`` is pending as ``glean:spec:area_xnor2`` until the cell is drawn.
+     - The locked row ``area_xor2`` passes in CI. glean_xor2_1 was 7 sites wide against the kit cell's 8 until rule T7 (section 5, R15) took the eighth site, so it now equals the kit cell's 18.96 um2 over the bounding box of every layer. ``area_xnor2`` is pending as ``glean:spec:area_xnor2`` until the cell is drawn.
    * - R5
      - Views written straight into the committed folders make each rebuilt pair name one file twice.
      - high
@@ -55,7 +55,7 @@ The findings of the first review are given in the following table.
      - The platform's track file gives Metal1 a 0.48 um and Metal2 a 0.42 um pitch, the reverse of the technology LEF, and the core origin is off the site grid.
      - medium
      - The block's track file is written from the template, with a track on the core origin.
-     - The template records both pitches and offsets with their source (``tests/test_template.py``). The block and its track-file test are pending: ``glean:routed`` and ``qa:kit_report``.
+     - The template records both pitches and offsets with their source (``tests/test_template.py``). R15 replaced the fix: the block is to use the platform's track file as shipped, and reports/qa_kit.md, which ``make qa-kit`` writes in CI, lists the reversed pitches as a platform finding. The block is pending as ``glean:routed``.
    * - R7
      - Pending rows for unbuilt work cover no item, so signoff fails or stops.
      - medium
@@ -142,7 +142,7 @@ The findings S1 to S4 and R10 to R14 came from the second review and from checki
      - The area rows compared signoff's bounding box of every layer with the kit cells' outlines.
      - high
      - The locked bounds are the kit cells measured the same way.
-     - signoff's spec check on ``area_xor2`` (16.86 um2 against 18.96 um2), ``area_tiehl`` (10.54 um2 against 18.96 um2) and the stretch row ``area_fa`` (61.1088 um2 against 61.1088 um2, met with nothing to spare) in CI. ``make`` compares the same box areas with the locked rows (``tests/test_measure.py``). The other area rows wait for their cells.
+     - signoff's spec check on ``area_xor2`` (18.96 um2 against 18.96 um2), ``area_tiehl`` (10.54 um2 against 18.96 um2) and the stretch row ``area_fa`` (69.54 um2 against 61.11 um2, missed and printed since rule T7 added four sites, R15) in CI. ``make`` compares the same box areas with the locked rows (``tests/test_measure.py``). The other area rows wait for their cells.
    * - R11
      - The block flow deletes the spare gates, their ties and the antenna cell.
      - high
@@ -163,3 +163,29 @@ The findings S1 to S4 and R10 to R14 came from the second review and from checki
      - medium
      - Every locked row without its bench is pending under its own key.
      - ``signoff run`` in CI, which ends SIGNOFF OPEN with ``glean:spec:inputs_*`` and ``glean:spec:chain_sta`` pending.
+
+5 Findings on pin access
+========================
+
+The findings R15 and R17 came from placing the cells in a block with the platform's files as shipped. They are given in the following table with what covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R15
+     - The platform's track file puts Metal2 at a 0.42 um pitch, so a cell on the 0.48 um site grid lands on 7 phases of it. glean_xor2_1's pin B left a Metal2-free window of 0.14 um for the Via1 centre, and OpenROAD found no access at phase 0 in MY and R180 and at phase 3 in R0 and MX.
+     - high
+     - Router rule T7: every pin keeps, over its own Metal1, a span free of cell Metal2 of a half step of the platform's Metal2 grid, a Via1 Metal2 pad and two Metal2 spacings (0.83 um, derived by ``Rules.pin_span`` from the template and the platform's track file). The router runs a pin along a free track where the span is short, and otherwise tries the next track assignment. glean_xor2_1 takes an eighth site and a padded XN column, whose branch then takes the Metal2 track past the transmission gate. glean_fa_1 takes two spacers (32 sites), and the three test cases grow too. The LEF writer puts all Metal1 of a pin's net that touches the pin shape into the PIN.
+     - The phases check (``glean/qa/phases.py``) in ``make qa`` in CI, which finds access for every pin of every GLEAN cell in all 28 placements. Its test runs the LEF of glean_xor2_1 as it was before the mend (``tests/cases/phases_xor2_before.lef``) and finds exactly the four placements above without access (``tests/test_phases.py``). Rule T7 has tests at the limit and 0.005 um under it, and of the widening (``tests/test_router.py``). The planted fault ``phases_window`` moves a Metal2 branch of glean_fa_1 0.005 um into pin CO's last access window at phase 0, and signoff's faults check catches it. The block is pending as ``glean:routed``, and the heights of the rows against the platform's Metal1 tracks as ``qa:phases_rows``.
+   * - R17
+     - The planned tracks check, which looked for access only where a Metal2 track or half track crosses a Metal1 track, flagged pins that OpenROAD reaches in all 28 placements (glean_xor2_1 X in 24, sg13g2_inv_1 Y in 24).
+     - high
+     - Two checks. The tracks check keeps the strict on-grid rule on the technology LEF's grid, and the phases check runs OpenROAD's own pin access. Rule T7 is the router's conservative form of the second.
+     - The tracks check (``glean/qa/tracks.py``) gates every GLEAN cell in ``make qa`` and reports the kit's cells in reports/qa_kit.md (37 of 282 kit pins have no on-grid access point). Its tests hold a landing on the limit and 0.005 um short, unequal counts in both orders and a hand count (``tests/test_tracks.py``). The planted fault ``tracks_pin_off_grid`` moves glean_tiehl's pin H 0.005 um off its Metal2 track, and signoff's faults check catches it.
+

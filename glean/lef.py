@@ -159,6 +159,7 @@ def read_gds(path, template):
     metal = {"Metal1": region(layout, cell, template, "Metal1.drawing"),
              "Metal2": region(layout, cell, template, "Metal2.drawing")}
     claimed = {layer: db.Region() for layer in pin_shapes}
+    labelled = {}
     for layer in pin_shapes:
         text_index = layer_index(layout, template, f"{layer}.text")
         if text_index is None:
@@ -173,14 +174,31 @@ def read_gds(path, template):
                 raise LefError(f"{path}: label {name} on {layer} has no pin shape under it")
             if not (under - metal[layer]).is_empty():
                 raise LefError(f"{path}: pin {name} has pin shapes off {layer} drawing")
-            abstract.pins.setdefault(name, []).append((layer, under))
-            claimed[layer] += under
+            labelled.setdefault((name, layer), db.Region())
+            labelled[name, layer] += under
     for layer, shapes in pin_shapes.items():
-        orphan = shapes - claimed[layer]
+        named = db.Region()
+        for (_, other), under in labelled.items():
+            if other == layer:
+                named += under
+        orphan = shapes - named
         if not orphan.is_empty():
             box = orphan.bbox()
             raise LefError(f"{path}: a {layer} pin shape at ({box.left * dbu:.3f}, "
                            f"{box.bottom * dbu:.3f}) has no label")
+
+    # a pin is all the metal of its net that touches its pin shapes
+    owner = {}
+    for (name, layer), under in sorted(labelled.items()):
+        found = metal[layer].interacting(under.merged())
+        for polygon in found.each():
+            key = (layer, str(polygon))
+            if owner.setdefault(key, name) != name:
+                box = polygon.bbox()
+                raise LefError(f"{path}: pins {owner[key]} and {name} share the {layer} shape "
+                               f"at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f})")
+        abstract.pins.setdefault(name, []).append((layer, found))
+        claimed[layer] += found
 
     # obstructions: every metal that no pin shape covers
     for layer, drawn in metal.items():

@@ -350,7 +350,7 @@ class RowCell(Cell):
         margin = rules.Mn_b // 2 + rules.via1_metal2[1] // 2
         lanes = (margin, self.height - margin)
         router = Router(rules, rows, columns, self.rails() + shapes, self.pin_nets, lanes,
-                        self.settings)
+                        self.settings, self.width)
         return router, terminals, shapes
 
     def density(self):
@@ -413,6 +413,9 @@ class RowCell(Cell):
         for net, x, terminal_x in route.branches:
             lines.append(f"  branch {net} on Metal2 x = {x / 1000:.2f} um for the contact at "
                          f"{terminal_x / 1000:.3f} um")
+        for net, rect in route.widened:
+            lines.append(f"  pin {net} widened on y = {(rect.y0 + rect.y1) / 2000:.2f} um from "
+                         f"{rect.x0 / 1000:.3f} to {rect.x1 / 1000:.3f} um for rule T7")
         _, tracks = self.channel()
         cuts = [("jumper" if x0 == x1 else "bridge", net, x0, x1) for net, x0, x1, _ in route.jumpers]
         cuts += [("piece", net, x0, x1) for net, x0, x1, _ in route.pieces]

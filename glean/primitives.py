@@ -43,6 +43,7 @@ class Rules:
         cap = template["via1"]["metal2"]
         self.via1_metal2 = (round(cap[0] * 1000), round(cap[1] * 1000))
         self.via1_cut = round(template["via1"]["cut"] * 1000)
+        self.platform_pitch2 = round(template["platform"]["Metal2"]["pitch"] * 1000)
 
     def area(self, name):
         """An area rule in square nanometres."""
@@ -57,6 +58,13 @@ class Rules:
     # ------------------------------------------------------------------
     # Derived dimensions
     # ------------------------------------------------------------------
+
+    @property
+    def pin_span(self):
+        """Metal2-free span over a pin that holds a detailed router's access point
+        at every phase of the platform's Metal2 grid: a half-track step of the
+        grid, a Via1 Metal2 pad and its spacing on both sides."""
+        return self.platform_pitch2 // 2 + self.via1_metal2[1] + 2 * self.Mn_b
 
     @property
     def contacted_gap(self):

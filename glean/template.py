@@ -10,6 +10,8 @@ import re
 import sys
 import xml.etree.ElementTree as ElementTree
 
+from glean import platform as flow_platform
+
 KIT = "ihp-sg13g2"
 STDCELL = "libs.ref/sg13g2_stdcell"
 FILES = {
@@ -390,7 +392,25 @@ def read_gds(path, layers, site):
 # Template
 # ----------------------------------------------------------------------
 
-def read_template(pdk_root):
+def read_platform_tracks(flow_home):
+    """The Metal2 tracks of the flow platform's track file, which blocks are given."""
+    folder = flow_platform.platform_dir(flow_home)
+    path = os.path.join(folder, flow_platform.TRACKS_FILE)
+    tracks = flow_platform.read_tracks(path)
+    if "Metal2" not in tracks:
+        raise TemplateError(f"{path}: no make_tracks line for Metal2")
+    metal2 = tracks["Metal2"]
+    return {"Metal2": {"pitch": metal2["x_pitch"], "offset": metal2["x_offset"]},
+            "source": path}
+
+
+def read_template(pdk_root, flow_home=None):
+    if flow_home is None:
+        flow_home = os.environ.get("FLOW_HOME", "")
+    try:
+        platform = read_platform_tracks(flow_home)
+    except flow_platform.PlatformError as error:
+        raise TemplateError(str(error)) from None
     paths = kit_files(pdk_root)
     site = read_site(paths["stdcell_lef"])
     rails = read_macro_rails(paths["stdcell_lef"], site)
@@ -398,7 +418,8 @@ def read_template(pdk_root):
     layers = read_layers(paths["layer_map"])
     rules = read_rules(paths["rules"])
     template = {"kit": KIT, "pdk_root": pdk_root, "site": site, "rails": rails,
-                "tracks": tracks, "via1": via1, "layers": layers, "rules": rules}
+                "tracks": tracks, "via1": via1, "layers": layers, "rules": rules,
+                "platform": platform}
     template.update(read_gds(paths["stdcell_gds"], layers, site))
     return template
 
@@ -414,6 +435,7 @@ def load(path="build/template.json"):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Read the row-cell template from the kit.")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", ""))
+    parser.add_argument("--flow-home", default=os.environ.get("FLOW_HOME", ""))
     parser.add_argument("--out", default="build/template.json")
     parser.add_argument("--inputs", action="store_true",
                         help="print the kit files that the template reads, and read nothing")
@@ -422,10 +444,13 @@ def main(argv=None):
         print("template: PDK_ROOT is not set", file=sys.stderr)
         return 1
     if args.inputs:
-        print(" ".join(os.path.join(args.pdk_root, KIT, relative) for relative in FILES.values()))
+        inputs = [os.path.join(args.pdk_root, KIT, relative) for relative in FILES.values()]
+        inputs.append(os.path.join(args.flow_home, "platforms", flow_platform.PLATFORM,
+                                   flow_platform.TRACKS_FILE))
+        print(" ".join(inputs))
         return 0
     try:
-        template = read_template(args.pdk_root)
+        template = read_template(args.pdk_root, args.flow_home)
     except TemplateError as error:
         print(f"template: {error}", file=sys.stderr)
         return 1

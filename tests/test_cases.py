@@ -59,7 +59,16 @@ def test_device_count_matches_schematic(case):
     assert len(channels(cell)) == devices
 
 
-def test_fa_design2_order_is_the_best_of_its_search_report():
+def sub_gates(order):
+    """An order's sub-gates without its spacers, which move no device."""
+    return [item.strip() for item in order.split(",") if not item.strip().startswith("spacer")]
+
+
+def test_fa_design2_order_is_the_best_of_its_search_report_with_spacers():
     order = load("fa_design2").ORDER
     report = (CASES.parent.parent / "reports" / "probe_fa_order_fa_design2.md").read_text()
-    assert f"The best order is {order} (seed" in report
+    best = re.search(r"The best order is (.*?) \(seed", report).group(1)
+
+    # the spacers that rule T7 added stand between the report's sub-gates
+    assert sub_gates(order) == sub_gates(best)
+    assert order.count("spacer") == 2

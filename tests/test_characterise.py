@@ -138,7 +138,7 @@ def test_a_cell_with_no_signal_pin_is_a_filler_or_a_decap(tmp_path):
 
 def test_the_area_is_read_from_the_lef_outline(tmp_path):
     assert characterise.lef_area(ROOT / "lef" / "glean_xor2_1.lef", "glean_xor2_1") == \
-        pytest.approx(3.36 * 3.78)
+        pytest.approx(3.84 * 3.78)
     garbled = tmp_path / "garbled.lef"
     garbled.write_text("MACRO glean_xor2_1\n  SIZE 3.36 BY\n")
     with pytest.raises(CharacteriseError, match="garbled.lef"):

@@ -62,9 +62,18 @@ def test_density_at_the_f1_gate_by_hand(table):
     assert capacity == 4
 
 
-def test_order_is_the_best_of_the_search_report(fa):
+def sub_gates(order):
+    """An order's sub-gates without its spacers, which move no device."""
+    return [item.strip() for item in order.split(",") if not item.strip().startswith("spacer")]
+
+
+def test_order_is_the_best_of_the_search_report_with_spacers(fa):
     report = (ROOT / "reports" / "probe_fa_order_glean_fa_1.md").read_text()
-    assert f"The best order is {fa[0].ORDER} (seed" in report
+    best = re.search(r"The best order is (.*?) \(seed", report).group(1)
+
+    # the spacers that rule T7 added stand between the report's sub-gates
+    assert sub_gates(fa[0].ORDER) == sub_gates(best)
+    assert fa[0].ORDER.count("spacer") == 2
 
 
 def test_report_names_the_outcome(fa):

@@ -14,7 +14,7 @@ from glean import describe, generate, lef
 from glean.lef import LefError
 
 CELLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells")
-DRAWN = ["glean_tiehl", "glean_fill_1"]
+DRAWN = ["glean_tiehl", "glean_fill_1", "glean_xor2_1"]
 RECT  = r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;"
 
 
@@ -86,9 +86,15 @@ def lef_obstructions(text):
     return match.group(1) if match else ""
 
 
-def boxes(body, dbu):
-    return [db.Box(*(round(float(value) / dbu) for value in values))
-            for values in re.findall(RECT, body)]
+def boxes(body, dbu, layer="Metal1"):
+    """The RECTs of one layer in a PIN or OBS body."""
+    found = []
+    for part in re.split(r"^\s*LAYER\s+", body, flags=re.M)[1:]:
+        name, rest = part.split(None, 1)
+        if name == layer:
+            found += [db.Box(*(round(float(value) / dbu) for value in values))
+                      for values in re.findall(RECT, rest)]
+    return found
 
 
 # ----------------------------------------------------------------------
@@ -114,19 +120,37 @@ def test_pin_names_are_labels(template, views, name):
 
 
 @pytest.mark.parametrize("name", DRAWN)
-def test_pin_rects_within_labelled_shapes(template, views, name):
+def test_pin_is_metal1_touching_its_pin_shapes(template, views, name):
     gds, text = views[name]
     layout = Layout(gds, template)
     pins = lef_pins(text)
     shapes = layout.region("Metal1.pin")
+    metal = layout.region("Metal1.drawing")
 
     for label, point in layout.labels():
         under = shapes.interacting(db.Region(db.Box(point.x - 1, point.y - 1,
                                                     point.x + 1, point.y + 1)))
-        found = boxes(pins[label], layout.dbu)
-        assert found, f"pin {label} has no RECT"
-        for box in found:
-            assert (db.Region(box) - under).is_empty(), f"pin {label} RECT {box}"
+        found = db.Region()
+        for box in boxes(pins[label], layout.dbu):
+            found.insert(box)
+        touching = metal.interacting(under)
+        assert not found.is_empty(), f"pin {label} has no RECT"
+        assert (found - touching).is_empty(), f"pin {label} reaches past its net's Metal1"
+        assert (touching - found).is_empty(), f"Metal1 touching pin {label} is not in the PIN"
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_no_obstruction_touches_a_pin(template, views, name):
+    gds, text = views[name]
+    layout = Layout(gds, template)
+    obstructions, pins = db.Region(), db.Region()
+    for box in boxes(lef_obstructions(text), layout.dbu):
+        obstructions.insert(box)
+    for body in lef_pins(text).values():
+        for box in boxes(body, layout.dbu):
+            pins.insert(box)
+
+    assert obstructions.merged().interacting(pins.merged()).is_empty()
 
 
 @pytest.mark.parametrize("name", DRAWN)
@@ -187,6 +211,45 @@ def test_antenna_area_through_metal2(template, tmp_path):
 
     abstract = lef.read_gds(path, template)
     assert abstract.antenna["A"] == (0, round(0.5 * 0.45, 4))
+
+
+def two_pins_gds(path, template, gap):
+    """Pins A and B on two Metal1 wires gap nm apart, each with its pin shape and label,
+    and a Metal1 strap of A beside its pin shape."""
+    layers = template["layers"]
+    library = gdstk.Library()
+    cell = library.new_cell("glean_pair")
+    b_left = 1.0 + gap / 1000
+    shapes = [("prBoundary.boundary", (0, 0), (1.92, 3.78)),
+              ("Metal1.drawing", (0.2, 1.5), (1.0, 1.71)),
+              ("Metal1.pin", (0.2, 1.5), (0.6, 1.71)),
+              ("Metal1.drawing", (0.2, 1.71), (0.36, 2.6)),
+              ("Metal1.drawing", (b_left, 1.5), (1.7, 1.71)),
+              ("Metal1.pin", (1.3, 1.5), (1.7, 1.71))]
+    for name, low, high in shapes:
+        cell.add(gdstk.rectangle(low, high, *layers[name]))
+    layer, texttype = layers["Metal1.text"]
+    cell.add(gdstk.Label("A", (0.4, 1.6), layer=layer, texttype=texttype))
+    cell.add(gdstk.Label("B", (1.5, 1.6), layer=layer, texttype=texttype))
+    library.write_gds(path)
+    return str(path)
+
+
+def test_pin_takes_its_strap_and_leaves_the_other_pin(template, tmp_path):
+    abstract = lef.read_gds(two_pins_gds(tmp_path / "pair.gds", template, 180), template)
+    (layer, found), = abstract.pins["A"]
+
+    # the strap beside A's pin shape joins A, and B's wire stays B's
+    assert layer == "Metal1"
+    assert found.area() == round((0.8 * 0.21 + 0.16 * 0.89) * 1e6)
+    assert "Metal1" not in abstract.obstructions
+
+
+def test_two_pins_on_one_metal1_shape_fail(template, tmp_path):
+    path = two_pins_gds(tmp_path / "pair.gds", template, 0)
+
+    with pytest.raises(LefError, match="pins A and B share the Metal1 shape"):
+        lef.read_gds(path, template)
 
 
 # ----------------------------------------------------------------------

@@ -8,8 +8,8 @@ import pathlib
 import pytest
 
 PACKAGE = pathlib.Path(__file__).resolve().parent.parent / "glean" / "route"
-PHASES  = ["nets", "geometry", "branches", "channel", "cuts", "assign", "metal2", "draw",
-           "check", "router"]
+PHASES  = ["nets", "geometry", "branches", "channel", "cuts", "assign", "metal2", "pins",
+           "draw", "check", "router"]
 LONGEST = 300
 
 

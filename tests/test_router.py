@@ -22,6 +22,7 @@ from glean.route.draw import draw
 from glean.route.geometry import Index, clash, connected, distance, union_area
 from glean.route.nets import (Conflict, Drawing, Route, RouterError, Settings, Terminal, Trunk,
                               base, group, joint)
+from glean.route.pins import check_pin_spans, free_span, widen
 from glean.route.router import Router
 
 CELLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells")
@@ -49,9 +50,10 @@ def bottom(net, x):
 
 
 def router(rules, rows, columns, terminals, *others, pins=()):
-    """A router over the given tracks, with contact Metal1 and other shapes as obstacles."""
+    """A router over the given tracks of the synthetic cell, with contact Metal1 and other
+    shapes as obstacles."""
     obstacles = [(terminal.net, terminal.metal) for terminal in terminals] + list(others)
-    return Router(rules, rows, columns, obstacles, pins)
+    return Router(rules, rows, columns, obstacles, pins, width=SITES * 480)
 
 
 def tracks(route):
@@ -355,7 +357,7 @@ def test_t6_least_area_check(rules, channel, shape, short, passes):
 
 
 # ----------------------------------------------------------------------
-# T7  pin access points clear of cell Metal2
+# Access points clear of cell Metal2
 # ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("side, closer, access", [
@@ -384,6 +386,93 @@ def test_t7_metal2_beside_access_point(rules, channel, side, closer, access):
     channel_router = router(rules, rows, columns, terminals, ("Y", blocker), pins=["P"])
 
     assert channel_router.route(terminals).access["P"] == (access, rows[-1])
+
+
+# ----------------------------------------------------------------------
+# T7  a Metal2-free span over every pin
+# ----------------------------------------------------------------------
+
+def test_t7_span_from_platform_grid_pad_and_spacing(template, rules):
+    half_step = round(template["platform"]["Metal2"]["pitch"] * 1000) // 2
+    pad = round(min(template["via1"]["metal2"]) * 1000)
+    spacing = round(template["rules"]["Mn_b"] * 1000)
+
+    # 0.21 + 0.20 + 2 x 0.21 um with today's platform and rule values
+    assert rules.pin_span == half_step + pad + 2 * spacing == 830
+
+
+def span_channel(rules, rows, columns, gap, trunk=(240, 5520)):
+    """Pin P on the middle track under two foreign Metal2 wires gap apart."""
+    y = rows[len(rows) // 2]
+    left = 1500
+    route = Route()
+    route.add("P", Rect("Metal1", trunk[0], y - 105, trunk[1], y + 105))
+    route.access["P"] = ((trunk[0] + trunk[1]) // 2, y)
+    obstacles = [("Y", Rect("Metal2", left - 200, 0, left, 3780)),
+                 ("Z", Rect("Metal2", left + gap, 0, left + gap + 200, 3780))]
+    return Channel(rules, rows, columns, obstacles, ["P"], width=SITES * 480), route
+
+
+@pytest.mark.parametrize("short", [0, GRID])
+def test_t7_span_on_the_limit_and_just_under(rules, channel, short):
+    rows, columns = channel
+
+    # the pin runs far past both wires, so the gap between them is its widest span
+    span = rules.pin_span - short
+    trunk = (1300, 1500 + span + 200)
+    checked, route = span_channel(rules, rows, columns, span, trunk)
+
+    assert free_span(checked, [r for _, r in route.shapes],
+                     [r for _, r in checked.obstacles])[0] == span
+    if short:
+        with pytest.raises(RouterError, match="0.825 um .* rule T7"):
+            check_pin_spans(checked, route)
+    else:
+        check_pin_spans(checked, route)
+
+
+def test_t7_metal2_beyond_the_pad_band_leaves_the_span_whole(rules, channel):
+    rows, columns = channel
+    checked, route = span_channel(rules, rows, columns, 400, (1300, 1900))
+    y = route.access["P"][1]
+
+    # foreign Metal2 ends exactly a Via1 pad's half-height and a Metal2 spacing below the track
+    reach = rules.via1_metal2[0] // 2 + rules.Mn_b
+    checked.obstacles = [("Y", Rect("Metal2", 1400, 0, 1600, y - reach))]
+
+    assert free_span(checked, [r for _, r in route.shapes], [r for _, r in checked.obstacles])[0] \
+        == 600
+    checked.obstacles = [("Y", Rect("Metal2", 1400, 0, 1600, y - reach + GRID))]
+    assert free_span(checked, [r for _, r in route.shapes], [r for _, r in checked.obstacles])[0] \
+        == 300
+
+
+def test_t7_widen_runs_the_pin_to_exactly_the_span(rules, channel):
+    rows, columns = channel
+
+    # a short pin between the wires, with the cell's free track on either side
+    checked, route = span_channel(rules, rows, columns, 400, (1600, 1800))
+    rect = widen(checked, route, "P")
+
+    assert rect is not None
+    assert free_span(checked, [r for _, r in route.shapes], [r for _, r in checked.obstacles])[0] \
+        == rules.pin_span
+    check_pin_spans(checked, route)
+
+
+def test_t7_widen_stops_at_another_net(rules, channel):
+    rows, columns = channel
+    checked, route = span_channel(rules, rows, columns, 400, (1600, 1800))
+    y = route.access["P"][1]
+
+    # another net's Metal1 on the track on both sides, a Metal1 spacing from the pin
+    space = rules.M1_b
+    checked.obstacles += [("Q", Rect("Metal1", 0, y - 105, 1600 - space, y + 105)),
+                          ("Q", Rect("Metal1", 1800 + space, y - 105, 5760, y + 105))]
+
+    assert widen(checked, route, "P") is None
+    with pytest.raises(RouterError, match="rule T7"):
+        check_pin_spans(checked, route)
 
 
 # ----------------------------------------------------------------------

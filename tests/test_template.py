@@ -432,3 +432,30 @@ def test_gds_not_a_stream(template, tmp_path):
     with pytest.raises(TemplateError) as caught:
         kit_template.read_gds(str(path), template["layers"], template["site"])
     assert str(caught.value).startswith(f"{path}: cannot read the GDS")
+
+
+# ----------------------------------------------------------------------
+# The flow platform's Metal2 grid
+# ----------------------------------------------------------------------
+
+def test_platform_metal2_pitch_with_its_file(template):
+    platform = template["platform"]
+
+    assert platform["Metal2"] == {"pitch": 0.42, "offset": 0.0}
+    assert platform["source"].endswith("platforms/ihp-sg13g2/make_tracks.tcl")
+
+
+def test_inputs_list_the_platform_track_file(pdk_root, capsys, tmp_path):
+    assert kit_template.main(["--pdk-root", pdk_root, "--flow-home", str(tmp_path),
+                              "--inputs"]) == 0
+    assert str(tmp_path / "platforms" / "ihp-sg13g2" / "make_tracks.tcl") in \
+        capsys.readouterr().out.split()
+
+
+def test_main_without_platform(pdk_root, tmp_path, capsys):
+    out = tmp_path / "template.json"
+
+    assert kit_template.main(["--pdk-root", pdk_root, "--flow-home", str(tmp_path / "noflow"),
+                              "--out", str(out)]) == 1
+    assert str(tmp_path / "noflow") in capsys.readouterr().err
+    assert not out.exists()

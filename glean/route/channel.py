@@ -46,13 +46,16 @@ def cycle(edges):
 class Channel(Grid):
     """The tracks of one row cell with the shapes that routing leaves as they are.
 
-    obstacles are (net, rect) pairs, with None for a shape of no net, and
-    pin_nets the nets that need an access point.
+    obstacles are (net, rect) pairs, with None for a shape of no net,
+    pin_nets the nets that need an access point, and width the cell's, or
+    None where the obstacles' Metal1 bounds what routing may draw.
     """
 
-    def __init__(self, rules, tracks, metal2_tracks, obstacles=(), pin_nets=(), lanes=()):
+    def __init__(self, rules, tracks, metal2_tracks, obstacles=(), pin_nets=(), lanes=(),
+                 width=None):
         super().__init__(rules, tracks, metal2_tracks, lanes)
         self.obstacles = list(obstacles)
+        self.width = width
         self.pin_nets = list(pin_nets)
         self.free_at = {}
         self.reachable = {}

@@ -4,6 +4,7 @@
 
 from glean.route.geometry import connected, distance, union_area
 from glean.route.nets import RouterError
+from glean.route.pins import check_pin_spans
 
 
 def where(what, a, b):
@@ -12,7 +13,8 @@ def where(what, a, b):
 
 
 def check_route(channel, route):
-    """Spacing between nets, Via1 spacing and least areas, on the route and obstacles."""
+    """Spacing between nets, Via1 spacing, least areas and pin spans, on the route and
+    obstacles."""
     rules = channel.rules
     everything = channel.obstacles + route.shapes
     limits = {"Metal1": channel.space1, "Metal2": channel.space2, "Via1": channel.space_via,
@@ -47,3 +49,5 @@ def check_route(channel, route):
                     raise RouterError(f"{layer} shape of {net} at ({box.x0 / 1000:.3f}, "
                                       f"{box.y0 / 1000:.3f}) is below the least area "
                                       f"{rules.values[rule]} um2")
+    check_pin_spans(channel, route)
+

@@ -7,6 +7,7 @@ from glean.route.branches import branch_options
 from glean.route.geometry import clash, distance
 from glean.route.metal2 import draw_piece, jumpers
 from glean.route.nets import Conflict, Drawing, Route, RouterError, Trunk, base
+from glean.route.pins import widen
 
 
 def draw(channel, settings, via_rows, grouped, straps, placed):
@@ -61,6 +62,13 @@ def draw(channel, settings, via_rows, grouped, straps, placed):
     # the trunks last, stretched over everything they feed
     for trunk in trunks:
         route.add(base(trunk.net), channel.wire_rect(trunk.track, trunk.x0, trunk.x1))
+
+    # then each pin run along a free track where its Metal2-free span is short
+    for net in channel.pin_nets:
+        if net in route.access:
+            rect = widen(channel, route, net)
+            if rect is not None:
+                route.widened.append((net, rect))
     if route.failures:
         raise Conflict(f"{len(route.failures)} connections not drawn, the first: "
                        f"{route.failures[0]}", taught, route.failures)

@@ -191,6 +191,7 @@ class Route:
         self.branches = []
         self.jumpers = []
         self.pieces = []
+        self.widened = []
         self.failures = []
         self.tries = 0
 

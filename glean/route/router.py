@@ -29,8 +29,8 @@ class Router:
     """
 
     def __init__(self, rules, tracks, metal2_tracks, obstacles=(), pin_nets=(), lanes=(),
-                 settings=Settings()):
-        self.channel = Channel(rules, tracks, metal2_tracks, obstacles, pin_nets, lanes)
+                 settings=Settings(), width=None):
+        self.channel = Channel(rules, tracks, metal2_tracks, obstacles, pin_nets, lanes, width)
         self.settings = settings
 
     def prepare(self, terminals):

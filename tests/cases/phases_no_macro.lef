@@ -1,0 +1,11 @@
+# ----------------------------------------------------------------------
+# phases_no_macro.lef    LEF with a site and no MACRO
+# ----------------------------------------------------------------------
+VERSION 5.7 ;
+
+SITE CoreSite
+  CLASS CORE ;
+  SIZE 0.48 BY 3.78 ;
+END CoreSite
+
+END LIBRARY

@@ -9,9 +9,9 @@ The library is built and tested with the two commands in the following table, ru
 | command | what it does |
 |---|---|
 | `make` | reads the template from the kit and builds every view of the library from source into build/: GDS, LEF, the netlists that `signoff extract` writes, Liberty at both corners and the Verilog models |
-| `make test` | builds, runs the unit tests and the probes, draws and extracts the test cases, prints the open items of signoff/pending and ends with `signoff run signoff/glean.toml` |
+| `make test` | builds, runs the unit tests and the probes, draws and extracts the test cases, runs the library-QA checks, prints the open items of signoff/pending and ends with `signoff run signoff/glean.toml` |
 
-`make views` copies the views just built into the committed folders (lef/, lib/ and verilog/). CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
+`make views` copies the views just built into the committed folders (lef/, lib/ and verilog/). `make qa` runs the library-QA checks on every GLEAN cell and fails where a pin misses a limit, and `make qa-kit` runs them on the kit's cells and reports without gating (section 7). CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
 
 ## 2 Tools
 
@@ -23,6 +23,7 @@ The project needs the tools in the following table on the machine.
 | IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | the template, the DRC deck and the device models |
 | KLayout with its Python module, gdstk, liberty-parser, pytest, GNU make | layout, abstracts, kit Liberty figures and tests (.ci/run installs the Python packages) |
 | ngspice | the characteriser and the probes, through glean/spice.py |
+| OpenROAD (`openroad`) and the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) | the phases check, on the ihp-sg13g2 platform's track file, configuration and technology LEF as shipped; the template reads the platform's Metal2 pitch for rule T7 |
 | Icarus Verilog | the tests of the Verilog models |
 
 Only the last line of `signoff run` says whether the library is signed off, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints on every run.
@@ -36,10 +37,12 @@ The cells drawn so far are listed in the following table. Every other cell of th
 | glean_fill_1 | rails, wells and ties | 1 | none |
 | glean_decap_4 | capacitance between the rails, each gate held through the other device's channel | 4 | 2 |
 | glean_tiehl | H = 1 and L = 0 from a cross-coupled pair | 4 | 2 |
-| glean_xor2_1 | X = A ^ B from a 4T full-swing XNOR core, the B_N inverter and an output inverter | 7 | 8 |
-| glean_fa_1 | S = A ^ B ^ CI and CO = the majority of A, B and CI, from the Design 2 GDI cores with a transmission-gate carry mux and an output inverter on S and on CO | 28 | 28 |
+| glean_xor2_1 | X = A ^ B from a 4T full-swing XNOR core, the B_N inverter and an output inverter | 8 | 8 |
+| glean_fa_1 | S = A ^ B ^ CI and CO = the majority of A, B and CI, from the Design 2 GDI cores with a transmission-gate carry mux and an output inverter on S and on CO | 32 | 28 |
 
-glean_fa_1's sub-gate order is the best order of `python3 probes/fa_order.py glean_fa_1 --report` (reports/probe_fa_order_glean_fa_1.md), and the published 22-device adder's is the best of the same search for fa_design2 (reports/probe_fa_order_fa_design2.md). Each generator states its order in sub-gates (ORDER), and glean/subgates.py, which the search shares, joins them into device rows and widens the diffusions that need it. In glean_fa_1 one column, F1's A gate, holds five trunks over four free tracks, and the router carries H past it on a Metal2 bridge, which runs along the upper lane and then the lower one and which the generator's report lists with the Metal2 tracks it crosses. `make` prints its area over the bounding box of every layer, which is how signoff measures the stretch row area_fa, as 61.1088 um2 against the row's 61.1088 um2: the row is met with nothing to spare, because the kit composition is 28 sites wide too, and the order's devices end at 13.21 um (reports/probe_fa_order_glean_fa_1.md), past 27 sites. Inside its outline the cell covers 50.8032 um2. `make` also prints 46.475 um of Metal2 that blocks 23 of the 28 Metal2 tracks over the cell; the routed block is to judge whether the block router still passes it.
+glean_fa_1's sub-gate order is the best order of `python3 probes/fa_order.py glean_fa_1 --report` (reports/probe_fa_order_glean_fa_1.md) with two spacers added, and the published 22-device adder's is the best of the same search for fa_design2 (reports/probe_fa_order_fa_design2.md), also with two spacers. Each generator states its order in sub-gates (ORDER), and glean/subgates.py, which the search shares, joins them into device rows and widens the diffusions that need it. In glean_fa_1 one column, F1's A gate, holds five trunks over four free tracks, and the router carries H past it on a Metal2 bridge, which runs along the upper lane and then the lower one and which the generator's report lists with the Metal2 tracks it crosses.
+
+Two cells grew for rule T7 (section 4), which keeps a Metal2-free span of 0.83 um over every pin so that the block router reaches it at every phase of the platform's tracks. glean_xor2_1 grew from 7 to 8 sites, the width of sg13g2_xor2_1: the eighth site pads its XN column, so that XN's branch takes the Metal2 track past the transmission gate and leaves pin B a span of 1.24 um. glean_fa_1 grew from 28 to 32 sites: a spacer before out_co and one before inv_cin leave stretches free of Metal2 branches that pins B, CI, S and CO run over, because its branches otherwise cross every pin trunk at most 0.96 um apart, which leaves a span of 0.76 um. `make` prints its area over the bounding box of every layer, which is how signoff measures the stretch row area_fa, as 69.5376 um2 against the row's 61.1088 um2, so the stretch row is missed and printed. Inside its outline the cell covers 58.0608 um2. `make` also prints 48.395 um of Metal2 that blocks 27 of the 32 Metal2 tracks over the cell; the routed block is to judge whether the block router still passes it. The test cases grew too (gdi_xor2 from 5 to 6 sites, xor4t_out from 7 to 8, fa_design2 from 22 to 29).
 
 Every cell is drawn on the template's frame: Metal1 rails 0.44 um wide on y = 0 and 3.78 um, the NWell band from 1.75 to 4.17 um, the pSD bands, and a tie strip under each rail with one contact at the centre of each site. These figures are read from the kit into build/template.json, each with the file it came from. One exception is made on purpose. A pSD band that extends the template's 0.07 um past each side of a one-site cell covers 0.62 by 0.36 um, or 0.223 um2, which misses the kit's rule pSD.k (0.25 um2), so the frame widens such a band to 0.11 um past each side. A neighbour's band covers the extra width in a row.
 
@@ -55,7 +58,8 @@ A logic cell is one P row over one N row. Its generator lists the diffusion and 
 6. A contact reaches its trunk by a Metal1 stub where the stub crosses no other net, and otherwise by a Metal2 branch on a Metal2 track within a jog, joined by Via1 at both ends. Each gate gets its contact pad on its net's trunk, shifted along x where it must clear another net.
 7. Jumpers, bridges and pieces are drawn next, each as the cheapest path on Metal2 (vertical on Metal2 tracks, horizontal over the channel or on a lane) or, where Metal2 is taken, on Metal1 along its tracks. The two lanes are Metal2 heights beyond the contact rows, at 0.205 and 3.575 um (derived from the rule values, and checked by hand in tests/test_router.py), which keep half the Metal2 spacing inside the outline and so clear the same lane of an abutting row. A branch's Via1 on a landing along x sits 0.455 um inside the lane where its cut still lies over the contact Metal1, so that a lane wire passes it; a landing along y keeps its outer edge on the contact's, and a lane wire keeps clear of its cap. A bridge's Via1 may sit anywhere on a part's trunk, and the trunk may run on past its last terminal by up to three Metal2 pitches to reach a free seat. Where a bridge finds no path, the bridges are taken up and drawn again with the failed one first, up to eight orders. Among cuts that leave the same overflow, those that stack fewer bridges longer than two Metal2 pitches over one column, beyond the two lanes, are tried first.
 8. Each pin then gets an access point where a Metal2 track crosses its trunk or strap, clear of cell Metal2, and a trunk may run on by up to two Metal2 pitches to reach one.
-9. The drawn shapes are checked for Metal1, Metal2, Via1 and poly spacing between nets and for the least Metal1 and Metal2 areas.
+9. Rule T7: a pin's Metal1 must hold, along one Metal1 track, a span with no cell Metal2 within the Metal2 spacing of a Via1 pad centred on the track, as wide as a half step of the platform's Metal2 grid, a Via1 Metal2 pad and two Metal2 spacings (0.21 + 0.20 + 2 x 0.21 = 0.83 um, which `Rules.pin_span` derives from the template and the platform's make_tracks.tcl). The span is taken only where the pin's Metal1 holds a whole landing's height. Where it is short, the pin is run along a track free of other nets' Metal1, by the least Metal1 that gives it the span. A pin that still falls short fails the track assignment, and the next one is tried.
+10. The drawn shapes are checked for Metal1, Metal2, Via1 and poly spacing between nets, for the least Metal1 and Metal2 areas and for rule T7.
 
 A stub that fails teaches the assignment, which starts again: two trunks on one track that left a branch no room are kept apart, and a trunk that a stub would cross is ordered past it. The router gives up after a fixed count of track assignments, and the error names the first failure.
 
@@ -70,15 +74,16 @@ The router is a package with one module for each phase, and each module imports 
 | cuts.py | doglegs, jumpers, Metal2 bridges and pieces, overflow and stacking |
 | assign.py | the track assignment search over the channel and its cuts |
 | metal2.py | jumpers, bridges and pieces drawn as paths through the maze |
-| draw.py | stubs, branches, gate pads and pin access points on one assignment |
-| check.py | spacing and least areas of what was drawn |
+| pins.py | pin spans free of Metal2 (rule T7) and the wire that runs a pin to one |
+| draw.py | stubs, branches, gate pads, pin access points and widened pins on one assignment |
+| check.py | spacing, least areas and pin spans of what was drawn |
 | router.py | step 1's straps, step 3's cycles and the assignment loop |
 
 Each generator (cells/CELL.py, tests/cases/NAME.py) offers one `draw(template)` that returns the cell and prints nothing. `python3 -m glean.generate GENERATOR OUT` draws it, prints a row cell's density table, trunks, and Metal2 branches, jumpers, bridges and pieces, and writes the GDS with a fixed timestamp, so that a rebuild is byte for byte the same. `make` prints each drawn cell's area, its Metal2 length and the Metal2 tracks its Metal2 blocks, all read from the GDS (glean/measure.py). The template depends on the kit files it reads and on PDK_ROOT, so `make` rebuilds every view when the kit changes and fails when a kit file is missing.
 
 ## 5 Descriptions and views
 
-Each cell has a description (cells/CELL.toml, and tests/cases/NAME.toml for a test case) that gives its ports in order with their direction and use, the function of each output as a Liberty expression, and the inputs that reach source or drain diffusion. glean/describe.py reads it, and a row cell's router takes its signal pins from it. `python3 -m glean.lef GDS SCHEMATIC DESCRIPTION OUT` writes the LEF with the directions and uses of the description, and fails, naming the file that holds the fault, where the schematic's `.subckt` line and its `*.PININFO` line disagree, where the schematic and the description disagree on a port or a direction, or where an input's diffusion in the layout disagrees with the description.
+Each cell has a description (cells/CELL.toml, and tests/cases/NAME.toml for a test case) that gives its ports in order with their direction and use, the function of each output as a Liberty expression, and the inputs that reach source or drain diffusion. glean/describe.py reads it, and a row cell's router takes its signal pins from it. `python3 -m glean.lef GDS SCHEMATIC DESCRIPTION OUT` writes the LEF with the directions and uses of the description. A pin's geometry is all the Metal1 of its net that touches its pin shapes, and only metal that no pin takes goes into OBS. The writer fails, naming the file that holds the fault, where the schematic's `.subckt` line and its `*.PININFO` line disagree, where the schematic and the description disagree on a port or a direction, or where an input's diffusion in the layout disagrees with the description.
 
 ## 6 Characterisation and models
 
@@ -118,18 +123,33 @@ glean_fill_1 and glean_decap_4 have no logic, so the decap bench (benches/decap.
 
 glean_decap_4 therefore misses its leakage row, which is pending. Note that its capacitance falls to 11.3 fF at 1 GHz at typ, because each gate is held through the other device's channel, while the kit cell's stays at 18.0 fF.
 
-## 7 Repository
+## 7 Library-QA checks
+
+The library-QA checks are product code in glean/qa/. Each gates every GLEAN cell in `make qa`, which `make test` runs, and writes its section of reports/qa_glean.md. The checks built so far are given in the following table, each with the planted fault that signoff's faults check applies to a copy of the project.
+
+| check | what it measures | limit | planted fault |
+|---|---|---|---|
+| tracks (glean/qa/tracks.py) | the on-grid access points of each signal pin on the technology LEF's grid: crossings of a Metal1 and a Metal2 track where the Via1 Metal1 landing lies inside the pin's Metal1 and the Via1 Metal2 pad keeps the Metal2 spacing from cell Metal2 of other nets | at least 1 | tests/faults/tracks_pin_off_grid.patch moves glean_tiehl's pin H 0.005 um off the Metal2 track of its last on-grid access points |
+| phases (glean/qa/phases.py and phases.tcl) | OpenROAD's `pin_access` on each signal pin, connected alone, with the cell placed at each of the 7 phases of the platform's 0.42 um Metal2 grid and in each orientation, on the platform's track file, configuration and technology LEF as shipped | access in all 28 placements | tests/faults/phases_window.patch moves one Metal2 branch of glean_fa_1 0.005 um into pin CO's last access window at phase 0 |
+
+A phase is counted in sites from the core origin that the platform's floorplan gives (x = 17.76 um for its core margin of 17.5 um), modulo 7. The phase set comes from the platform's make_tracks.tcl and the site width, and the check fails if the core origin is off the 0.06 um grid on which those 7 phases are the only ones. The runs, one OpenROAD process a pin, are spread over the processors. `make qa-kit` runs the tracks check on every sg13g2_stdcell cell and writes reports/qa_kit.md, which lists the kit pins with no on-grid access point (37 of 282) and the platform's track file against the technology LEF (Metal1 0.48 um and Metal2 0.42 um, where the LEF gives 0.42 um and 0.48 um). The kit's findings gate nothing. The phases check is not run on the kit's cells.
+
+Note that the phases check places each orientation on one row, so it tries 4 of the 8 heights at which a block's rows lie against the platform's Metal1 tracks. This stays open in signoff/pending.
+
+## 8 Repository
 
 The folders are listed in the following table.
 
 | path | contents |
 |---|---|
-| glean/ | template reader, drawing primitives, row-cell frame, device placement, the adders' sub-gates, the generator driver, the description reader, LEF writer, the ngspice deck runner (spice.py), the kit Liberty reader (kitlib.py), the characteriser (characterise.py), the Liberty writer (liberty.py) and the Verilog writer (verilog.py) |
+| glean/ | template reader, drawing primitives, row-cell frame, device placement, the adders' sub-gates, the generator driver, the description reader, LEF writer, the ngspice deck runner (spice.py), the kit Liberty reader (kitlib.py), the characteriser (characterise.py), the Liberty writer (liberty.py), the Verilog writer (verilog.py) and the reader of the flow platform's track file and configuration (platform.py) |
 | glean/route/ | the channel router, one module a phase |
+| glean/qa/ | the library-QA checks and the report that joins the checks' sections (report.py) |
 | cells/ | one generator (CELL.py), one description (CELL.toml) and one schematic written apart from the layout (CELL.spice) for each cell |
 | lef/, lib/, verilog/ | committed views: LEF, Liberty at each corner (lib/CORNER/glean.lib) and Verilog |
 | benches/ | ngspice decks that signoff runs as [[bench]] entries (decap.sp) |
 | signoff/ | glean.toml, the locked glean.limits.toml and the pending list |
-| tests/ | unit tests; tests/cases/ holds inputs the project writes, among them the test cases gdi_xor2 (the plain 2T GDI XOR), xor4t_out (the 4T XOR with its output on the pass network) and fa_design2 (the published 22-device Design 2 adder), which `make cases` draws and `signoff extract signoff/cases.toml` extracts into build/extracted/ |
+| tests/ | unit tests; tests/cases/ holds inputs the project writes, among them the test cases gdi_xor2 (the plain 2T GDI XOR), xor4t_out (the 4T XOR with its output on the pass network) and fa_design2 (the published 22-device Design 2 adder), which `make cases` draws and `signoff extract signoff/cases.toml` extracts into build/extracted/; tests/faults/ holds the planted faults |
 | doc/ | design_review.rst, the project's table of review findings |
+| reports/ | the probes' reports and the QA reports (qa_glean.md, qa_kit.md) |
 | probes/ | short simulations that check a claim of the plan |
