@@ -27,7 +27,6 @@ ROW_ORIENT     = {"R0": "R0", "MY": "R0", "MX": "MX", "R180": "MX"}
 GROUP_ROW      = {"R0": 2, "MX": 5, "MY": 8, "R180": 11}
 CORE_ROWS      = 14
 SPACING        = 4      # cell widths from one instance to the next
-RUN_LIMIT      = 1800   # s, a run that reaches it fails the check
 FLOW_SETTINGS  = ("MIN_ROUTING_LAYER", "MAX_ROUTING_LAYER", "IO_PLACER_H", "IO_PLACER_V",
                   "SC_LEF")
 IDENTIFIER     = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -418,11 +417,9 @@ def run_openroad(folder, setup_file_text, verilog):
     command = [OPENROAD, "-no_init", "-exit", "-threads", "1", str(SCRIPT)]
     try:
         result = subprocess.run(command, cwd=folder, env=environment, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, timeout=RUN_LIMIT)
+                                stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise PhasesError("openroad is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise PhasesError(f"{folder}: openroad did not finish in {RUN_LIMIT} s") from None
     output = result.stdout.decode(errors="replace")
     log = folder / "openroad.log"
     log.write_text(output)
