@@ -132,7 +132,7 @@ The library-QA checks are product code in glean/qa/. Each gates every GLEAN cell
 | tracks (glean/qa/tracks.py) | the on-grid access points of each signal pin on the technology LEF's grid: crossings of a Metal1 and a Metal2 track where the Via1 Metal1 landing lies inside the pin's Metal1 and the Via1 Metal2 pad keeps the Metal2 spacing from cell Metal2 of other nets | at least 1 | tests/faults/tracks_pin_off_grid.patch moves glean_tiehl's pin H 0.005 um off the Metal2 track of its last on-grid access points |
 | phases (glean/qa/phases.py and phases.tcl) | OpenROAD's `pin_access` on each signal pin, connected alone, with the cell placed at each of the 7 phases of the platform's 0.42 um Metal2 grid and in each orientation, on the platform's track file, configuration and technology LEF as shipped | access in all 28 placements | tests/faults/phases_window.patch moves one Metal2 branch of glean_fa_1 0.005 um into pin CO's last access window at phase 0 |
 
-A phase is counted in sites from the core origin that the platform's floorplan gives (x = 17.76 um for its core margin of 17.5 um), modulo 7. The phase set comes from the platform's make_tracks.tcl and the site width, and the check fails if the core origin is off the 0.06 um grid on which those 7 phases are the only ones. The runs, one OpenROAD process a pin, are spread over the processors. `make qa-kit` runs the tracks check on every sg13g2_stdcell cell and writes reports/qa_kit.md, which lists the kit pins with no on-grid access point (37 of 282) and the platform's track file against the technology LEF (Metal1 0.48 um and Metal2 0.42 um, where the LEF gives 0.42 um and 0.48 um). The kit's findings gate nothing. The phases check is not run on the kit's cells.
+A phase is counted in sites from the core origin that the platform's floorplan gives (x = 17.76 um for its core margin of 17.5 um), modulo 7. The phase set comes from the platform's make_tracks.tcl and the site width, and the check fails if the core origin is off the 0.06 um grid on which those 7 phases are the only ones. The runs, one OpenROAD process a pin, are spread over the processors. On two processors (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 258830f) the phases check took 34.2 s for the 10 signal pins, signoff's faults check caught both planted faults in 79 s, and `make test` took 674 s. `make qa-kit` runs the tracks check on every sg13g2_stdcell cell and writes reports/qa_kit.md, which lists the kit pins with no on-grid access point (37 of 282) and the platform's track file against the technology LEF (Metal1 0.48 um and Metal2 0.42 um, where the LEF gives 0.42 um and 0.48 um). The kit's findings gate nothing. The phases check is not run on the kit's cells.
 
 Note that the phases check places each orientation on one row, so it tries 4 of the 8 heights at which a block's rows lie against the platform's Metal1 tracks. This stays open in signoff/pending.
 
