@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------
-# setups.py    Corners, thresholds and the rc_cell figures the tests share
+# setups.py    Corners, rc_cell figures and order helpers the tests share
 # ----------------------------------------------------------------------
 
 import pathlib
 
+from glean import subgates
 from glean.decks import Corner, Setup
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
@@ -22,3 +23,14 @@ R_UP, R_DOWN, C_IN, C_OUT = 2e3, 5e3, 5e-15, 2e-15
 
 def setup(slews, loads, thresholds=THRESHOLDS):
     return Setup(TYPICAL, tuple(slews), tuple(loads), thresholds)
+
+
+# ----------------------------------------------------------------------
+# Sub-gate orders
+# ----------------------------------------------------------------------
+
+def without_spacers(name, order):
+    """An adder's order as sub-gate items read by glean.subgates, its spacers left out."""
+    gates = subgates.subgates(name, (450, 300), (1120, 740))
+    return [item for item in subgates.read_order(gates, order) if item[0] != "spacer"]
+

@@ -8,6 +8,7 @@ import re
 import pytest
 
 from glean import generate
+from setups import without_spacers
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 PINS  = {"gdi_xor2": {"A", "B", "X", "VDD", "VSS"}, "xor4t_out": {"A", "B", "X", "VDD", "VSS"},
@@ -59,16 +60,11 @@ def test_device_count_matches_schematic(case):
     assert len(channels(cell)) == devices
 
 
-def sub_gates(order):
-    """An order's sub-gates without its spacers, which move no device."""
-    return [item.strip() for item in order.split(",") if not item.strip().startswith("spacer")]
-
-
 def test_fa_design2_order_is_the_best_of_its_search_report_with_spacers():
     order = load("fa_design2").ORDER
     report = (CASES.parent.parent / "reports" / "probe_fa_order_fa_design2.md").read_text()
     best = re.search(r"The best order is (.*?) \(seed", report).group(1)
 
     # the spacers that rule T7 added stand between the report's sub-gates
-    assert sub_gates(order) == sub_gates(best)
+    assert without_spacers("fa_design2", order) == without_spacers("fa_design2", best)
     assert order.count("spacer") == 2

@@ -10,6 +10,7 @@ import pytest
 from glean import describe, subgates
 from glean.generate import load
 from glean.place import RowCell
+from setups import without_spacers
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -62,17 +63,12 @@ def test_density_at_the_f1_gate_by_hand(table):
     assert capacity == 4
 
 
-def sub_gates(order):
-    """An order's sub-gates without its spacers, which move no device."""
-    return [item.strip() for item in order.split(",") if not item.strip().startswith("spacer")]
-
-
 def test_order_is_the_best_of_the_search_report_with_spacers(fa):
     report = (ROOT / "reports" / "probe_fa_order_glean_fa_1.md").read_text()
     best = re.search(r"The best order is (.*?) \(seed", report).group(1)
 
     # the spacers that rule T7 added stand between the report's sub-gates
-    assert sub_gates(fa[0].ORDER) == sub_gates(best)
+    assert without_spacers("glean_fa_1", fa[0].ORDER) == without_spacers("glean_fa_1", best)
     assert fa[0].ORDER.count("spacer") == 2
 
 

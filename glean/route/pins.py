@@ -2,7 +2,6 @@
 # pins.py    Metal2-free spans over pins, and pins widened to hold them
 # ----------------------------------------------------------------------
 
-from glean.primitives import Rect
 from glean.route.geometry import connected
 from glean.route.nets import RouterError, base
 
