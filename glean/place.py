@@ -345,12 +345,13 @@ class RowCell(Cell):
                                           pad_range=(low, high),
                                           line=(gate["x0"], gate["x1"], reach)))
 
-        # a horizontal Metal2 wire beyond each contact row, half the Metal2 spacing
-        # inside the outline, so that it clears the same lane of an abutting row
-        margin = rules.Mn_b // 2 + rules.via1_metal2[1] // 2
-        lanes = (margin, self.height - margin)
+        # a horizontal Metal2 wire next to each rail's band of rule T9, for a cell
+        # whose Metal2 cuts may take it
+        rails = [(net, (rect.y0 + rect.y1) // 2) for net, rect in self.rails()]
+        margin = rules.rail_band + rules.via1_metal2[1] // 2
+        lanes = (margin, self.height - margin) if self.settings.cuts else ()
         router = Router(rules, rows, columns, self.rails() + shapes, self.pin_nets, lanes,
-                        self.settings, self.width)
+                        self.settings, self.width, rails)
         return router, terminals, shapes
 
     def density(self):

@@ -67,6 +67,13 @@ class Rules:
         return self.platform_pitch2 // 2 + self.via1_metal2[1] + 2 * self.Mn_b
 
     @property
+    def rail_band(self):
+        """Rule T9: the distance from a rail's centre line within which no cell Metal2
+        may lie, because the power grid's via stacks put a Via1 Metal2 pad, in either
+        orientation, on the rail wherever a stripe crosses it."""
+        return max(self.via1_metal2) // 2 + self.Mn_b
+
+    @property
     def contacted_gap(self):
         """Diffusion between two gates that holds a contact column."""
         return 2 * self.Cnt_f + self.Cnt_a

@@ -2,6 +2,7 @@
 # channel.py    Free tracks, density and vertical constraints
 # ----------------------------------------------------------------------
 
+from glean.primitives import Rect
 from glean.route.branches import branch_options
 from glean.route.geometry import Grid, clash, distance
 from glean.route.nets import RouterError, Trunk, base, group
@@ -48,17 +49,35 @@ class Channel(Grid):
 
     obstacles are (net, rect) pairs, with None for a shape of no net,
     pin_nets the nets that need an access point, and width the cell's, or
-    None where the obstacles' Metal1 bounds what routing may draw.
+    None where the obstacles' Metal1 bounds what routing may draw. rails
+    are (net, y) pairs of the rails' centre lines, on each of which the
+    channel keeps a power grid Via1 Metal2 pad as wide as the cell, so
+    that routing keeps its Metal2 out of the band of rule T9.
     """
 
     def __init__(self, rules, tracks, metal2_tracks, obstacles=(), pin_nets=(), lanes=(),
-                 width=None):
+                 width=None, rails=()):
         super().__init__(rules, tracks, metal2_tracks, lanes)
-        self.obstacles = list(obstacles)
+        self.rails = list(rails)
+        self.rail_pads = self.power_pads(obstacles, width)
+        self.obstacles = list(obstacles) + self.rail_pads
         self.width = width
         self.pin_nets = list(pin_nets)
         self.free_at = {}
         self.reachable = {}
+
+    def power_pads(self, obstacles, width):
+        """A Via1 Metal2 pad of the power grid on each rail, across the cell."""
+        if not self.rails:
+            return []
+        if width is None:
+            xs = [x for _, rect in obstacles for x in (rect.x0, rect.x1)]
+            left, right = (min(xs), max(xs)) if xs else (0, 0)
+        else:
+            left, right = 0, width
+        half = max(self.cap_long, self.cap_short) // 2
+        return [(net, Rect("Metal2", left - self.space2, y - half, right + self.space2, y + half))
+                for net, y in self.rails]
 
     # ------------------------------------------------------------------
     # Blockage and density

@@ -124,15 +124,25 @@ class Grid:
         half = self.wire // 2
         return Rect("Metal1", x0, y - half, x1, y + half)
 
-    def metal2_wire(self, x, y0, y1):
-        """A vertical Metal2 wire covering both Via1 caps, grown to the least area."""
+    def metal2_wire(self, x, y0, y1, flat=None):
+        """A vertical Metal2 wire covering both Via1 caps, grown to the least area.
+
+        flat is the height of an end whose cap lies along x beside a lane.
+        The wire stops at that cap's edge and grows at its other end only.
+        """
         half = self.cap_short // 2
-        low = min(y0, y1) - self.cap_long // 2
-        high = max(y0, y1) + self.cap_long // 2
+        low, high = min(y0, y1), max(y0, y1)
+        low -= half if flat == low else self.cap_long // 2
+        high += half if flat == high else self.cap_long // 2
         least = -(-self.rules.area("Mn_d") // (2 * half))
         if high - low < least:
-            grow = self.rules.snap_up(-(-(least - (high - low)) // 2))
-            low, high = low - grow, high + grow
+            if flat == min(y0, y1):
+                high += self.rules.snap_up(least - (high - low))
+            elif flat == max(y0, y1):
+                low -= self.rules.snap_up(least - (high - low))
+            else:
+                grow = self.rules.snap_up(-(-(least - (high - low)) // 2))
+                low, high = low - grow, high + grow
         return Rect("Metal2", x - half, low, x + half, high)
 
     def spacing(self, rect):

@@ -6,7 +6,7 @@ import collections
 import itertools
 
 from glean.route.assign import plans
-from glean.route.branches import via_row
+from glean.route.branches import lane_row, via_row
 from glean.route.channel import Channel, cycle
 from glean.route.check import check_route
 from glean.route.cuts import break_cycle
@@ -29,8 +29,9 @@ class Router:
     """
 
     def __init__(self, rules, tracks, metal2_tracks, obstacles=(), pin_nets=(), lanes=(),
-                 settings=Settings(), width=None):
-        self.channel = Channel(rules, tracks, metal2_tracks, obstacles, pin_nets, lanes, width)
+                 settings=Settings(), width=None, rails=()):
+        self.channel = Channel(rules, tracks, metal2_tracks, obstacles, pin_nets, lanes, width,
+                               rails)
         self.settings = settings
 
     def prepare(self, terminals):
@@ -40,7 +41,9 @@ class Router:
 
         # a horizontal Metal2 wire at a Via1 row meets only the branches of that row
         via_rows = sorted({via_row(channel, t, along) for t in terminals
-                           if t.kind in ("top", "bottom") for along in ("x", "y")})
+                           if t.kind in ("top", "bottom") for along in ("x", "y")} |
+                          {lane_row(channel, t) for t in terminals
+                           if t.kind in ("top", "bottom")} - {None})
 
         # single-column nets take a strap and no trunk
         straps = {net: members for net, members in grouped.items()
