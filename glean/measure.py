@@ -11,6 +11,7 @@ import klayout.db as db
 
 from glean import template as kit_template
 from glean.lef import LefError, open_top, region
+from glean.primitives import Rules
 
 LIMITS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                       "signoff", "glean.limits.toml")
@@ -27,7 +28,8 @@ class MeasureError(ValueError):
 class Figures:
     """Area inside the outline and over every layer, and the Metal2 a block router loses."""
 
-    def __init__(self, name, area, box_area, metal2_area, metal2_length, blocked, tracks):
+    def __init__(self, name, area, box_area, metal2_area, metal2_length, blocked, tracks,
+                 rail_gaps):
         self.name = name
         self.area = area
         self.box_area = box_area
@@ -35,12 +37,22 @@ class Figures:
         self.metal2_length = metal2_length
         self.blocked = blocked
         self.tracks = tracks
+        self.rail_gaps = rail_gaps
 
     def line(self):
         return (f"{self.name}: area {self.area:.4f} um2 inside the prBoundary "
                 f"({self.box_area:.4f} um2 over the bounding box of every layer); "
                 f"Metal2 {self.metal2_length:.3f} um long ({self.metal2_area:.4f} um2), "
                 f"blocking {self.blocked} of {self.tracks} Metal2 tracks")
+
+    def rail_line(self, band):
+        """The least distance of the cell's Metal2 from each rail's centre line."""
+        if not self.rail_gaps:
+            return f"  rule T9: no Metal2, {band:.3f} um needed from each rail's centre line"
+        gaps = " and ".join(f"{gap:.3f} um from {rail}" for rail, gap in self.rail_gaps)
+        verdict = "clear of" if min(gap for _, gap in self.rail_gaps) >= band - 1e-9 else "inside"
+        return (f"  rule T9: Metal2 {gaps}, {band:.3f} um needed from each rail's centre "
+                f"line, {verdict} the band")
 
 
 def measure(path, template):
@@ -86,8 +98,19 @@ def measure(path, template):
         hit = metal2 & db.Region(probe.to_itype(unit))
         if not hit.is_empty():
             blocked += 1
+
+    # a merged Metal2 shape whose box spans a rail's centre line crosses it
+    rail_gaps = []
+    if not metal2.is_empty():
+        rails = template["rails"]
+        for rail, key in (("VSS", "vss_y"), ("VDD", "vdd_y")):
+            y = round(rails[key] / unit)
+            gaps = [0 if shape.bbox().bottom <= y <= shape.bbox().top
+                    else min(abs(shape.bbox().bottom - y), abs(shape.bbox().top - y))
+                    for shape in metal2.merged().each()]
+            rail_gaps.append((rail, min(gaps) * unit))
     return Figures(cell.name, edge.width() * edge.height(), box.width() * box.height(), area,
-                   area / width, blocked, len(xs))
+                   area / width, blocked, len(xs), rail_gaps)
 
 
 # ----------------------------------------------------------------------
@@ -130,6 +153,7 @@ def main(argv):
         for path in args.gds:
             figures = measure(path, template)
             print(figures.line())
+            print(figures.rail_line(Rules(template).rail_band / 1000))
             for line in row_lines(figures, area_rows(args.limits, figures.name)):
                 print(line)
     except (MeasureError, kit_template.TemplateError) as error:

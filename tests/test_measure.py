@@ -50,6 +50,33 @@ def test_area_and_metal2_by_hand(template, tmp_path):
     assert (figures.blocked, figures.tracks) == (1, 3)
 
 
+@pytest.mark.parametrize("low, high, line", [
+    (0.355, 3.425, "Metal2 0.355 um from VSS and 0.355 um from VDD, 0.355 um needed from "
+                   "each rail's centre line, clear of the band"),
+    (0.35,  3.425, "Metal2 0.350 um from VSS and 0.355 um from VDD, 0.355 um needed from "
+                   "each rail's centre line, inside the band"),
+    (0.355, 3.43,  "Metal2 0.355 um from VSS and 0.350 um from VDD, 0.355 um needed from "
+                   "each rail's centre line, inside the band"),
+], ids=["on_the_band", "vss_inside", "vdd_inside"])
+def test_rail_gaps_by_hand(template, tmp_path, low, high, line):
+    # two wires, one from low up to 1.0 um and one from 2.8 um up to high; the rails'
+    # centre lines lie at 0 and 3.78 um, so the gaps are low and 3.78 - high
+    wires = [(0.38, low, 0.58, 1.0), (0.86, 2.8, 1.06, high)]
+    figures = measure(write(tmp_path / "cell.gds", template, wires), template)
+    assert figures.rail_line(0.355) == "  rule T9: " + line
+
+
+def test_rail_gaps_of_a_wire_across_a_rail(template, tmp_path):
+    figures = measure(write(tmp_path / "cell.gds", template, [(0.38, -0.1, 0.58, 1.0)]), template)
+    assert figures.rail_gaps == [("VSS", 0), ("VDD", pytest.approx(2.78, abs=1e-9))]
+
+
+def test_no_metal2_reports_no_gap(template, tmp_path):
+    figures = measure(write(tmp_path / "cell.gds", template, ()), template)
+    assert figures.rail_gaps == []
+    assert figures.rail_line(0.355).startswith("  rule T9: no Metal2")
+
+
 @pytest.mark.parametrize("left, blocked", [(1.27, 1), (1.265, 2)])
 def test_track_blocked_just_inside_the_spacing(template, tmp_path, left, blocked):
     # the track at 0.96 um: a wire there would reach 1.06 um, plus 0.21 um spacing

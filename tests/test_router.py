@@ -14,7 +14,7 @@ from glean.place import Diff, RowCell
 from glean.primitives import Rect
 from glean.route import metal2, router as router_module
 from glean.route.assign import assignments
-from glean.route.branches import via_row
+from glean.route.branches import branch, lane_row, via_row
 from glean.route.channel import Channel, cycle
 from glean.route.check import check_route
 from glean.route.cuts import stacked
@@ -724,11 +724,13 @@ def test_tolerant_draw_counts_what_it_left(rules, channel):
 # Metal2 lanes beyond the contact rows, bridge orders and run-on seats
 # ----------------------------------------------------------------------
 
-# contact Metal1 as the placement draws it in a row cell, and the lanes that
-# RowCell gives the router there
+# contact Metal1 as the placement draws it in a row cell for a core device and
+# for an output inverter's N device, and the lanes that RowCell gives the router
+# of a cell with Metal2 cuts
 CELL_TOP    = (3020, 3280)
 CELL_BOTTOM = (500, 760)
-LANES       = (205, 3575)
+TALL_BOTTOM = (500, 1200)
+LANES       = (455, 3325)
 
 
 def laned(rules, channel, lanes=LANES):
@@ -736,50 +738,98 @@ def laned(rules, channel, lanes=LANES):
     return Channel(rules, rows, columns, [], lanes=lanes)
 
 
-def test_lanes_keep_half_the_metal2_spacing_inside_the_outline(template, rules, channel):
-    router_ = RowCell("lanes", SITES, [Diff()], 0, [], template).layout()[0].channel
-    half = rules.via1_metal2[1] // 2
+def contact(kind, span, x=960):
+    low, high = span
+    return Terminal("A", x, kind, Rect("Metal1", x - 80, low, x + 80, high))
+
+
+@pytest.mark.parametrize("cuts, lanes", [(1, [455, 3325]), (0, [])])
+def test_lanes_lie_on_the_edge_of_the_t9_band(template, rules, cuts, lanes):
+    # hand values: the band's 0.355 um and half a lane wire's 0.20 um from each rail
+    cell = RowCell("lanes", SITES, [Diff()], 0, [], template, Settings(cuts=cuts))
+    router_ = cell.layout()[0].channel
     height = nm(template["rails"]["vdd_y"])
-    assert router_.lanes == [205, 3575]
-    assert router_.lanes[0] - half == rules.Mn_b // 2
-    assert height - (router_.lanes[1] + half) == rules.Mn_b // 2
+    assert router_.lanes == lanes
+    if lanes:
+        half = rules.via1_metal2[1] // 2
+        assert router_.lanes[0] - half == rules.rail_band
+        assert height - (router_.lanes[1] + half) == rules.rail_band
 
 
-@pytest.mark.parametrize("kind, along, lanes, expected", [
-    ("top",    "x", LANES, 3120),
-    ("top",    "y", LANES, 3135),
-    ("bottom", "x", LANES, 660),
-    ("bottom", "y", LANES, 645),
-    ("top",    "x", (),    3150),
-    ("top",    "y", (),    3135),
-    ("bottom", "x", (),    630),
-    ("bottom", "y", (),    645),
+@pytest.mark.parametrize("kind, along, span, lanes, expected", [
+    ("top",    "x", CELL_TOP,    LANES, 3150),
+    ("top",    "y", CELL_TOP,    LANES, 3135),
+    ("bottom", "x", CELL_BOTTOM, LANES, 630),
+    ("bottom", "y", CELL_BOTTOM, LANES, 645),
+    ("bottom", "x", TALL_BOTTOM, LANES, 910),
+    ("bottom", "x", TALL_BOTTOM, (),    850),
+    ("bottom", "y", TALL_BOTTOM, LANES, 645),
 ])
-def test_via_row_keeps_the_cap_clear_of_the_lane(rules, channel, kind, along, lanes, expected):
+def test_via_row_keeps_the_cap_clear_of_the_lane(rules, channel, kind, along, span, lanes,
+                                                 expected):
     # hand values: a lane wire's half height 0.10 um, the Metal2 spacing 0.21 um and
-    # half the cap's long side 0.145 um put a landing along x 0.455 um inside the lane;
-    # a landing along y keeps its outer edge on the contact's, so it stays
-    low, high = CELL_TOP if kind == "top" else CELL_BOTTOM
-    contact = Terminal("A", 960, kind, Rect("Metal1", 880, low, 1040, high))
-    assert via_row(laned(rules, channel, lanes), contact, along) == expected
+    # half the cap's long side 0.145 um put a landing along x 0.455 um inside the lane,
+    # at 0.91 um, where the tall contact holds its cut; a landing along y keeps its
+    # outer edge on the contact's, so it stays
+    assert via_row(laned(rules, channel, lanes), contact(kind, span), along) == expected
 
 
-@pytest.mark.parametrize("shift, moved", [(0, True), (GRID, False)])
-def test_via_row_stays_where_the_cut_would_leave_the_contact(rules, channel, shift, moved):
-    # at 3.12 um the cut's lower edge lies 5 nm over a contact Metal1 from 3.02 um;
-    # raising the contact by 5 nm more puts it on the edge, and 5 nm past that leaves it
-    low, high = CELL_TOP[0] + GRID + shift, CELL_TOP[1] + GRID + shift
-    contact = Terminal("A", 960, "top", Rect("Metal1", 880, low, 1040, high))
-    y = via_row(laned(rules, channel), contact, "x")
-    assert (y == 3120) == moved
-    if not moved:
-        assert y == (low + high) // 2
+@pytest.mark.parametrize("top, moved", [(1005, True), (1000, False)])
+def test_via_row_stays_where_the_cut_would_leave_the_contact(rules, channel, top, moved):
+    # at 0.91 um the cut's upper edge lies on a contact Metal1 up to 1.005 um;
+    # 5 nm less leaves the cut off the contact, so the Via1 stays at the centre
+    y = via_row(laned(rules, channel), contact("bottom", (500, top)), "x")
+    assert y == (910 if moved else (500 + top) // 2)
+
+
+@pytest.mark.parametrize("kind, along, span, expected", [
+    ("bottom", "x", CELL_BOTTOM, 865),
+    ("bottom", "y", CELL_BOTTOM, 865),
+    ("top",    "x", CELL_TOP,    2915),
+    ("bottom", "x", TALL_BOTTOM, None),
+    ("bottom", "y", TALL_BOTTOM, 865),
+])
+def test_lane_row_raises_a_via_that_leaves_the_lane_no_room(rules, channel, kind, along, span,
+                                                            expected):
+    # hand values: the lane wire's edge at 0.555 um, the Metal2 spacing 0.21 um and a
+    # flat cap's half height 0.10 um give 0.865 um, and 3.325 - 0.10 - 0.21 - 0.10
+    # gives 2.915 um; the tall contact's Via1 along x at 0.91 um already clears the
+    # lane, and along y at 0.645 um does not
+    assert lane_row(laned(rules, channel), contact(kind, span), along) == expected
+    assert lane_row(laned(rules, channel, ()), contact(kind, span), along) is None
+
+
+@pytest.mark.parametrize("kind, span", [("bottom", (500, 740)), ("bottom", CELL_BOTTOM),
+                                        ("top", CELL_TOP)])
+def test_raised_branch_keeps_the_lane_and_the_next_track(rules, channel, kind, span):
+    rows, _ = channel
+    grid = laned(rules, channel)
+    terminal = contact(kind, span)
+    track = rows[1] if kind == "bottom" else rows[-2]
+    option = branch(grid, 960, track, terminal, "x", flat=True)
+    via, landing, cap_ = option.contact[:3]
+    lane = grid.lanes[0] if kind == "bottom" else grid.lanes[-1]
+    wire = Rect("Metal2", 0, lane - 100, 5760, lane + 100)
+
+    # the flat cap and the branch wire keep exactly the Metal2 spacing from the lane
+    assert cap_.width > cap_.height == rules.via1_metal2[1]
+    assert distance(cap_, wire) == distance(option.wire, wire) == rules.Mn_b
+
+    # the landing keeps the Metal1 spacing from a trunk on the next track in
+    assert landing.width > landing.height
+    assert distance(landing, grid.trunk_rect(track, 960, 960)) >= rules.M1_b
+
+    # the contact, riser, jog and landing are one piece of Metal1
+    metal1 = [rect for rect in option.contact if rect.layer == "Metal1"] + [terminal.metal]
+    assert len(connected(metal1)) == 1
+    risers = [rect for rect in option.contact[4:] if rect.x0 == 880 and rect.x1 == 1040]
+    assert bool(risers) == (span == (500, 740))
 
 
 @pytest.mark.parametrize("lanes, top, path", [
-    (LANES, 3265, True),
-    (LANES, 3270, False),
-    ((),    3265, False),
+    (LANES, 3015, True),
+    (LANES, 3020, False),
+    ((),    3015, False),
 ], ids=["at_the_spacing", "5nm_closer", "no_lanes"])
 def test_bridge_passes_a_wall_of_branches_on_the_lane(rules, channel, lanes, top, path):
     channel_router = laned(rules, channel, lanes)
@@ -797,6 +847,72 @@ def test_bridge_passes_a_wall_of_branches_on_the_lane(rules, channel, lanes, top
     assert max(rect.y1 for rect in drawn if rect.layer == "Metal2") == LANES[1] + 100
     assert all(distance(rect, other) >= channel_router.spacing(rect)
                for rect in drawn for _, other in shapes if other.layer == rect.layer)
+
+
+# ----------------------------------------------------------------------
+# T9  cell Metal2 clear of the power grid's Via1 pads on the rails
+# ----------------------------------------------------------------------
+
+RAILS = (("VSS", 0), ("VDD", 3780))
+
+
+def test_t9_band_from_the_via1_pad_and_the_metal2_spacing(template, rules):
+    pad = round(max(template["via1"]["metal2"]) * 1000)
+    spacing = round(template["rules"]["Mn_b"] * 1000)
+
+    # half of 0.29 um plus 0.21 um with today's rule values
+    assert rules.rail_band == pad // 2 + spacing == 355
+
+
+@pytest.mark.parametrize("rail, closer", [("VSS", 0), ("VSS", GRID), ("VDD", 0), ("VDD", GRID)])
+def test_t9_metal2_on_the_band_edge_and_just_inside(rules, channel, rail, closer):
+    rows, columns = channel
+    bare = Channel(rules, rows, columns, width=SITES * 480, rails=RAILS)
+    route = Route()
+    if rail == "VSS":
+        route.add("N", Rect("Metal2", 860, 355 - closer, 1060, 1200))
+    else:
+        route.add("N", Rect("Metal2", 860, 2600, 1060, 3780 - 355 + closer))
+    if not closer:
+        check_route(bare, route)
+        return
+    with pytest.raises(RouterError, match=f"rule T9: Metal2 of N .* 0.350 um from the {rail} rail"):
+        check_route(bare, route)
+
+
+@pytest.mark.parametrize("first", ["near", "far"])
+def test_t9_names_the_closest_of_two_shapes(rules, channel, first):
+    rows, columns = channel
+    bare = Channel(rules, rows, columns, width=SITES * 480, rails=RAILS)
+    shapes = {"near": ("P", Rect("Metal2", 860, 200, 1060, 1000)),
+              "far":  ("Q", Rect("Metal2", 1820, 300, 2020, 1000))}
+    route = Route()
+    for key in (first, "far" if first == "near" else "near"):
+        route.add(*shapes[key])
+    with pytest.raises(RouterError, match="Metal2 of P .* 0.200 um from the VSS"):
+        check_route(bare, route)
+
+
+def test_t9_pads_keep_a_maze_path_out_of_the_band(rules, channel):
+    rows, columns = channel
+    bare = Channel(rules, rows, columns, width=SITES * 480, rails=RAILS)
+
+    # a foreign branch from the bottom of the cell to 3.015 um leaves only the lane
+    # above it, and without lanes the band leaves no way round
+    shapes = [("Y", Rect("Metal2", 1340, -500, 1540, 3015)),
+              ("Y", Rect("Metal1", 1340, 0, 1540, 3780))]
+    assert metal2.maze(bare, [], "N", list(bare.obstacles) + shapes,
+                       [(960, 1260)], [(1920, 1260)]) is None
+    assert [net for net, _ in bare.rail_pads] == ["VSS", "VDD"]
+    assert all(rect.height == max(rules.via1_metal2) for _, rect in bare.rail_pads)
+
+
+def test_t9_holds_on_every_drawn_cell(template, rules):
+    for name in ("glean_xor2_1", "glean_fa_1"):
+        cell = load(os.path.join(CELLS, f"{name}.py")).draw(template)
+        metal2_ = [shape for shape in cell.shapes if shape.layer == "Metal2"]
+        height = nm(template["rails"]["vdd_y"])
+        assert min(min(shape.y0, height - shape.y1) for shape in metal2_) >= rules.rail_band
 
 
 @pytest.mark.parametrize("tracks_past, found", [(metal2.RUN_ON, True), (metal2.RUN_ON + 1, False)])

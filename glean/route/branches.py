@@ -4,6 +4,7 @@
 
 from glean.primitives import Rect, via1
 from glean.route.geometry import union_area
+from glean.route.nets import RouterError
 
 # landing orientation and the way a short jog grows, in the order tried
 FORMS = (("x", "channel"), ("y", "channel"), ("x", "side"), ("y", "side"))
@@ -70,15 +71,14 @@ def via_row(grid, terminal, along):
     return y
 
 
-def lane_row(grid, terminal):
+def lane_row(grid, terminal, along):
     """The height of a Via1 raised past the lane on the contact's side, with a flat
     cap, where a Via1 at via_row() would leave the lane no room; otherwise None.
 
     A flat cap lies along x, so it is the lowest cap that keeps the Metal2
     spacing from the lane wire.
     """
-    if not grid.lanes or all(clears_lane(grid, terminal, via_row(grid, terminal, along),
-                                         grid.cap_long // 2) for along in ("x", "y")):
+    if clears_lane(grid, terminal, via_row(grid, terminal, along), grid.cap_long // 2):
         return None
     raised = grid.cap_short + grid.space2
     return grid.lanes[-1] - raised if terminal.kind == "top" else grid.lanes[0] + raised
@@ -97,7 +97,10 @@ def branch(grid, x, track_y, terminal, along, tail="channel", flat=False):
     """
     rules = grid.rules
     metal = terminal.metal
-    contact_y = lane_row(grid, terminal) if flat else via_row(grid, terminal, along)
+    contact_y = lane_row(grid, terminal, along) if flat else via_row(grid, terminal, along)
+    if contact_y is None:
+        raise RouterError(f"the contact of {terminal.net} at x = {terminal.x / 1000:.3f} um "
+                          "has no lane to be raised past")
     if flat:
         contact = via1(rules, x, contact_y, "x", "x")
     else:
@@ -136,14 +139,20 @@ def branch(grid, x, track_y, terminal, along, tail="channel", flat=False):
 
 def branch_options(grid, terminal, track_y):
     """Each branch a contact may take to track_y, on the Metal2 tracks within a jog,
-    nearest first, and in every form on each track, raised past the lane first
-    where a Via1 at via_row() would leave the lane no room."""
-    raised = lane_row(grid, terminal) is not None
+    nearest first, and in every form on each track. A form whose Via1 would leave
+    the lane no room is raised past it, and is tried as it is only after every
+    other form of the track."""
     for x in sorted(grid.metal2_tracks, key=lambda value: abs(value - terminal.x)):
         if abs(x - terminal.x) > grid.jog:
             return
-        if raised:
-            for tail in ("channel", "side"):
-                yield branch(grid, x, track_y, terminal, "x", tail, flat=True)
+        blocking, raised = [], set()
         for along, tail in FORMS:
+            if lane_row(grid, terminal, along) is None:
+                yield branch(grid, x, track_y, terminal, along, tail)
+                continue
+            blocking.append((along, tail))
+            if tail not in raised:
+                raised.add(tail)
+                yield branch(grid, x, track_y, terminal, along, tail, flat=True)
+        for along, tail in blocking:
             yield branch(grid, x, track_y, terminal, along, tail)

@@ -12,10 +12,32 @@ def where(what, a, b):
             f"({b.x0 / 1000:.3f}, {b.y0 / 1000:.3f})")
 
 
+def check_rail_band(channel, route):
+    """Rule T9: no Metal2 of the route or of the cell's own shapes within the band of
+    a rail's centre line, the closest shape named."""
+    band = channel.rules.rail_band
+    pads = [rect for _, rect in channel.rail_pads]
+    worst = None
+    for net, rect in channel.obstacles + route.shapes:
+        if rect.layer != "Metal2" or any(rect is pad for pad in pads):
+            continue
+        for rail, y in channel.rails:
+            gap = 0 if rect.y0 <= y <= rect.y1 else min(abs(rect.y0 - y), abs(rect.y1 - y))
+            if gap < band and (worst is None or gap < worst[0]):
+                worst = (gap, net, rect, rail)
+    if worst:
+        gap, net, rect, rail = worst
+        raise RouterError(f"rule T9: Metal2 of {net} at ({rect.x0 / 1000:.3f}, "
+                          f"{rect.y0 / 1000:.3f}) lies {gap / 1000:.3f} um from the {rail} "
+                          f"rail's centre line, within the {band / 1000:.3f} um band of the "
+                          "power grid's Via1 pads")
+
+
 def check_route(channel, route):
-    """Spacing between nets, Via1 spacing, least areas and pin spans, on the route and
-    obstacles."""
+    """Rule T9, spacing between nets, Via1 spacing, least areas and pin spans, on the
+    route and obstacles."""
     rules = channel.rules
+    check_rail_band(channel, route)
     everything = channel.obstacles + route.shapes
     limits = {"Metal1": channel.space1, "Metal2": channel.space2, "Via1": channel.space_via,
               "GatPoly": rules.Gat_b}

@@ -42,8 +42,8 @@ class Router:
         # a horizontal Metal2 wire at a Via1 row meets only the branches of that row
         via_rows = sorted({via_row(channel, t, along) for t in terminals
                            if t.kind in ("top", "bottom") for along in ("x", "y")} |
-                          {lane_row(channel, t) for t in terminals
-                           if t.kind in ("top", "bottom")} - {None})
+                          {lane_row(channel, t, along) for t in terminals
+                           if t.kind in ("top", "bottom") for along in ("x", "y")} - {None})
 
         # single-column nets take a strap and no trunk
         straps = {net: members for net, members in grouped.items()

@@ -14,7 +14,7 @@ The following table gives the access points of each signal pin.
 |---|---|---|---|
 | glean_fa_1 | A | 6 | pass |
 | glean_fa_1 | B | 5 | pass |
-| glean_fa_1 | CI | 6 | pass |
+| glean_fa_1 | CI | 7 | pass |
 | glean_fa_1 | CO | 2 | pass |
 | glean_fa_1 | S | 3 | pass |
 | glean_tiehl | H | 2 | pass |
