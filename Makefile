@@ -150,9 +150,11 @@ qa-kit: $(TEMPLATE)
 unit:
 	$(PYTHON) -m pytest -q tests
 
-probes:
+# the power grid probe runs OpenROAD on the adder's abstract as just built
+probes: build/lef/glean_fa_1.lef $(TEMPLATE)
 	$(PYTHON) probes/xor_diffusion_input.py
 	$(PYTHON) probes/fa_inputs.py
+	$(PYTHON) probes/power_grid_rails.py
 
 pending:
 	@echo "open items (signoff/pending):"
