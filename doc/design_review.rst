@@ -10,7 +10,7 @@ GLEAN design review: findings table
 1 Scope
 =======
 
-The findings R1 to R9 below come from the review of the plan that preceded any design work. A second review of the plan, by reading only, raised four cases, which are entered in section 3, and the findings that followed from them are in section 4. Section 5 holds the findings on pin access that placing the cells in a block raised. For each finding the table names the test or run that covers it today, or the pending row that stands until that test exists. Pending rows are those of signoff/pending, which ``make test`` prints on every run.
+The findings R1 to R9 below come from the review of the plan that preceded any design work. A second review of the plan, by reading only, raised four cases, which are entered in section 3, and the findings that followed from them are in section 4. Section 5 holds the findings on pin access that placing the cells in a block raised, and section 6 the finding on the platform's power grid. For each finding the table names the test or run that covers it today, or the pending row that stands until that test exists. Pending rows are those of signoff/pending, which ``make test`` prints on every run.
 
 2 First review
 ==============
@@ -40,7 +40,7 @@ The findings of the first review are given in the following table.
      - At kit device sizes only one Metal1 track is free between the diffusions, and the adder needs four to five trunks.
      - high
      - The channel is every Metal1 track between the rail clearances, contacts sit at the outer end of each diffusion, and the router checks density before drawing.
-     - The primitives test the contact packing (``tests/test_primitives.py``). The router's rule T8 has its test at and over capacity (``tests/test_router.py``). At the adder's density the four middle Metal1 tracks are not enough: in glean_fa_1's order one column, F1's A gate, holds five trunks (``tests/test_fa_density.py``, with a hand count). The router relieves such a column with Metal2 bridges and pieces, which may run on two Metal2 lanes beyond the contact rows, half the Metal2 spacing inside the outline, and it redraws the bridges in another order where one finds no path (``tests/test_router.py``: the lane at the spacing and 5 nm closer, a bridge's run-on seat at its limit and one pitch past it, bridge orders). glean_xor2_1 and glean_fa_1 are routed and pass signoff's drc, lvs and abutment in CI, and the 22-device test case passes drc and lvs in ``make cases``. The sub-gate orders come from the order search (reports/probe_fa_order_glean_fa_1.md and reports/probe_fa_order_fa_design2.md). glean_fa_1's Metal2, 48.395 um that blocks 27 of the 32 Metal2 tracks over it as ``make`` prints, is judged only by the routed block, which is pending as ``glean:routed``.
+     - The primitives test the contact packing (``tests/test_primitives.py``). The router's rule T8 has its test at and over capacity (``tests/test_router.py``). At the adder's density the four middle Metal1 tracks are not enough: in glean_fa_1's order one column, F1's A gate, holds five trunks (``tests/test_fa_density.py``, with a hand count). The router relieves such a column with Metal2 bridges and pieces, which may run on two Metal2 lanes at the edge of rule T9's band (section 6, R18), with a contact's Via1 raised past a lane where it would block it, and it redraws the bridges in another order where one finds no path (``tests/test_router.py``: a wall of branches that leaves the lane at the spacing and 5 nm closer, the raised Via1's spacings, a bridge's run-on seat at its limit and one pitch past it, bridge orders). glean_xor2_1 and glean_fa_1 are routed and pass signoff's drc, lvs and abutment in CI, and the 22-device test case passes drc and lvs in ``make cases``. The sub-gate orders come from the order search (reports/probe_fa_order_glean_fa_1.md and reports/probe_fa_order_fa_design2.md). glean_fa_1's Metal2, 45.755 um that blocks 27 of the 32 Metal2 tracks over it as ``make`` prints, is judged only by the routed block, which is pending as ``glean:routed``.
    * - R4
      - Terminal columns on the 0.48 um site grid make glean_xor2_1 25 % larger than sg13g2_xor2_1.
      - high
@@ -189,3 +189,22 @@ The findings R15 and R17 came from placing the cells in a block with the platfor
      - Two checks. The tracks check keeps the strict on-grid rule on the technology LEF's grid, and the phases check runs OpenROAD's own pin access. Rule T7 is the router's conservative form of the second.
      - The tracks check (``glean/qa/tracks.py``) gates every GLEAN cell in ``make qa`` and reports the kit's cells in reports/qa_kit.md (37 of 282 kit pins have no on-grid access point). Its tests hold a landing on the limit and 0.005 um short, unequal counts in both orders and a hand count (``tests/test_tracks.py``). The planted fault ``tracks_pin_off_grid`` moves glean_tiehl's pin H 0.005 um off its Metal2 track, and signoff's faults check catches it.
 
+6 Findings on the power grid
+============================
+
+The finding R18 came from a block with the platform's power grid, stripes included. It is given in the following table with what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R18
+     - The platform's power grid connects its TopMetal1 stripes to the Metal1 rails with a via stack wherever a stripe crosses a row, and each stack's Via1 has a Metal2 pad that reaches 0.145 um from the rail's centre line. glean_fa_1's two Metal2 lanes came within 0.105 um of the rails' centre lines, so an adder under a stripe overlapped the pad by 0.04 um and shorted an internal net to VDD or VSS.
+     - high
+     - Router rule T9: no cell Metal2 within half the long side of a Via1 Metal2 pad plus the Metal2 spacing of a rail's centre line (0.355 um, derived by ``Rules.rail_band`` from the technology LEF's Via1 and the rule values). The router holds such a pad on each rail as an obstacle, the lanes move to the band's edge (0.455 and 3.325 um), and a contact's Via1 that would block a lane is raised past it with a flat cap. glean_fa_1 routes in the same order at the same 32 sites. The rails check holds every cell to the rule.
+     - Rule T9 has tests with Metal2 exactly 0.355 um from each rail's centre line and 0.005 um closer, with two shapes in both orders, and of the raised Via1's spacings (``tests/test_router.py``). ``make`` prints each cell's least Metal2 distance from each rail (0.355 um for glean_fa_1, ``tests/test_measure.py`` with hand values). The rails check (``glean/qa/rails.py``) gates every GLEAN cell in ``make qa`` and reports the kit's cells in reports/qa_kit.md (``tests/test_rails.py``), and signoff's faults check catches its planted faults ``rails_narrow`` (a rail 0.005 um narrow) and ``rails_metal2_band`` (Metal2 0.005 um inside the band). The probe ``python3 probes/power_grid_rails.py --report`` builds the platform's power grid with OpenROAD over glean_fa_1 under a TopMetal1 stripe and measures from the database a pad half-height of 0.145 um, an overlap of 0.040 um with the abstract from before the move and a spacing of 0.210 um after it (reports/probe_power_grid_rails.md, ``tests/test_power_grid.py``). The routed block with one glean_fa_1 under a stripe is pending as ``glean:routed``.

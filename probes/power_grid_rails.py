@@ -10,13 +10,13 @@ import os
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 import time
 
 import common
 from common import ProbeError
 
+from glean import openroad
 from glean import platform as flow_platform
 from glean import template as kit_template
 from glean.primitives import Rules
@@ -148,7 +148,6 @@ FORMS = {
     "end":    re.compile(r"RAILS end"),
 }
 ONCE       = ("dbu", "core", "end")
-ERROR_LINE = re.compile(r"\[(ERROR|CRITICAL)|^Error")
 
 Shape  = collections.namedtuple("Shape", "owner rect")
 Pad    = collections.namedtuple("Pad", "net via cut rect")
@@ -203,7 +202,7 @@ def parse_output(lines, source):
                 raise ProbeError(f"{where}: a second RAILS {kind} line")
             else:
                 values[kind] = fields
-        elif ERROR_LINE.search(text):
+        elif openroad.ERROR_LINE.search(text):
             raise ProbeError(f"{where}: openroad reported '{text}'")
 
     missing = [kind for kind in ONCE if kind not in values]
@@ -393,24 +392,12 @@ def run_openroad(folder, platform, cell):
     """One OpenROAD run in a fresh folder; the lines it printed and its log."""
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "rails_top.v").write_text(verilog_text(cell.name))
-    (folder / "setup.tcl").write_text(setup_text(platform, os.path.abspath(cell.lef)))
-    environment = dict(os.environ, GLEAN_RAILS_SETUP=str(folder / "setup.tcl"))
-    command = [OPENROAD, "-exit", "-no_init", "-threads", "1", str(SCRIPT)]
+    inputs = {"rails_top.v": verilog_text(cell.name),
+              "setup.tcl":   setup_text(platform, os.path.abspath(cell.lef))}
     try:
-        result = subprocess.run(command, cwd=folder, env=environment, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise ProbeError("openroad is not on PATH") from None
-    output = result.stdout.decode(errors="replace")
-    log = folder / "openroad.log"
-    log.write_text(output)
-    if result.returncode != 0:
-        errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
-        cause = f" ({errors[-1]})" if errors else ""
-        raise ProbeError(f"{log}: openroad exited with code {result.returncode}{cause}")
-    return output.splitlines(), str(log)
+        return openroad.run(SCRIPT, folder, inputs, "GLEAN_RAILS_SETUP", OPENROAD)
+    except openroad.OpenroadError as error:
+        raise ProbeError(str(error)) from None
 
 
 def measure(label, lef, platform, run_dir):

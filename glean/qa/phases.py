@@ -10,11 +10,11 @@ import os
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 import threading
 import time
 
+from glean import openroad
 from glean import platform as flow_platform
 from glean import spice
 from glean.template import TemplateError, lef_blocks, lef_number
@@ -255,7 +255,6 @@ FORMS = {
 }
 ONCE       = ("dbu", "origin", "tracks", "site", "pin_access", "end")
 NO_ACCESS  = re.compile(r"\[ERROR DRT-0073\] No access point for (\S+)/(\S+) \((\S+)\)\.")
-ERROR_LINE = re.compile(r"\[(ERROR|CRITICAL)|^Error")
 
 
 @dataclasses.dataclass
@@ -303,7 +302,7 @@ def parse_run(lines, source, cell, pin, names):
             if instance in failing:
                 raise PhasesError(f"{where}: {instance} is named twice")
             failing.append(instance)
-        elif ERROR_LINE.search(text):
+        elif openroad.ERROR_LINE.search(text):
             raise PhasesError(f"{where}: openroad reported '{text}'")
 
     missing = [kind for kind in ONCE if kind not in values]
@@ -409,25 +408,11 @@ def judge_pin(placements, runs, offsets):
 
 def run_openroad(folder, setup_file_text, verilog):
     """One OpenROAD run in its own folder; the lines it printed and the log's path."""
-    folder = folder.resolve()
-    folder.mkdir(parents=True)
-    (folder / "phases_top.v").write_text(verilog)
-    (folder / "setup.tcl").write_text(setup_file_text)
-    environment = dict(os.environ, GLEAN_PHASES_SETUP=str(folder / "setup.tcl"))
-    command = [OPENROAD, "-no_init", "-exit", "-threads", "1", str(SCRIPT)]
     try:
-        result = subprocess.run(command, cwd=folder, env=environment, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise PhasesError("openroad is not on PATH") from None
-    output = result.stdout.decode(errors="replace")
-    log = folder / "openroad.log"
-    log.write_text(output)
-    if result.returncode != 0:
-        errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
-        cause = f" ({errors[-1]})" if errors else ""
-        raise PhasesError(f"{log}: openroad exited with code {result.returncode}{cause}")
-    return output.splitlines(), str(log)
+        return openroad.run(SCRIPT, folder, {"phases_top.v": verilog, "setup.tcl": setup_file_text},
+                            "GLEAN_PHASES_SETUP", OPENROAD)
+    except openroad.OpenroadError as error:
+        raise PhasesError(str(error)) from None
 
 
 def check_pin(cell, pin, setup, run_dir, progress):

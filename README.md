@@ -42,7 +42,9 @@ The cells drawn so far are listed in the following table. Every other cell of th
 
 glean_fa_1's sub-gate order is the best order of `python3 probes/fa_order.py glean_fa_1 --report` (reports/probe_fa_order_glean_fa_1.md) with two spacers added, and the published 22-device adder's is the best of the same search for fa_design2 (reports/probe_fa_order_fa_design2.md), also with two spacers. Each generator states its order in sub-gates (ORDER), and glean/subgates.py, which the search shares, joins them into device rows and widens the diffusions that need it. In glean_fa_1 one column, F1's A gate, holds five trunks over four free tracks, and the router carries H past it on a Metal2 bridge, which runs along the upper lane and then the lower one and which the generator's report lists with the Metal2 tracks it crosses.
 
-Two cells grew for rule T7 (section 4), which keeps a Metal2-free span of 0.83 um over every pin so that the block router reaches it at every phase of the platform's tracks. glean_xor2_1 grew from 7 to 8 sites, the width of sg13g2_xor2_1: the eighth site pads its XN column, so that XN's branch takes the Metal2 track past the transmission gate and leaves pin B a span of 1.24 um. glean_fa_1 grew from 28 to 32 sites: a spacer before out_co and one before inv_cin leave stretches free of Metal2 branches that pins B, CI, S and CO run over, because its branches otherwise cross every pin trunk at most 0.96 um apart, which leaves a span of 0.76 um. `make` prints its area over the bounding box of every layer, which is how signoff measures the stretch row area_fa, as 69.5376 um2 against the row's 61.1088 um2, so the stretch row is missed and printed. Inside its outline the cell covers 58.0608 um2. `make` also prints 48.395 um of Metal2 that blocks 27 of the 32 Metal2 tracks over the cell; the routed block is to judge whether the block router still passes it. The test cases grew too (gdi_xor2 from 5 to 6 sites, xor4t_out from 7 to 8, fa_design2 from 22 to 29).
+Two cells grew for rule T7 (section 4), which keeps a Metal2-free span of 0.83 um over every pin so that the block router reaches it at every phase of the platform's tracks. glean_xor2_1 grew from 7 to 8 sites, the width of sg13g2_xor2_1: the eighth site pads its XN column, so that XN's branch takes the Metal2 track past the transmission gate and leaves pin B a span of 1.24 um. glean_fa_1 grew from 28 to 32 sites: a spacer before out_co and one before inv_cin leave stretches free of Metal2 branches that pins B, CI, S and CO run over, because its branches otherwise cross every pin trunk at most 0.96 um apart, which leaves a span of 0.76 um. `make` prints its area over the bounding box of every layer, which is how signoff measures the stretch row area_fa, as 69.5376 um2 against the row's 61.1088 um2, so the stretch row is missed and printed. Inside its outline the cell covers 58.0608 um2. `make` also prints 45.755 um of Metal2 that blocks 27 of the 32 Metal2 tracks over the cell; the routed block is to judge whether the block router still passes it. The test cases grew too (gdi_xor2 from 5 to 6 sites, xor4t_out from 7 to 8, fa_design2 from 22 to 29).
+
+Rule T9 (section 4) keeps every cell Metal2 0.355 um from the rails' centre lines, where the platform's power grid puts a Via1 Metal2 pad wherever a TopMetal1 stripe crosses a row. It moved glean_fa_1's two Metal2 lanes from 0.105 um to 0.355 um from the rails. The lanes now lie beside the contact rows rather than beyond them, so the Via1 of a core device's contact is raised past the lane (step 7). glean_fa_1 routes in the same order at the same 32 sites, so rule T9 did not widen it, and 28 sites were not tried again because rule T7 already holds it at 32. The router took another track assignment, which puts pin CO on the 0.84 um track. fa_design2 also keeps its 29 sites. glean_xor2_1 and glean_tiehl have no Metal2 within the band, and the other cells have no Metal2. `make` prints each cell's least Metal2 distance from each rail's centre line (0.355 um for glean_fa_1, 0.485 um for glean_xor2_1). The probe `python3 probes/power_grid_rails.py --report` (reports/probe_power_grid_rails.md) builds the platform's power grid with OpenROAD over glean_fa_1 placed under a TopMetal1 stripe, and measures from the database an overlap of 0.040 um with the abstract from before the move and a spacing of 0.210 um after it.
 
 Every cell is drawn on the template's frame: Metal1 rails 0.44 um wide on y = 0 and 3.78 um, the NWell band from 1.75 to 4.17 um, the pSD bands, and a tie strip under each rail with one contact at the centre of each site. These figures are read from the kit into build/template.json, each with the file it came from. One exception is made on purpose. A pSD band that extends the template's 0.07 um past each side of a one-site cell covers 0.62 by 0.36 um, or 0.223 um2, which misses the kit's rule pSD.k (0.25 um2), so the frame widens such a band to 0.11 um past each side. A neighbour's band covers the extra width in a row.
 
@@ -56,10 +58,11 @@ A logic cell is one P row over one N row. Its generator lists the diffusion and 
 4. Where a cell allows it, a channel over capacity or with no assignment is relieved by Metal2 cuts, up to a count set by the generator: a bridge carries a net on Metal2 over a gap between its columns, or a piece carries it between two contacts. The cuts that leave the least overflow are tried first.
 5. Tracks are assigned by a depth-first search that takes the nets in order of their left column and each net's tracks from the top down, so that its first answer is the left-edge one. Two nets share a track only where their least drawn ends (half a stub at a contact, half a pad at a gate) keep the Metal1 spacing. Where the generator asks for a sample of the first assignments found, those with the fewest stubs that would cross another trunk are drawn first.
 6. A contact reaches its trunk by a Metal1 stub where the stub crosses no other net, and otherwise by a Metal2 branch on a Metal2 track within a jog, joined by Via1 at both ends. Each gate gets its contact pad on its net's trunk, shifted along x where it must clear another net.
-7. Jumpers, bridges and pieces are drawn next, each as the cheapest path on Metal2 (vertical on Metal2 tracks, horizontal over the channel or on a lane) or, where Metal2 is taken, on Metal1 along its tracks. The two lanes are Metal2 heights beyond the contact rows, at 0.205 and 3.575 um (derived from the rule values, and checked by hand in tests/test_router.py), which keep half the Metal2 spacing inside the outline and so clear the same lane of an abutting row. A branch's Via1 on a landing along x sits 0.455 um inside the lane where its cut still lies over the contact Metal1, so that a lane wire passes it; a landing along y keeps its outer edge on the contact's, and a lane wire keeps clear of its cap. A bridge's Via1 may sit anywhere on a part's trunk, and the trunk may run on past its last terminal by up to three Metal2 pitches to reach a free seat. Where a bridge finds no path, the bridges are taken up and drawn again with the failed one first, up to eight orders. Among cuts that leave the same overflow, those that stack fewer bridges longer than two Metal2 pitches over one column, beyond the two lanes, are tried first.
+7. Jumpers, bridges and pieces are drawn next, each as the cheapest path on Metal2 (vertical on Metal2 tracks, horizontal over the channel or on a lane) or, where Metal2 is taken, on Metal1 along its tracks. A cell with Metal2 cuts has two lanes, Metal2 heights at 0.455 and 3.325 um whose wires keep exactly the 0.355 um of rule T9 from the rails' centre lines (derived from the rule values, and checked by hand in tests/test_router.py). A branch's Via1 on a landing along x sits 0.455 um inside the lane where its cut still lies over the contact Metal1. Where neither form of a contact's Via1 would leave the lane wire the Metal2 spacing, the Via1 is raised past the lane, to 0.865 um over an N contact and 2.915 um under a P contact, with its landing and cap both along x and a Metal1 riser joining the landing to the contact where they do not meet. The flat cap keeps the Metal2 spacing from the lane and the landing keeps the Metal1 spacing from a trunk on the next track in (0.185 um). On each Metal2 track the forms that leave the lane room are tried first, raised where they must be, and a Via1 that blocks the lane is drawn only where every other form clashes. A cell without cuts has no lanes, and its Via1 stay on the contacts. A bridge's Via1 may sit anywhere on a part's trunk, and the trunk may run on past its last terminal by up to three Metal2 pitches to reach a free seat. Where a bridge finds no path, the bridges are taken up and drawn again with the failed one first, up to eight orders. Among cuts that leave the same overflow, those that stack fewer bridges longer than two Metal2 pitches over one column, beyond the two lanes, are tried first.
 8. Each pin then gets an access point where a Metal2 track crosses its trunk or strap, clear of cell Metal2, and a trunk may run on by up to two Metal2 pitches to reach one.
 9. Rule T7: a pin's Metal1 must hold, along one Metal1 track, a span with no cell Metal2 within the Metal2 spacing of a Via1 pad centred on the track, as wide as a half step of the platform's Metal2 grid, a Via1 Metal2 pad and two Metal2 spacings (0.21 + 0.20 + 2 x 0.21 = 0.83 um, which `Rules.pin_span` derives from the template and the platform's make_tracks.tcl). The span is taken only where the pin's Metal1 holds a whole landing's height. Where it is short, the pin is run along a track free of other nets' Metal1, by the least Metal1 that gives it the span. A pin that still falls short fails the track assignment, and the next one is tried.
-10. The drawn shapes are checked for Metal1, Metal2, Via1 and poly spacing between nets, for the least Metal1 and Metal2 areas and for rule T7.
+10. Rule T9: no cell Metal2 lies within half the long side of a Via1 Metal2 pad plus the Metal2 spacing of a rail's centre line (0.145 + 0.21 = 0.355 um, which `Rules.rail_band` derives from the technology LEF's Via1 and the rule values), because the platform's power grid puts such a pad on the rail wherever a TopMetal1 stripe crosses it. The router holds a pad of that height, as wide as the cell, on each rail's centre line among its obstacles, so that no branch, bridge or piece is drawn into the band.
+11. The drawn shapes are checked for rule T9, naming the closest Metal2 in the band, for Metal1, Metal2, Via1 and poly spacing between nets, for the least Metal1 and Metal2 areas and for rule T7.
 
 A stub that fails teaches the assignment, which starts again: two trunks on one track that left a branch no room are kept apart, and a trunk that a stub would cross is ordered past it. The router gives up after a fixed count of track assignments, and the error names the first failure.
 
@@ -142,7 +145,7 @@ The folders are listed in the following table.
 
 | path | contents |
 |---|---|
-| glean/ | template reader, drawing primitives, row-cell frame, device placement, the adders' sub-gates, the generator driver, the description reader, LEF writer, the ngspice deck runner (spice.py), the kit Liberty reader (kitlib.py), the characteriser (characterise.py), the Liberty writer (liberty.py), the Verilog writer (verilog.py) and the reader of the flow platform's track file and configuration (platform.py) |
+| glean/ | template reader, drawing primitives, row-cell frame, device placement, the adders' sub-gates, the generator driver, the description reader, LEF writer, the ngspice deck runner (spice.py), the kit Liberty reader (kitlib.py), the characteriser (characterise.py), the Liberty writer (liberty.py), the Verilog writer (verilog.py), the reader of the flow platform's track file and configuration (platform.py) and the single-threaded OpenROAD runner that the phases check and the power grid probe share (openroad.py) |
 | glean/route/ | the channel router, one module a phase |
 | glean/qa/ | the library-QA checks and the report that joins the checks' sections (report.py) |
 | cells/ | one generator (CELL.py), one description (CELL.toml) and one schematic written apart from the layout (CELL.spice) for each cell |
