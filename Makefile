@@ -116,7 +116,7 @@ TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 KIT_GDS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
 
-.PHONY: qa qa-tracks qa-phases qa-kit
+.PHONY: qa qa-tracks qa-phases qa-rails qa-kit
 
 # on-grid access on the technology LEF's tracks, from each cell's GDS
 qa-tracks: $(GDS) $(TEMPLATE)
@@ -130,9 +130,15 @@ qa-phases: $(LEF)
 	$(PYTHON) -m glean.qa.phases --flow-home $(FLOW_HOME) --run-dir $(QA)/phases \
 	    --report $(QA)/phases_glean.md $(LEF)
 
-qa: qa-tracks qa-phases
+# rails of the template's width and centre, and cell Metal2 clear of rule T9's band
+qa-rails: $(GDS) $(TEMPLATE)
+	@mkdir -p $(QA)
+	$(PYTHON) -m glean.qa.rails --template $(TEMPLATE) --report $(QA)/rails_glean.md $(GDS)
+
+qa: qa-tracks qa-phases qa-rails
 	$(PYTHON) -m glean.qa.report --kind glean --title "Library-QA checks of the GLEAN cells" \
-	    --out reports/qa_glean.md $(QA)/tracks_glean.md $(QA)/phases_glean.md
+	    --out reports/qa_glean.md $(QA)/tracks_glean.md $(QA)/phases_glean.md \
+	    $(QA)/rails_glean.md
 
 # the kit's cells and the platform's files, reported and not gated
 qa-kit: $(TEMPLATE)
@@ -140,9 +146,11 @@ qa-kit: $(TEMPLATE)
 	$(PYTHON) -m glean.qa.tracks --template $(TEMPLATE) --tech-lef $(TECH_LEF) \
 	    --kit $(KIT_GDS) --platform-tracks $(PLATFORM)/make_tracks.tcl \
 	    --report $(QA)/tracks_kit.md
+	$(PYTHON) -m glean.qa.rails --template $(TEMPLATE) --kit $(KIT_GDS) \
+	    --report $(QA)/rails_kit.md
 	$(PYTHON) -m glean.qa.report --kind kit \
 	    --title "Library-QA findings on sg13g2_stdcell and the flow platform" \
-	    --out reports/qa_kit.md $(QA)/tracks_kit.md
+	    --out reports/qa_kit.md $(QA)/tracks_kit.md $(QA)/rails_kit.md
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
