@@ -136,7 +136,7 @@ The library-QA checks are product code in glean/qa/. Each gates every GLEAN cell
 | phases (glean/qa/phases.py and phases.tcl) | OpenROAD's `pin_access` on each signal pin, connected alone, with the cell placed at each of the 7 phases of the platform's 0.42 um Metal2 grid and in each orientation, on the platform's track file, configuration and technology LEF as shipped | access in all 28 placements | tests/faults/phases_window.patch moves one Metal2 branch of glean_fa_1 0.005 um into pin CO's last access window at phase 0 |
 | rails (glean/qa/rails.py) | the width and centre of the band over which each rail's Metal1 covers the cell's whole prBoundary width, the rail's Metal1 pin shape and its label, and the least distance from cell Metal2 of any net to each rail's centre line (rule T9) | width and centre equal to the template's, pin shape and label present, and at least 0.355 um | tests/faults/rails_narrow.patch draws glean_fill_1's VDD rail 0.005 um narrow, and tests/faults/rails_metal2_band.patch moves the Metal2 of glean_fa_1 whose lower edge lies on the band's edge above VSS 0.005 um into the band |
 
-A phase is counted in sites from the core origin that the platform's floorplan gives (x = 17.76 um for its core margin of 17.5 um), modulo 7. The phase set comes from the platform's make_tracks.tcl and the site width, and the check fails if the core origin is off the 0.06 um grid on which those 7 phases are the only ones. The runs, one OpenROAD process a pin, are spread over the processors. On two processors (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 258830f) the phases check took 34.2 s for the 10 signal pins, signoff's faults check caught both planted faults in 79 s, and `make test` took 674 s. `make qa-kit` runs the tracks and rails checks on every sg13g2_stdcell cell and writes reports/qa_kit.md, which lists the kit pins with no on-grid access point (37 of 282), the platform's track file against the technology LEF (Metal1 0.48 um and Metal2 0.42 um, where the LEF gives 0.42 um and 0.48 um) and the kit cells that miss a part of the rails check (none of 84). The one kit cell that holds Metal2, sg13g2_sdfbbp_1, keeps it 1.455 um from the VSS rail's centre line. The kit's findings gate nothing. The phases check is not run on the kit's cells.
+A phase is counted in sites from the core origin that the platform's floorplan gives (x = 17.76 um for its core margin of 17.5 um), modulo 7. The phase set comes from the platform's make_tracks.tcl and the site width, and the check fails if the core origin is off the 0.06 um grid on which those 7 phases are the only ones. The runs, one OpenROAD process a pin, are spread over the processors. On two processors (`taskset -c 0,1 bash .ci/run` on a clean clone of commit c8ae46b) the phases check took 56.1 s for the 10 signal pins, signoff's faults check caught the four planted faults in 156 s, the characteriser took 483 s, and `make test` took 1051 s. `make qa-kit` runs the tracks and rails checks on every sg13g2_stdcell cell and writes reports/qa_kit.md, which lists the kit pins with no on-grid access point (37 of 282), the platform's track file against the technology LEF (Metal1 0.48 um and Metal2 0.42 um, where the LEF gives 0.42 um and 0.48 um) and the kit cells that miss a part of the rails check (none of 84). The one kit cell that holds Metal2, sg13g2_sdfbbp_1, keeps it 1.455 um from the VSS rail's centre line. The kit's findings gate nothing. The phases check is not run on the kit's cells.
 
 The rails check takes the band of rule T9 from `Rules.rail_band`, the router's own derivation (half the long side of the Via1 Metal2 pad and the Metal2 spacing, 0.145 + 0.21 = 0.355 um), so that the check and the router cannot drift apart. A rail's width and centre are measured over the Metal1 that spans the cell's whole width, so a strap that joins the rail is not counted, and a rail that stops short of either edge of the cell fails. On the GLEAN cells the rails are 0.44 um wide on y = 0 and 3.78 um, and glean_fa_1's Metal2 lies exactly 0.355 um from both centre lines.
 
