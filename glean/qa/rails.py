@@ -9,7 +9,8 @@ import klayout.db as db
 
 from glean import template as kit_template
 from glean.primitives import Rules
-from glean.qa.tracks import TracksError, labels, layer_region, number, open_gds, table, write
+from glean.qa.tracks import (TracksError, labels, layer_pairs, layer_region, number, open_gds,
+                             table, write)
 
 RAILS     = ("VSS", "VDD")
 CENTRES   = {"VSS": "vss_y", "VDD": "vdd_y"}
@@ -56,16 +57,7 @@ def read_template(path):
     metal = rails["layer"]
     names = (f"{metal}.drawing", f"{metal}.pin", f"{metal}.text", METAL2, BOUNDARY)
 
-    def pair(name):
-        value = layers.get(name)
-        if (isinstance(value, list) and len(value) == 2
-                and all(isinstance(item, int) for item in value)):
-            return tuple(value)
-        return None
-
-    missing = [name for name in names if pair(name) is None]
-    if missing:
-        raise RailsError(f"{path}: the template lacks the layers {', '.join(missing)}")
+    pairs = layer_pairs(layers, names, path, RailsError)
 
     rules = template.get("rules")
     spacing = rules.get(SPACING) if isinstance(rules, dict) else None
@@ -88,7 +80,7 @@ def read_template(path):
                          f"({error})") from None
 
     return {"source": path, "metal": metal,
-            "layers": {name: pair(name) for name in names},
+            "layers": pairs,
             "width": float(rails["width"]),
             "centres": {name: float(rails[key]) for name, key in CENTRES.items()},
             "band": band / 1000, "spacing": float(spacing), "pad": [float(v) for v in pad],

@@ -37,6 +37,21 @@ def points_text(count):
 # Template and technology LEF
 # ----------------------------------------------------------------------
 
+def layer_pairs(layers, names, path, error=TracksError):
+    """The GDS layer and datatype of each named template layer; error names those
+    that the template lacks."""
+    pairs = {}
+    for name in names:
+        value = layers.get(name)
+        if (isinstance(value, list) and len(value) == 2
+                and all(isinstance(item, int) for item in value)):
+            pairs[name] = tuple(value)
+    missing = [name for name in names if name not in pairs]
+    if missing:
+        raise error(f"{path}: the template lacks the layers {', '.join(missing)}")
+    return pairs
+
+
 def read_template(path):
     """The layers and the Metal2 spacing that the check takes from the template."""
     try:
@@ -48,20 +63,11 @@ def read_template(path):
     if not isinstance(layers, dict) or not isinstance(rules, dict):
         raise TracksError(f"{path}: the template has no layers or no rules")
 
-    def pair(name):
-        value = layers.get(name)
-        if (isinstance(value, list) and len(value) == 2
-                and all(isinstance(item, int) for item in value)):
-            return tuple(value)
-        return None
-
-    missing = [name for name in LAYERS if pair(name) is None]
-    if missing:
-        raise TracksError(f"{path}: the template lacks the layers {', '.join(missing)}")
+    pairs = layer_pairs(layers, LAYERS, path)
     spacing = rules.get(SPACING)
     if isinstance(spacing, bool) or not isinstance(spacing, (int, float)) or spacing <= 0:
         raise TracksError(f"{path}: the template has no Metal2 spacing {SPACING}")
-    return {"layers": {name: pair(name) for name in LAYERS}, "spacing": float(spacing),
+    return {"layers": pairs, "spacing": float(spacing),
             "source": path}
 
 
