@@ -12,6 +12,7 @@ import klayout.db as db
 from glean import template as kit_template
 from glean.lef import LefError, open_top, region
 from glean.primitives import Rules
+from glean.qa.rails import nearest
 
 LIMITS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                       "signoff", "glean.limits.toml")
@@ -99,16 +100,13 @@ def measure(path, template):
         if not hit.is_empty():
             blocked += 1
 
-    # a merged Metal2 shape whose box spans a rail's centre line crosses it
+    # the least distance to each rail's centre line, as the rails check measures it
     rail_gaps = []
     if not metal2.is_empty():
         rails = template["rails"]
         for rail, key in (("VSS", "vss_y"), ("VDD", "vdd_y")):
-            y = round(rails[key] / unit)
-            gaps = [0 if shape.bbox().bottom <= y <= shape.bbox().top
-                    else min(abs(shape.bbox().bottom - y), abs(shape.bbox().top - y))
-                    for shape in metal2.merged().each()]
-            rail_gaps.append((rail, min(gaps) * unit))
+            gap, _, _ = nearest(metal2.merged(), round(rails[key] / unit))
+            rail_gaps.append((rail, gap * unit))
     return Figures(cell.name, edge.width() * edge.height(), box.width() * box.height(), area,
                    area / width, blocked, len(xs), rail_gaps)
 

@@ -9,8 +9,8 @@ import klayout.db as db
 
 from glean import template as kit_template
 from glean.primitives import Rules
-from glean.qa.tracks import (TracksError, labels, layer_pairs, layer_region, number, open_gds,
-                             table, write)
+from glean.qa.tracks import (TracksError, kit_cells, labels, layer_pairs, layer_region, number,
+                             one_top, table, write)
 
 RAILS     = ("VSS", "VDD")
 CENTRES   = {"VSS": "vss_y", "VDD": "vdd_y"}
@@ -257,16 +257,13 @@ class Run:
 
 def read_glean(run, paths):
     for path in paths:
-        layout = open_gds(path)
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise RailsError(f"{path}: {len(tops)} top cells, one expected")
-        run.add(layout, tops[0], path)
+        layout, top = one_top(path)
+        run.add(layout, top, path)
 
 
 def read_kit(run, path):
-    layout = open_gds(path)
-    for cell in sorted(layout.top_cells(), key=lambda top: top.name):
+    layout, cells = kit_cells(path)
+    for cell in cells:
         run.add(layout, cell, path)
 
 

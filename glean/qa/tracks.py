@@ -321,22 +321,34 @@ class Run:
         return [(cell, pin) for cell, names in sorted(self.upper_only.items()) for pin in names]
 
 
+def one_top(path):
+    """The layout of a GLEAN cell's GDS and its one top cell."""
+    layout = open_gds(path)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise TracksError(f"{path}: {len(tops)} top cells, one expected")
+    return layout, tops[0]
+
+
+def kit_cells(path):
+    """The layout of the kit's GDS and its top cells by name."""
+    layout = open_gds(path)
+    return layout, sorted(layout.top_cells(), key=lambda top: top.name)
+
+
 def read_glean(run, paths):
     for path in paths:
-        layout = open_gds(path)
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise TracksError(f"{path}: {len(tops)} top cells, one expected")
-        run.add(layout, tops[0], path)
-        if run.upper_only[tops[0].name]:
-            raise TracksError(f"{path}: {tops[0].name} pin {run.upper_only[tops[0].name][0]} "
+        layout, top = one_top(path)
+        run.add(layout, top, path)
+        if run.upper_only[top.name]:
+            raise TracksError(f"{path}: {top.name} pin {run.upper_only[top.name][0]} "
                               "is labelled on Metal2 only, and the check counts the Via1 "
                               "access of Metal1 pins")
 
 
 def read_kit(run, path):
-    layout = open_gds(path)
-    for cell in sorted(layout.top_cells(), key=lambda top: top.name):
+    layout, cells = kit_cells(path)
+    for cell in cells:
         run.add(layout, cell, path)
 
 
