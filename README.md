@@ -44,7 +44,7 @@ glean_fa_1's sub-gate order is the best order of `python3 probes/fa_order.py gle
 
 Two cells grew for rule T7 (section 4), which keeps a Metal2-free span of 0.83 um over every pin so that the block router reaches it at every phase of the platform's tracks. glean_xor2_1 grew from 7 to 8 sites, the width of sg13g2_xor2_1: the eighth site pads its XN column, so that XN's branch takes the Metal2 track past the transmission gate and leaves pin B a span of 1.24 um. glean_fa_1 grew from 28 to 32 sites: a spacer before out_co and one before inv_cin leave stretches free of Metal2 branches that pins B, CI, S and CO run over, because its branches otherwise cross every pin trunk at most 0.96 um apart, which leaves a span of 0.76 um. `make` prints its area over the bounding box of every layer, which is how signoff measures the stretch row area_fa, as 69.5376 um2 against the row's 61.1088 um2, so the stretch row is missed and printed. Inside its outline the cell covers 58.0608 um2. `make` also prints 45.755 um of Metal2 that blocks 27 of the 32 Metal2 tracks over the cell; the routed block is to judge whether the block router still passes it. The test cases grew too (gdi_xor2 from 5 to 6 sites, xor4t_out from 7 to 8, fa_design2 from 22 to 29).
 
-Rule T9 (section 4) keeps every cell Metal2 0.355 um from the rails' centre lines, where the platform's power grid puts a Via1 Metal2 pad wherever a TopMetal1 stripe crosses a row. It moved glean_fa_1's two Metal2 lanes from 0.105 um to 0.355 um from the rails. The lanes now lie beside the contact rows rather than beyond them, so the Via1 of a core device's contact is raised past the lane (step 7). glean_fa_1 routes in the same order at the same 32 sites, so rule T9 did not widen it, and 28 sites were not tried again because rule T7 already holds it at 32. The router took another track assignment, which puts pin CO on the 0.84 um track. fa_design2 also keeps its 29 sites. glean_xor2_1 and glean_tiehl have no Metal2 within the band, and the other cells have no Metal2. `make` prints each cell's least Metal2 distance from each rail's centre line (0.355 um for glean_fa_1, 0.485 um for glean_xor2_1). The probe `python3 probes/power_grid_rails.py --report` (reports/probe_power_grid_rails.md) builds the platform's power grid with OpenROAD over glean_fa_1 placed under a TopMetal1 stripe, and measures from the database an overlap of 0.040 um with the abstract from before the move and a spacing of 0.210 um after it.
+Rule T9 (section 4) keeps every cell Metal2 0.355 um from the rails' centre lines, where the platform's power grid puts a Via1 Metal2 pad wherever a TopMetal1 stripe crosses a row. It moved glean_fa_1's two Metal2 lanes from 0.105 um to 0.355 um from the rails. The lanes now lie beside the contact rows rather than beyond them, so the Via1 of a core device's contact is raised past the lane (step 7). glean_fa_1 routes in the same order at the same 32 sites, so rule T9 did not widen it, and 28 sites were not tried again because rule T7 already holds it at 32. The router took another track assignment, which puts pin CO on the 0.84 um track. fa_design2 also keeps its 29 sites. glean_xor2_1 and glean_tiehl have no Metal2 within the band, and the other cells have no Metal2. `make` prints each cell's least Metal2 distance from each rail's centre line (0.355 um for glean_fa_1 and 0.485 um for glean_xor2_1 in the clean-clone CI run of c8ae46b). The probe `python3 probes/power_grid_rails.py --report` (reports/probe_power_grid_rails.md) builds the platform's power grid with OpenROAD over glean_fa_1 placed under a TopMetal1 stripe, and measures from the database an overlap of 0.040 um with the abstract from before the move and a spacing of 0.210 um after it.
 
 Every cell is drawn on the template's frame: Metal1 rails 0.44 um wide on y = 0 and 3.78 um, the NWell band from 1.75 to 4.17 um, the pSD bands, and a tie strip under each rail with one contact at the centre of each site. These figures are read from the kit into build/template.json, each with the file it came from. One exception is made on purpose. A pSD band that extends the template's 0.07 um past each side of a one-site cell covers 0.62 by 0.36 um, or 0.223 um2, which misses the kit's rule pSD.k (0.25 um2), so the frame widens such a band to 0.11 um past each side. A neighbour's band covers the extra width in a row.
 
@@ -138,7 +138,7 @@ The library-QA checks are product code in glean/qa/. Each gates every GLEAN cell
 
 A phase is counted in sites from the core origin that the platform's floorplan gives (x = 17.76 um for its core margin of 17.5 um), modulo 7. The phase set comes from the platform's make_tracks.tcl and the site width, and the check fails if the core origin is off the 0.06 um grid on which those 7 phases are the only ones. The runs, one OpenROAD process a pin, are spread over the processors. On two processors (`taskset -c 0,1 bash .ci/run` on a clean clone of commit c8ae46b) the phases check took 56.1 s for the 10 signal pins, signoff's faults check caught the four planted faults in 156 s, the characteriser took 483 s, and `make test` took 1051 s. `make qa-kit` runs the tracks and rails checks on every sg13g2_stdcell cell and writes reports/qa_kit.md, which lists the kit pins with no on-grid access point (37 of 282), the platform's track file against the technology LEF (Metal1 0.48 um and Metal2 0.42 um, where the LEF gives 0.42 um and 0.48 um) and the kit cells that miss a part of the rails check (none of 84). The one kit cell that holds Metal2, sg13g2_sdfbbp_1, keeps it 1.455 um from the VSS rail's centre line. The kit's findings gate nothing. The phases check is not run on the kit's cells.
 
-The rails check takes the band of rule T9 from `Rules.rail_band`, the router's own derivation (half the long side of the Via1 Metal2 pad and the Metal2 spacing, 0.145 + 0.21 = 0.355 um), so that the check and the router cannot drift apart. A rail's width and centre are measured over the Metal1 that spans the cell's whole width, so a strap that joins the rail is not counted, and a rail that stops short of either edge of the cell fails. On the GLEAN cells the rails are 0.44 um wide on y = 0 and 3.78 um, and glean_fa_1's Metal2 lies exactly 0.355 um from both centre lines.
+The rails check takes the band of rule T9 from `Rules.rail_band`, the router's own derivation (half the long side of the Via1 Metal2 pad and the Metal2 spacing, 0.145 + 0.21 = 0.355 um), so that the check and the router cannot drift apart. A rail's width and centre are measured over the Metal1 that spans the cell's whole width, so a strap that joins the rail is not counted, and a rail that stops short of either edge of the cell fails. In `make qa` on the clean-clone CI run of c8ae46b (reports/qa_glean.md), the rails of every GLEAN cell are 0.44 um wide on y = 0 and 3.78 um, and glean_fa_1's Metal2 lies exactly 0.355 um from both centre lines.
 
 Note that the phases check places each orientation on one row, so it tries 4 of the 8 heights at which a block's rows lie against the platform's Metal1 tracks. This stays open in signoff/pending.
 
