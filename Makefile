@@ -153,9 +153,39 @@ qa-kit: $(TEMPLATE)
 	    --out reports/qa_kit.md $(QA)/tracks_kit.md $(QA)/rails_kit.md
 
 # ----------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------
+CORES         ?= $(shell nproc)
+FILL          := glean_fill_1 glean_decap_4
+BLOCK_SOURCES := block/config.mk block/constraint.sdc block/dont_touch.tcl block/under_stripe.tcl
+BLOCK_FINAL   := build/block/results/ihp-sg13g2/glean_block/base/6_final.odb
+BLOCK_VIEWS   := $(GDS) $(LEF) build/lib/typ_1p20V_25C/glean.lib
+BLOCK_REPORT  := glean/block.py glean/block_facts.py glean/openroad.py
+
+.PHONY: block block-kit
+
+# the OpenROAD flow scripts on the platform's files as shipped, with GLEAN's views added
+$(BLOCK_FINAL): block/glean_block.v $(BLOCK_SOURCES) $(BLOCK_VIEWS) glean/flow.py
+	$(PYTHON) -m glean.flow --flow-home $(FLOW_HOME) --config block/config.mk \
+	    --work build/block --cores $(CORES)
+
+block: $(BLOCK_FINAL) $(BLOCK_REPORT)
+	$(PYTHON) -m glean.block report --work build/block --nickname glean_block \
+	    --flow-home $(FLOW_HOME) --command "make block" --cells $(DRAWN) --fill $(FILL) \
+	    --kit reports/block_kit.toml --out reports/block.md
+
+# the same block of kit cells, run on request and not by CI
+block-kit: block/kit_block.v $(BLOCK_SOURCES) $(BLOCK_VIEWS) glean/flow.py $(BLOCK_REPORT)
+	$(PYTHON) -m glean.flow --flow-home $(FLOW_HOME) --config block/config.mk \
+	    --work build/block-kit --cores $(CORES) --set BLOCK_VARIANT=kit
+	$(PYTHON) -m glean.block summary --work build/block-kit --nickname kit_block \
+	    --flow-home $(FLOW_HOME) --command "make block-kit" --out reports/block_kit.toml
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
-unit:
+# some tests read the routed block's databases
+unit: block
 	$(PYTHON) -m pytest -q tests
 
 # the power grid probe runs OpenROAD on the adder's abstract as just built
@@ -168,10 +198,10 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$' | sed 's/^/  /'
 
-signoff: all
+signoff: all block
 	signoff run signoff/glean.toml
 
-test: all unit probes cases qa qa-kit pending signoff
+test: all block unit probes cases qa qa-kit pending signoff
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import os
+import pathlib
 import re
 import subprocess
 
@@ -27,6 +28,20 @@ def run(script, folder, inputs, setup_variable, program=OPENROAD):
         (folder / name).write_text(text)
     environment = dict(os.environ, **{setup_variable: str(folder / "setup.tcl")})
     command = [program, "-no_init", "-exit", "-threads", "1", str(script)]
+    return execute(command, folder, environment)
+
+
+def run_python(script, arguments, folder, program=OPENROAD):
+    """Run a Python script inside OpenROAD in a new folder; the lines printed and the
+    log's path."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True)
+    command = [program, "-python", "-no_init", "-exit", "-threads", "1", str(script),
+               *arguments]
+    return execute(command, folder, dict(os.environ))
+
+
+def execute(command, folder, environment):
     try:
         result = subprocess.run(command, cwd=folder, env=environment, stdout=subprocess.PIPE,
                                 stderr=subprocess.STDOUT)
@@ -36,7 +51,8 @@ def run(script, folder, inputs, setup_variable, program=OPENROAD):
     log = folder / "openroad.log"
     log.write_text(output)
     if result.returncode != 0:
-        errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
+        lines = [line.strip() for line in output.splitlines() if line.strip()]
+        errors = [line for line in lines if ERROR_LINE.search(line)] or lines[-1:]
         cause = f" ({errors[-1]})" if errors else ""
         raise OpenroadError(f"{log}: openroad exited with code {result.returncode}{cause}")
     return output.splitlines(), str(log)

@@ -9,9 +9,9 @@ The library is built and tested with the two commands in the following table, ru
 | command | what it does |
 |---|---|
 | `make` | reads the template from the kit and builds every view of the library from source into build/: GDS, LEF, the netlists that `signoff extract` writes, Liberty at both corners and the Verilog models |
-| `make test` | builds, runs the unit tests and the probes, draws and extracts the test cases, runs the library-QA checks, prints the open items of signoff/pending and ends with `signoff run signoff/glean.toml` |
+| `make test` | builds, places and routes the block (section 8), runs the unit tests and the probes, draws and extracts the test cases, runs the library-QA checks, prints the open items of signoff/pending and ends with `signoff run signoff/glean.toml` |
 
-`make views` copies the views just built into the committed folders (lef/, lib/ and verilog/). `make qa` runs the library-QA checks on every GLEAN cell and fails where a cell misses a limit, and `make qa-kit` runs them on the kit's cells and reports without gating (section 7). CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
+`make views` copies the views just built into the committed folders (lef/, lib/ and verilog/). `make qa` runs the library-QA checks on every GLEAN cell and fails where a cell misses a limit, and `make qa-kit` runs them on the kit's cells and reports without gating (section 7). `make block` places and routes the block of section 8 with the OpenROAD flow scripts and writes reports/block.md, and `make block-kit` runs the same block of kit cells, which CI does not call. The flow takes `nproc` processors, and `make CORES=N` sets another count. CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
 
 ## 2 Tools
 
@@ -23,8 +23,9 @@ The project needs the tools in the following table on the machine.
 | IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | the template, the DRC deck and the device models |
 | KLayout with its Python module, gdstk, liberty-parser, pytest, GNU make | layout, abstracts, kit Liberty figures and tests (.ci/run installs the Python packages) |
 | ngspice | the characteriser and the probes, through glean/spice.py |
-| OpenROAD (`openroad`) and the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) | the phases check, on the ihp-sg13g2 platform's track file, configuration and technology LEF as shipped; the template reads the platform's Metal2 pitch for rule T7 |
-| Icarus Verilog | the tests of the Verilog models |
+| OpenROAD (`openroad`) and the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) | the phases check, on the ihp-sg13g2 platform's track file, configuration and technology LEF as shipped, and the routed block; the template reads the platform's Metal2 pitch for rule T7 |
+| Yosys | the flow's first step, which copies the block's structural netlist |
+| Icarus Verilog | the tests of the Verilog models and of the block's netlists |
 
 Only the last line of `signoff run` says whether the library is signed off, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints on every run.
 
@@ -142,13 +143,39 @@ The rails check takes the band of rule T9 from `Rules.rail_band`, the router's o
 
 Note that the phases check places each orientation on one row, so it tries 4 of the 8 heights at which a block's rows lie against the platform's Metal1 tracks. This stays open in signoff/pending.
 
-## 8 Repository
+## 8 Routed block
+
+block/glean_block.v is a structural netlist, written by block/netlist.py, that uses every row cell drawn in a block placed and routed by OpenROAD. It holds a 16-bit ripple adder of glean_fa_1 whose first carry input is glean_tiehl's L, an XOR tree of glean_xor2_1 over the sum bits whose last gate takes H so that the parity output is odd, and sg13g2_dfrbp_1 flip-flops on every data port (clock clk, reset rst_n). glean_fill_1 and glean_decap_4 are the flow's fill cells. `make block` runs the OpenROAD flow scripts on it through glean/flow.py, which prints each stage as it starts and the flow's time, and then glean/block.py reads the flow's databases with OpenROAD and writes reports/block.md. signoff's routed check reads the final database and GDS that the [routed] entry of signoff/glean.toml names, and passes where the block uses every row cell as drawn and its GDS passes the kit's DRC and signoff's LVS.
+
+block/config.mk sets the variables in the following table. Every other setting is the ihp-sg13g2 platform's as shipped, among them its track file, its power grid (pdn.tcl, with the TopMetal1 and TopMetal2 stripes and ring) and its tap script.
+
+| variable | value | reason |
+|---|---|---|
+| ADDITIONAL_LEFS | build/lef/glean_*.lef | GLEAN's abstracts as just built |
+| ADDITIONAL_TYP_LIBS | build/lib/typ_1p20V_25C/glean.lib | the platform builds its Liberty list from the typical corner's, so ADDITIONAL_LIBS alone would not be read |
+| ADDITIONAL_GDS | build/gds/glean_*.gds | the cells' layout, merged into the block's GDS |
+| VERILOG_FILES, SYNTH_NETLIST_FILES | block/glean_block.v | Yosys and the floorplan step's eliminate_dead_logic remove cells whose outputs drive nothing, and the structural netlist skips synthesis |
+| FILL_CELLS | glean_decap_4 glean_fill_1 | GLEAN's fill and decap cells |
+| CORE_UTILIZATION | 65 | the core is sized by utilisation |
+| PLACE_DENSITY | 0.75 | the platform's 0.65 lies under the cells' share of the free area at this utilisation, which global placement then raises to 0.72 with warning GPL-0302 (seen in a run of the place step with PLACE_DENSITY = 0.65) |
+| PRE_FLOORPLAN_TCL | block/dont_touch.tcl | marks every datapath instance (named dp_*) dont_touch before floorplan |
+| POST_PDN_TCL | block/under_stripe.tcl | fixes glean_fa_1 dp_fa_8 on the middle row, centred on the first TopMetal1 stripe inside the core |
+
+Two hooks need a note. global_connect skips an instance marked dont_touch (warning ODB-0383), and the platform's pdn.tcl connects the supplies only after floorplan, so block/dont_touch.tcl first joins the VDD and VSS pins with the platform's own patterns and global_connect. Without this every GLEAN cell's supply pins stay on no net, which `tests/test_block.py` shows on the block's synthesised database. block/under_stripe.tcl fixes its adder (status FIRM) after the power grid is built and before global placement, so that the grid's via stacks land on the adder's rails, where rule T9 keeps its Metal2 clear.
+
+`make block` fails where a drawn logic cell is missing from the first placement (3_1_place_gp_skip_io.odb), any drawn row cell from the final database (the fill cells are placed after routing), a GLEAN instance is not dont_touch, the core is not wider than the 53.6 um that one VDD and one VSS TopMetal1 stripe need (the offset of 13.6 um, half the 75.6 um pitch and the 2.2 um width, read from the platform's pdn.tcl), the core lacks a stripe of either net, no glean_fa_1 lies under a stripe, the utilisation at floorplan is under 65 %, or the detailed router ends with a violation. The report is written in each case. `tests/test_block.py` checks the same on the block as built, compares the utilisation, wire length and router iterations with the flow's own figures, and simulates the committed netlists and the routed netlist (6_final.v) with Icarus Verilog over 306 vectors of a + b with odd parity.
+
+`make block-kit` runs the same block with each glean_fa_1 replaced by two sg13g2_xor2_1, sg13g2_and2_1 and sg13g2_a21o_1 and each glean_xor2_1 by sg13g2_xor2_1 (block/kit_block.v, BLOCK_VARIANT=kit), and writes reports/block_kit.toml, whose figures reports/block.md sets beside GLEAN's. CI does not call it.
+
+BLOCK_FIGURES
+
+## 9 Repository
 
 The folders are listed in the following table.
 
 | path | contents |
 |---|---|
-| glean/ | template reader, drawing primitives, row-cell frame, device placement, the adders' sub-gates, the generator driver, the description reader, LEF writer, the ngspice deck runner (spice.py), the kit Liberty reader (kitlib.py), the characteriser (characterise.py), the Liberty writer (liberty.py), the Verilog writer (verilog.py), the reader of the flow platform's track file and configuration (platform.py) and the single-threaded OpenROAD runner that the phases check and the power grid probe share (openroad.py) |
+| glean/ | template reader, drawing primitives, row-cell frame, device placement, the adders' sub-gates, the generator driver, the description reader, LEF writer, the ngspice deck runner (spice.py), the kit Liberty reader (kitlib.py), the characteriser (characterise.py), the Liberty writer (liberty.py), the Verilog writer (verilog.py), the reader of the flow platform's track file and configuration (platform.py), the single-threaded OpenROAD runner that the phases check, the power grid probe and the block report share (openroad.py), the flow runner (flow.py) and the block's checks and report (block.py, with block_facts.py, which runs inside OpenROAD) |
 | glean/route/ | the channel router, one module a phase |
 | glean/qa/ | the library-QA checks and the report that joins the checks' sections (report.py) |
 | cells/ | one generator (CELL.py), one description (CELL.toml) and one schematic written apart from the layout (CELL.spice) for each cell |
@@ -157,5 +184,6 @@ The folders are listed in the following table.
 | signoff/ | glean.toml, the locked glean.limits.toml and the pending list |
 | tests/ | unit tests; tests/cases/ holds inputs the project writes, among them the test cases gdi_xor2 (the plain 2T GDI XOR), xor4t_out (the 4T XOR with its output on the pass network) and fa_design2 (the published 22-device Design 2 adder), which `make cases` draws and `signoff extract signoff/cases.toml` extracts into build/extracted/; tests/faults/ holds the planted faults |
 | doc/ | design_review.rst, the project's table of review findings |
-| reports/ | the probes' reports and the QA reports (qa_glean.md, qa_kit.md) |
+| reports/ | the probes' reports, the QA reports (qa_glean.md, qa_kit.md), the routed block's report (block.md) and the kit block's figures (block_kit.toml) |
+| block/ | the routed block's netlists and their generator, its flow configuration, constraints and hooks |
 | probes/ | short simulations that check a claim of the plan |
