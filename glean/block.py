@@ -3,13 +3,11 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import datetime
 import json
 import math
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 
@@ -56,14 +54,17 @@ def run_folders(work, nickname):
 
 
 def flow_record(work):
-    """The flow's time in seconds and its cores, as glean/flow.py recorded them."""
+    """The flow's time, cores, start date and commit, as glean/flow.py recorded them."""
     path = pathlib.Path(work) / flow.RECORD
     record = read_json(path, "the flow's run record")
     values = [record.get(key) for key in ("seconds", "cores")]
     if not all(isinstance(value, int) and not isinstance(value, bool) and value >= 0
                for value in values) or values[1] < 1:
         raise BlockError(f"{path}: needs a whole number of seconds and of cores, not {record}")
-    return values
+    for key in ("date", "commit"):
+        if not isinstance(record.get(key), str) or not record[key]:
+            raise BlockError(f"{path}: needs the run's {key}, not {record}")
+    return record
 
 
 def read_json(path, what):
@@ -328,21 +329,7 @@ def check_router(final_violations):
 # One run's summary
 # ----------------------------------------------------------------------
 
-def git_state(root):
-    """The commit of the work tree, marked where it has changes, or why none is known."""
-    try:
-        commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
-                                capture_output=True, text=True)
-        status = subprocess.run(["git", "-C", str(root), "status", "--porcelain",
-                                 "--untracked-files=no"], capture_output=True, text=True)
-    except FileNotFoundError:
-        return "no git on PATH"
-    if commit.returncode != 0:
-        return "not a git work tree"
-    return commit.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
-
-
-def summarise(work, nickname, scratch, flow_home, seconds, cores, command, root):
+def summarise(work, nickname, scratch, flow_home, record, command):
     """Figures of one block run, from its databases and the flow's metrics."""
     results, logs = run_folders(work, nickname)
     facts = {}
@@ -363,9 +350,8 @@ def summarise(work, nickname, scratch, flow_home, seconds, cores, command, root)
     finish_metrics = metrics(logs, "6_report")
     stripes = stripe_need(flow_home)
     clock = clock_period(results / "clock_period.txt")
-    return {"run": {"command": command, "commit": git_state(root),
-                    "date": datetime.date.today().isoformat(), "cores": int(cores),
-                    "flow_seconds": int(seconds)},
+    return {"run": {"command": command, "commit": record["commit"], "date": record["date"],
+                    "cores": record["cores"], "flow_seconds": record["seconds"]},
             "die": facts["final"]["die"], "core": facts["final"]["core"],
             "rows": facts["final"]["rows"],
             "cells_area_um2": round(sum(area(inst["box"])
@@ -579,13 +565,11 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
-    root = pathlib.Path(__file__).resolve().parent.parent
     scratch = pathlib.Path(args.work) / "facts"
     shutil.rmtree(scratch, ignore_errors=True)
     try:
-        seconds, cores = flow_record(args.work)
-        summary = summarise(args.work, args.nickname, scratch, args.flow_home, seconds, cores,
-                            args.command, root)
+        summary = summarise(args.work, args.nickname, scratch, args.flow_home,
+                            flow_record(args.work), args.command)
         misses = check_router(summary["final_violations"])
         if args.action == "report":
             need = summary["stripe_need_um"]

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import datetime
 import json
 import os
 import pathlib
@@ -22,6 +23,27 @@ MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
 
 class FlowError(Exception):
     """A flow run that could not start or did not finish."""
+
+
+def git_state(root):
+    """The commit of root's work tree, marked where its sources have changes, or why no
+    commit is known.
+
+    Reports under reports/ are what the runs write, so their changes are not
+    counted.
+    """
+    try:
+        commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True)
+        status = subprocess.run(["git", "-C", str(root), "status", "--porcelain",
+                                 "--untracked-files=no", "--", ":(top)", ":(top,exclude)reports"],
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        return "unknown (no git on PATH)"
+    if commit.returncode != 0 or status.returncode != 0:
+        return "unknown (not a git work tree)"
+    changed = " with uncommitted changes to its sources" if status.stdout.strip() else ""
+    return commit.stdout.strip() + changed
 
 
 def flow_environment(cores):
@@ -90,6 +112,8 @@ def main(argv=None):
 
     work = pathlib.Path(args.work)
     log = work.parent / f"{work.name}.log"
+    commit = git_state(pathlib.Path(args.config).resolve().parent)
+    date = datetime.date.today().isoformat()
     print(f"flow: the OpenROAD flow scripts on {args.config} with {args.cores} cores, "
           f"output in {log}", flush=True)
     try:
@@ -98,7 +122,7 @@ def main(argv=None):
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
-    record = {"seconds": round(seconds), "cores": args.cores}
+    record = {"seconds": round(seconds), "cores": args.cores, "date": date, "commit": commit}
     (work / RECORD).write_text(json.dumps(record) + "\n")
     print(f"flow: the flow took {seconds:.0f} s on {args.cores} cores")
     return 0

@@ -344,10 +344,19 @@ def test_clock_period_by_hand():
     assert block.clock_period(RESULTS / "clock_period.txt") == pytest.approx(10.0)
 
 
+RECORD = "\"date\": \"2026-12-20\", \"commit\": \"abc1234\""
+
+
+def test_run_record_reads(tmp_path):
+    (tmp_path / flow.RECORD).write_text("{\"seconds\": 10, \"cores\": 2, " + RECORD + "}")
+    assert block.flow_record(tmp_path)["commit"] == "abc1234"
+
+
 @pytest.mark.parametrize("record, message", [
-    ("{\"seconds\": 10}", "needs a whole number"),
-    ("{\"seconds\": 10, \"cores\": 0}", "needs a whole number"),
-    ("{\"seconds\": 1.5, \"cores\": 2}", "needs a whole number"),
+    ("{\"seconds\": 10, " + RECORD + "}", "needs a whole number"),
+    ("{\"seconds\": 10, \"cores\": 0, " + RECORD + "}", "needs a whole number"),
+    ("{\"seconds\": 1.5, \"cores\": 2, " + RECORD + "}", "needs a whole number"),
+    ("{\"seconds\": 10, \"cores\": 2, \"date\": \"2026-12-20\"}", "needs the run's commit"),
     ("not json", "is not JSON"),
 ])
 def test_garbled_run_records_fail(tmp_path, record, message):
@@ -473,6 +482,28 @@ def test_a_flow_gets_its_cores_and_variables_and_not_makes_flags(tmp_path, monke
     text = log.read_text()
     assert "cores=3 variant=kit" in text
     assert "DRAWN" not in text.split("\n", 1)[1]
+
+
+def test_git_state_of_a_tree_with_and_without_changes(tmp_path):
+    assert flow.git_state(tmp_path) == "unknown (not a git work tree)"
+
+    def run(*words):
+        subprocess.run(["git", "-C", str(tmp_path), *words], check=True, capture_output=True)
+
+    run("init", "-q")
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "r.md").write_text("a\n")
+    (tmp_path / "source.txt").write_text("a\n")
+    run("add", ".")
+    run("-c", "user.name=glean", "-c", "user.email=glean@localhost", "commit", "-q", "-m", "m")
+    head = subprocess.run(["git", "-C", str(tmp_path), "rev-parse", "--short", "HEAD"],
+                          capture_output=True, text=True).stdout.strip()
+    (tmp_path / "reports" / "r.md").write_text("b\n")
+    assert flow.git_state(tmp_path) == head
+    assert flow.git_state(tmp_path / "reports") == head
+    (tmp_path / "source.txt").write_text("b\n")
+    assert flow.git_state(tmp_path) == head + " with uncommitted changes to its sources"
+    assert flow.git_state(tmp_path / "reports") == head + " with uncommitted changes to its sources"
 
 
 def test_flow_command_line_refuses_bad_input(capsys):
