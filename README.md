@@ -43,7 +43,7 @@ The cells drawn so far are listed in the following table. Every other cell of th
 
 glean_fa_1's sub-gate order is the best order of `python3 probes/fa_order.py glean_fa_1 --report` (reports/probe_fa_order_glean_fa_1.md) with two spacers added, and the published 22-device adder's is the best of the same search for fa_design2 (reports/probe_fa_order_fa_design2.md), also with two spacers. Each generator states its order in sub-gates (ORDER), and glean/subgates.py, which the search shares, joins them into device rows and widens the diffusions that need it. In glean_fa_1 one column, F1's A gate, holds five trunks over four free tracks, and the router carries H past it on a Metal2 bridge, which runs along the upper lane and then the lower one and which the generator's report lists with the Metal2 tracks it crosses.
 
-Two cells grew for rule T7 (section 4), which keeps a Metal2-free span of 0.83 um over every pin so that the block router reaches it at every phase of the platform's tracks. glean_xor2_1 grew from 7 to 8 sites, the width of sg13g2_xor2_1: the eighth site pads its XN column, so that XN's branch takes the Metal2 track past the transmission gate and leaves pin B a span of 1.24 um. glean_fa_1 grew from 28 to 32 sites: a spacer before out_co and one before inv_cin leave stretches free of Metal2 branches that pins B, CI, S and CO run over, because its branches otherwise cross every pin trunk at most 0.96 um apart, which leaves a span of 0.76 um. `make` prints its area over the bounding box of every layer, which is how signoff measures the stretch row area_fa, as 69.5376 um2 against the row's 61.1088 um2, so the stretch row is missed and printed. Inside its outline the cell covers 58.0608 um2. `make` also prints 45.755 um of Metal2 that blocks 27 of the 32 Metal2 tracks over the cell; the routed block is to judge whether the block router still passes it. The test cases grew too (gdi_xor2 from 5 to 6 sites, xor4t_out from 7 to 8, fa_design2 from 22 to 29).
+Two cells grew for rule T7 (section 4), which keeps a Metal2-free span of 0.83 um over every pin so that the block router reaches it at every phase of the platform's tracks. glean_xor2_1 grew from 7 to 8 sites, the width of sg13g2_xor2_1: the eighth site pads its XN column, so that XN's branch takes the Metal2 track past the transmission gate and leaves pin B a span of 1.24 um. glean_fa_1 grew from 28 to 32 sites: a spacer before out_co and one before inv_cin leave stretches free of Metal2 branches that pins B, CI, S and CO run over, because its branches otherwise cross every pin trunk at most 0.96 um apart, which leaves a span of 0.76 um. `make` prints its area over the bounding box of every layer, which is how signoff measures the stretch row area_fa, as 69.5376 um2 against the row's 61.1088 um2, so the stretch row is missed and printed. Inside its outline the cell covers 58.0608 um2. `make` also prints 45.755 um of Metal2 that blocks 27 of the 32 Metal2 tracks over the cell, and the routed block (section 8), with 16 of them in rows, routes to no violation. The test cases grew too (gdi_xor2 from 5 to 6 sites, xor4t_out from 7 to 8, fa_design2 from 22 to 29).
 
 Rule T9 (section 4) keeps every cell Metal2 0.355 um from the rails' centre lines, where the platform's power grid puts a Via1 Metal2 pad wherever a TopMetal1 stripe crosses a row. It moved glean_fa_1's two Metal2 lanes from 0.105 um to 0.355 um from the rails. The lanes now lie beside the contact rows rather than beyond them, so the Via1 of a core device's contact is raised past the lane (step 7). glean_fa_1 routes in the same order at the same 32 sites, so rule T9 did not widen it, and 28 sites were not tried again because rule T7 already holds it at 32. The router took another track assignment, which puts pin CO on the 0.84 um track. fa_design2 also keeps its 29 sites. glean_xor2_1 and glean_tiehl have no Metal2 within the band, and the other cells have no Metal2. `make` prints each cell's least Metal2 distance from each rail's centre line (0.355 um for glean_fa_1 and 0.485 um for glean_xor2_1 in the clean-clone CI run of c8ae46b). The probe `python3 probes/power_grid_rails.py --report` (reports/probe_power_grid_rails.md) builds the platform's power grid with OpenROAD over glean_fa_1 placed under a TopMetal1 stripe, and measures from the database an overlap of 0.040 um with the abstract from before the move and a spacing of 0.210 um after it.
 
@@ -167,7 +167,18 @@ Two hooks need a note. global_connect skips an instance marked dont_touch (warni
 
 `make block-kit` runs the same block with each glean_fa_1 replaced by two sg13g2_xor2_1, sg13g2_and2_1 and sg13g2_a21o_1 and each glean_xor2_1 by sg13g2_xor2_1 (block/kit_block.v, BLOCK_VARIANT=kit), and writes reports/block_kit.toml, whose figures reports/block.md sets beside GLEAN's. CI does not call it.
 
-BLOCK_FIGURES
+The figures of the run of `make block` at commit b00c9b1 on 8 processors (reports/block.md) are given in the following table, beside those of `make block-kit` at commit a039fb5 on 8 processors.
+
+| figure | GLEAN | kit cells |
+|---|---|---|
+| GLEAN row cells in the final database | 16 glean_fa_1, 16 glean_xor2_1, 1 glean_tiehl, 138 glean_fill_1, 112 glean_decap_4 | 1 glean_tiehl, 160 glean_fill_1, 113 glean_decap_4 |
+| core | 75.84 by 71.82 um | 74.88 by 71.82 um |
+| area of the placed cells at routing | 4383.6 um2 | 4267.5 um2 |
+| utilisation at floorplan and at routing | 69.8 % and 80.5 % | 68.5 % and 79.3 % |
+| detailed routing iterations run, and the violations after the first and the last | 4, from 43 to 0 | 19, from 64 to 0 |
+| wire length | 3898 um | 4024 um |
+
+The GLEAN block's cells take 2.7 % more area, because glean_fa_1 is 32 sites wide against the kit composition's 28, and its detailed router ends after 4 iterations where the kit block needs 19, with 3 % less wire. Four glean_fa_1 lie under a TopMetal1 stripe, dp_fa_8 fixed there and three put there by the placer. `signoff run signoff/glean.toml --only routed` on that database finds every drawn row cell used as drawn and the GDS clean in the kit's DRC and in LVS, and fails only on the five cells not drawn yet, which stand in signoff/pending as `glean:routed:CELL`. The spare gates, the antenna cell, the XNOR, AND and OR gates and the metal-only repair of the plan's block wait for their cells.
 
 ## 9 Repository
 

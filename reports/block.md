@@ -4,7 +4,7 @@
 
 ## 1 Run
 
-The figures below come from the run `make block` at commit 4d8d0ac with uncommitted changes on 8 cores, 2026-12-20, the flow taking 132 s. The block (block/glean_block.v) is a 16-bit ripple adder of glean_fa_1, an XOR tree of glean_xor2_1 over its sum bits, glean_tiehl on the constant inputs and sg13g2_dfrbp_1 on every data port, placed and routed by the OpenROAD flow scripts on the ihp-sg13g2 platform's files as shipped. glean_fill_1 and glean_decap_4 are the flow's fill cells.
+The figures below come from the run `make block` at commit b00c9b1 on 8 cores, 2026-12-20, the flow taking 131 s. The block (block/glean_block.v) is a 16-bit ripple adder of glean_fa_1, an XOR tree of glean_xor2_1 over its sum bits, glean_tiehl on the constant inputs and sg13g2_dfrbp_1 on every data port, placed and routed by the OpenROAD flow scripts on the ihp-sg13g2 platform's files as shipped. glean_fill_1 and glean_decap_4 are the flow's fill cells.
 
 ## 2 GLEAN cells
 
@@ -50,7 +50,7 @@ The detailed router ends with 0 violations and 3898 um of wire (3936 um summed o
 
 ## 5 Against the kit's cells
 
-The same block with each glean_fa_1 replaced by two sg13g2_xor2_1, sg13g2_and2_1 and sg13g2_a21o_1 and each glean_xor2_1 by sg13g2_xor2_1 (block/kit_block.v) was run once, by `make block-kit` at commit 4d8d0ac with uncommitted changes on 5 cores, 2026-12-20, the flow taking 165 s. Its figures stand beside GLEAN's in the following table.
+The same block with each glean_fa_1 replaced by two sg13g2_xor2_1, sg13g2_and2_1 and sg13g2_a21o_1 and each glean_xor2_1 by sg13g2_xor2_1 (block/kit_block.v) was run once, by `make block-kit` at commit a039fb5 on 8 cores, 2026-12-20, the flow taking 144 s. Its figures stand beside GLEAN's in the following table.
 
 | figure | GLEAN | kit cells |
 |---|---|---|
