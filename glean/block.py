@@ -19,6 +19,7 @@ FACTS_SCRIPT = pathlib.Path(__file__).with_name("block_facts.py")
 PLATFORM     = "ihp-sg13g2"
 STRIPE_LAYER = "TopMetal1"
 MIN_UTIL     = 0.65
+MIN_CORE     = 53.6     # um, the specification's width for two TopMetal stripes
 FIXED        = ("FIRM", "LOCKED", "COVER")
 
 # databases of the flow that the report reads, by stage
@@ -30,7 +31,7 @@ STAGES = {"floorplan": "2_1_floorplan.odb",
 STRIPE_LINE = re.compile(r"add_pdn_stripe\s+(.*)")
 OPTION      = re.compile(r"-(\w+)\s+(\{[^}]*\}|\S+)")
 ITERATION   = re.compile(r"detailedroute__route__drc_errors__iter:(\d+)")
-ITERATION_START = re.compile(r"DRT-0195\] Start (\d+)(?:st|nd|rd|th) ([a-z ]+) iteration\.")
+STARTED     = re.compile(r"DRT-0195\] Start (\d+)(?:st|nd|rd|th) ([a-z ]+) iteration\.")
 VIOLATIONS  = re.compile(r"DRT-0199\]\s+Number of violations = (\d+)\.")
 
 
@@ -164,7 +165,7 @@ def iteration_kinds(text, source):
     kinds = {}
     pending = None
     for line in text.splitlines():
-        start = ITERATION_START.search(line)
+        start = STARTED.search(line)
         if start:
             if pending is not None:
                 raise BlockError(f"{source}: iteration {pending[0]} reports no violations")
@@ -205,11 +206,11 @@ def clock_period(path):
     return period / 1000
 
 
-def stripe_need(flow_home):
-    """Core width that one VDD and one VSS TopMetal1 stripe of the platform's grid need.
+def stripe_reach(flow_home):
+    """How far from the core's edge the second TopMetal1 stripe of the platform's grid ends.
 
-    The grid pairs the two nets at half the pitch, so the second stripe ends
-    at the offset, half the pitch and one width.
+    The grid centres the first stripe at the offset and pairs the other net
+    half a pitch further, so the second ends half a width past that.
     """
     folder = flow_platform.platform_dir(flow_home)
     path = pathlib.Path(folder) / "pdn.tcl"
@@ -226,7 +227,7 @@ def stripe_need(flow_home):
             raise BlockError(f"{path}:{line}: the {STRIPE_LAYER} stripe needs a numeric "
                              f"-width, -pitch and -offset") from None
         return {"width": width, "pitch": pitch, "offset": offset,
-                "need": round(offset + pitch / 2 + width, 4), "source": str(path)}
+                "reach": round(offset + pitch / 2 + width / 2, 4), "source": str(path)}
     raise BlockError(f"{path}: no add_pdn_stripe on {STRIPE_LAYER}")
 
 
@@ -284,7 +285,20 @@ def under_stripes(facts, master):
 # Checks
 # ----------------------------------------------------------------------
 
-def check_block(facts, cells, logic, need):
+def fixed_under_stripe(facts):
+    """Fixed glean_fa_1 instances that hold a core stripe's whole width, so that the grid's
+    via stacks land on their rails."""
+    found = []
+    for inst in facts["instances"]:
+        if inst["master"] != "glean_fa_1" or inst["status"] not in FIXED:
+            continue
+        for stripe in core_stripes(facts):
+            if inst["box"][0] <= stripe["box"][0] and stripe["box"][2] <= inst["box"][2]:
+                found.append(inst["name"])
+    return sorted(found, key=natural)
+
+
+def check_block(facts, cells, logic, need=MIN_CORE):
     """Every miss of the block's requirements, as sentences; an empty list passes.
 
     facts maps each stage to its database's facts, cells are the drawn row
@@ -305,13 +319,14 @@ def check_block(facts, cells, logic, need):
     width = facts["final"]["core"][2] - facts["final"]["core"][0]
     if width <= need:
         misses.append(f"the core is {width:.2f} um wide, not wider than the {need:.2f} um "
-                      f"that two {STRIPE_LAYER} stripes need")
+                      f"that two TopMetal stripes need")
     nets = {stripe["net"] for stripe in core_stripes(facts["final"])}
     if not {"VDD", "VSS"} <= nets:
         misses.append(f"the core holds {STRIPE_LAYER} stripes of {sorted(nets) or 'no net'}, "
                       f"not of both VDD and VSS")
-    if not under_stripes(facts["final"], "glean_fa_1"):
-        misses.append(f"no glean_fa_1 lies under a {STRIPE_LAYER} stripe")
+    if not fixed_under_stripe(facts["final"]):
+        misses.append(f"no glean_fa_1 is fixed under the whole width of a {STRIPE_LAYER} "
+                      f"stripe")
     floorplan = utilisation(facts["floorplan"])
     if floorplan < MIN_UTIL:
         misses.append(f"the utilisation at floorplan is {100 * floorplan:.1f} %, under "
@@ -348,7 +363,7 @@ def summarise(work, nickname, scratch, flow_home, record, command):
                                     log_source)
     floorplan_metrics = metrics(logs, "2_1_floorplan")
     finish_metrics = metrics(logs, "6_report")
-    stripes = stripe_need(flow_home)
+    stripes = stripe_reach(flow_home)
     clock = clock_period(results / "clock_period.txt")
     return {"run": {"command": command, "commit": record["commit"], "date": record["date"],
                     "cores": record["cores"], "flow_seconds": record["seconds"]},
@@ -376,11 +391,9 @@ def summarise(work, nickname, scratch, flow_home, record, command):
             "iterations": iterations, "final_violations": final,
             "stripes": [{"net": stripe["net"], "x": [stripe["box"][0], stripe["box"][2]]}
                         for stripe in core_stripes(facts["final"])],
-            "stripe_need_um": stripes["need"],
+            "stripe_reach_um": stripes["reach"],
             "under_stripe": [name for name, _ in under_stripes(facts["final"], "glean_fa_1")],
-            "fixed": sorted((inst["name"] for inst in facts["final"]["instances"]
-                             if inst["status"] in FIXED and inst["master"].startswith("glean_")),
-                            key=natural),
+            "fixed": fixed_under_stripe(facts["final"]),
             "placement": census(facts["placement"]), "final": census(facts["final"]),
             "masters": census(facts["routing"], prefix=""),
             "dont_touch": sum(1 for inst in facts["final"]["instances"] if inst["dont_touch"]),
@@ -487,15 +500,17 @@ def report_text(summary, kit=None):
               f"(flow: {percent(summary['flow_utilisation_floorplan'])}) |",
               f"| utilisation at routing | {percent(summary['utilisation_routing'])} "
               f"(flow, final: {percent(summary['flow_utilisation_final'])}) |",
-              f"| core width that two {STRIPE_LAYER} stripes need | "
-              f"{summary['stripe_need_um']:.2f} um |", ""]
+              f"| least core width, for two TopMetal stripes | {MIN_CORE:.2f} um |",
+              f"| far edge of the second {STRIPE_LAYER} stripe from the core's edge, from the "
+              f"platform's pdn.tcl | {summary['stripe_reach_um']:.2f} um |", ""]
     stripes = ", ".join(f"{stripe['net']} from {stripe['x'][0]:.2f} to {stripe['x'][1]:.2f} um"
                         for stripe in summary["stripes"])
-    fixed = ", ".join(summary["fixed"]) or "no GLEAN instance"
+    fixed = ", ".join(summary["fixed"]) or "none"
     lines += [f"The core holds the {STRIPE_LAYER} stripes {stripes}. The glean_fa_1 "
-              f"instances under a stripe are {', '.join(summary['under_stripe']) or 'none'}. "
-              f"Of the GLEAN instances, {fixed} was fixed before global placement (by "
-              "block/under_stripe.tcl), and the placer put every other.",
+              f"instances that a stripe crosses are "
+              f"{', '.join(summary['under_stripe']) or 'none'}. Of these, the one fixed "
+              f"under a stripe's whole width before global placement (by "
+              f"block/under_stripe.tcl) is {fixed}, and the placer put every other.",
               "", "## 4 Routing", "",
               "The detailed router's violations after each iteration are given in the "
               "following table.", "",
@@ -572,9 +587,8 @@ def main(argv=None):
                             flow_record(args.work), args.command)
         misses = check_router(summary["final_violations"])
         if args.action == "report":
-            need = summary["stripe_need_um"]
             logic = [cell for cell in args.cells if cell not in args.fill]
-            misses += check_block(summary["facts"], args.cells, logic, need)
+            misses += check_block(summary["facts"], args.cells, logic)
             kit = read_summary(args.kit) if args.kit else None
             text = report_text(summary, kit)
         else:

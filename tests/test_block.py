@@ -10,7 +10,6 @@ import pathlib
 import re
 import shutil
 import subprocess
-import sys
 
 import pytest
 
@@ -18,13 +17,13 @@ from glean import block
 from glean import flow
 from glean import platform as flow_platform
 
-ROOT      = pathlib.Path(__file__).resolve().parent.parent
-CASES     = ROOT / "tests" / "cases"
-WORK      = ROOT / "build" / "block"
-RESULTS   = WORK / "results" / "ihp-sg13g2" / "glean_block" / "base"
-LOGS      = WORK / "logs" / "ihp-sg13g2" / "glean_block" / "base"
-FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
+ROOT        = pathlib.Path(__file__).resolve().parent.parent
+CASES       = ROOT / "tests" / "cases"
+WORK        = ROOT / "build" / "block"
+RESULTS     = WORK / "results" / "ihp-sg13g2" / "glean_block" / "base"
+LOGS        = WORK / "logs" / "ihp-sg13g2" / "glean_block" / "base"
+FLOW_HOME   = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+PDK_ROOT    = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_VERILOG = pathlib.Path(PDK_ROOT) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 
 DRAWN = ["glean_fill_1", "glean_decap_4", "glean_tiehl", "glean_xor2_1", "glean_fa_1"]
@@ -106,7 +105,8 @@ def inst(name, master, x, y=0.0, width=1.92, kind="CORE", status="PLACED", dont_
 
 
 def made_up(core_width=60.0):
-    """One stage's facts: a core 60 um wide with a VSS stripe at 20 and a VDD one at 40."""
+    """One stage's facts: a core from x = 20 um, with a VSS stripe from 39 um, a VDD one from
+    58 um and a side of the ring at 10 um."""
     return {"die": [0, 0, core_width + 40, 100], "core": [20, 20, 20 + core_width, 80],
             "rows": 15, "wire_um": 100.0,
             "tracks": {"Metal2": {"x": [[0.42, 10, 0.42]], "y": [[0.42, 10, 0.42]]}},
@@ -126,9 +126,9 @@ def stages(final=None):
     placement = copy.deepcopy(final)
     placement["instances"] = [item for item in placement["instances"]
                               if item["type"] != "CORE_SPACER"]
-    # a core of 70 um2 at floorplan, which the 132 um2 of cells fill
+    # 132.45 um2 of cells in a core of 189.2 um2 at floorplan, 70 %
     floorplan = copy.deepcopy(placement)
-    floorplan["core"] = [20, 20, 27.0, 30.0]
+    floorplan["core"] = [20, 20, 38.92, 30.0]
     return {"floorplan": floorplan, "placement": placement, "routing": placement, "final": final}
 
 
@@ -180,15 +180,23 @@ def test_the_ring_is_not_a_core_stripe():
     assert [stripe["net"] for stripe in block.core_stripes(facts)] == ["VSS", "VDD"]
 
 
-def test_an_adder_beside_every_stripe_is_a_miss():
+def test_a_fixed_adder_must_hold_a_stripes_whole_width():
     facts = stages()
     adder = facts["final"]["instances"][2]
-    # from 41.2 um, the VSS stripe's right edge, to 56.56 um, short of the VDD one
-    adder["box"] = [41.2, 0, 56.56, 3.78]
-    misses = block.check_block(facts, DRAWN, LOGIC, 53.6)
-    assert misses == ["no glean_fa_1 lies under a TopMetal1 stripe"]
-    adder["box"] = [41.19, 0, 56.55, 3.78]
+    # the VSS stripe runs from 39 to 41.2 um: held at its left edge, then 0.01 um short
+    adder["box"] = [39.0, 0, 54.36, 3.78]
     assert block.check_block(facts, DRAWN, LOGIC, 53.6) == []
+    adder["box"] = [39.01, 0, 54.37, 3.78]
+    misses = block.check_block(facts, DRAWN, LOGIC, 53.6)
+    assert misses == ["no glean_fa_1 is fixed under the whole width of a TopMetal1 stripe"]
+
+
+def test_an_adder_the_placer_put_under_a_stripe_is_not_the_fixed_one():
+    facts = stages()
+    facts["final"]["instances"][2]["status"] = "PLACED"
+    misses = block.check_block(facts, DRAWN, LOGIC, 53.6)
+    assert misses == ["no glean_fa_1 is fixed under the whole width of a TopMetal1 stripe"]
+    assert block.under_stripes(facts["final"], "glean_fa_1") == [("dp_fa_0", "VSS")]
 
 
 def test_utilisation_just_under_and_at_its_least():
@@ -302,11 +310,12 @@ def test_metrics_that_are_not_json_fail(tmp_path):
         block.metrics(tmp_path, "6_report")
 
 
-def test_stripe_need_by_hand():
-    need = block.stripe_need(FLOW_HOME)
-    # offset 13.6 to the VDD stripe, half of the 75.6 um pitch to VSS, and one 2.2 um width
-    assert need["need"] == pytest.approx(13.6 + 75.6 / 2 + 2.2)
-    assert need["need"] == pytest.approx(53.6)
+def test_stripe_reach_by_hand():
+    reach = block.stripe_reach(FLOW_HOME)
+    # the first stripe's centre 13.6 um in, the second's half of the 75.6 um pitch further,
+    # and its far edge half of the 2.2 um width beyond
+    assert reach["reach"] == pytest.approx(13.6 + 75.6 / 2 + 2.2 / 2)
+    assert reach["reach"] == pytest.approx(52.5)
 
 
 def fake_platform(tmp_path, pdn_text):
@@ -319,14 +328,14 @@ def fake_platform(tmp_path, pdn_text):
 def test_a_grid_without_the_stripe_layer_fails(tmp_path):
     home = fake_platform(tmp_path, "add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44}\n")
     with pytest.raises(block.BlockError, match="no add_pdn_stripe on TopMetal1"):
-        block.stripe_need(home)
+        block.stripe_reach(home)
 
 
 def test_a_stripe_without_a_number_fails(tmp_path):
     home = fake_platform(tmp_path, "add_pdn_stripe -grid {grid} -layer {TopMetal1} "
                                    "-width {wide} -pitch {75.6} -offset {13.6}\n")
     with pytest.raises(block.BlockError, match="numeric -width, -pitch and -offset"):
-        block.stripe_need(home)
+        block.stripe_reach(home)
 
 
 def test_clock_period_from_ps(tmp_path):
@@ -545,6 +554,13 @@ def test_core_is_wider_than_two_stripes_need(built):
     assert core[2] - core[0] > 53.6
 
 
+def test_the_built_block_meets_every_check(built):
+    assert block.check_block(built, DRAWN, LOGIC) == []
+    assert block.utilisation(built["floorplan"]) >= 0.65
+    nets = [stripe["net"] for stripe in block.core_stripes(built["final"])]
+    assert sorted(nets) == ["VDD", "VSS"]
+
+
 def test_stripes_by_hand(built):
     # the first stripe's centre lies the platform's offset from the core's edge, the
     # second half a pitch further, each 2.2 um wide
@@ -554,6 +570,8 @@ def test_stripes_by_hand(built):
     assert centres[:2] == pytest.approx([core[0] + 13.6, core[0] + 13.6 + 75.6 / 2], abs=0.01)
     assert [stripe["box"][2] - stripe["box"][0] for stripe in stripes] == \
         pytest.approx([2.2] * len(stripes))
+    assert stripes[1]["box"][2] - core[0] == \
+        pytest.approx(block.stripe_reach(FLOW_HOME)["reach"], abs=0.01)
 
 
 def test_the_block_uses_the_platforms_tracks(built):
@@ -582,10 +600,12 @@ def test_the_block_has_no_track_file_or_power_grid_of_its_own():
             assert command not in text, (path.name, command)
 
 
-def test_the_fixed_adder_lies_under_a_stripe(built):
-    adder = next(item for item in built["final"]["instances"] if item["name"] == "dp_fa_8")
+def test_the_fixed_adder_lies_under_a_stripe_on_the_middle_row(built):
+    final = built["final"]
+    adder = next(item for item in final["instances"] if item["name"] == "dp_fa_8")
     assert adder["status"] == "FIRM"
-    assert "dp_fa_8" in [name for name, _ in block.under_stripes(built["final"], "glean_fa_1")]
+    assert block.fixed_under_stripe(final) == ["dp_fa_8"]
+    assert adder["box"][1] == pytest.approx(final["core"][1] + final["rows"] // 2 * 3.78)
 
 
 def test_every_glean_logic_instance_is_dont_touch(built):

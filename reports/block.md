@@ -31,9 +31,10 @@ The floorplan figures are given in the following table. Utilisation is the area 
 | area of the placed cells at routing | 4383.6 um2 |
 | utilisation at floorplan | 69.8 % (flow: 69.8 %) |
 | utilisation at routing | 80.5 % (flow, final: 80.5 %) |
-| core width that two TopMetal1 stripes need | 53.60 um |
+| least core width, for two TopMetal stripes | 53.60 um |
+| far edge of the second TopMetal1 stripe from the core's edge, from the platform's pdn.tcl | 52.50 um |
 
-The core holds the TopMetal1 stripes VSS from 30.26 to 32.46 um, VDD from 68.06 to 70.26 um. The glean_fa_1 instances under a stripe are dp_fa_3, dp_fa_7, dp_fa_8, dp_fa_15. Of the GLEAN instances, dp_fa_8 was fixed before global placement (by block/under_stripe.tcl), and the placer put every other.
+The core holds the TopMetal1 stripes VSS from 30.26 to 32.46 um, VDD from 68.06 to 70.26 um. The glean_fa_1 instances that a stripe crosses are dp_fa_3, dp_fa_7, dp_fa_8, dp_fa_15. Of these, the one fixed under a stripe's whole width before global placement (by block/under_stripe.tcl) is dp_fa_8, and the placer put every other.
 
 ## 4 Routing
 
