@@ -55,7 +55,7 @@ The findings of the first review are given in the following table.
      - The platform's track file gives Metal1 a 0.48 um and Metal2 a 0.42 um pitch, the reverse of the technology LEF, and the core origin is off the site grid.
      - medium
      - The block's track file is written from the template, with a track on the core origin.
-     - The template records both pitches and offsets with their source (``tests/test_template.py``). R15 replaced the fix: the block is to use the platform's track file as shipped, and reports/qa_kit.md, which ``make qa-kit`` writes in CI, lists the reversed pitches as a platform finding. The routed block (section 7) uses the platform's track file as shipped and routes to no violation, and its GDS passes signoff's routed check in CI.
+     - The template records both pitches and offsets with their source (``tests/test_template.py``). R15 replaced the fix: the block is to use the platform's track file as shipped, and reports/qa_kit.md, which ``make qa-kit`` writes in CI, lists the reversed pitches as a platform finding. The routed block (section 7) uses the platform's track file as shipped, which ``tests/test_block.py`` compares with the track grids of the final database, and routes to no violation (reports/block.md).
    * - R7
      - Pending rows for unbuilt work cover no item, so signoff fails or stops.
      - medium
@@ -182,7 +182,7 @@ The findings R15 and R17 came from placing the cells in a block with the platfor
      - The platform's track file puts Metal2 at a 0.42 um pitch, so a cell on the 0.48 um site grid lands on 7 phases of it. glean_xor2_1's pin B left a Metal2-free window of 0.14 um for the Via1 centre, and OpenROAD found no access at phase 0 in MY and R180 and at phase 3 in R0 and MX.
      - high
      - Router rule T7: every pin keeps, over its own Metal1, a span free of cell Metal2 of a half step of the platform's Metal2 grid, a Via1 Metal2 pad and two Metal2 spacings (0.83 um, derived by ``Rules.pin_span`` from the template and the platform's track file). The router runs a pin along a free track where the span is short, and otherwise tries the next track assignment. glean_xor2_1 takes an eighth site and a padded XN column, whose branch then takes the Metal2 track past the transmission gate. glean_fa_1 takes two spacers (32 sites), and the three test cases grow too. The LEF writer puts all Metal1 of a pin's net that touches the pin shape into the PIN.
-     - The phases check (``glean/qa/phases.py``) in ``make qa`` in CI, which finds access for every pin of every GLEAN cell in all 28 placements. Its test runs the LEF of glean_xor2_1 as it was before the mend (``tests/cases/phases_xor2_before.lef``) and finds exactly the four placements above without access (``tests/test_phases.py``). Rule T7 has tests at the limit and 0.005 um under it, and of the widening (``tests/test_router.py``). The planted fault ``phases_window`` moves a Metal2 branch of glean_fa_1 0.005 um into pin CO's last access window at phase 0, and signoff's faults check catches it. The routed block places 16 glean_fa_1 and 16 glean_xor2_1 at the placer's own phases and rows and routes them to no violation (reports/block.md). The heights of the rows against the platform's Metal1 tracks stand as ``qa:phases_rows``.
+     - The phases check (``glean/qa/phases.py``) in ``make qa`` in CI, which finds access for every pin of every GLEAN cell in all 28 placements. Its test runs the LEF of glean_xor2_1 as it was before the mend (``tests/cases/phases_xor2_before.lef``) and finds exactly the four placements above without access (``tests/test_phases.py``). Rule T7 has tests at the limit and 0.005 um under it, and of the widening (``tests/test_router.py``). The planted fault ``phases_window`` moves a Metal2 branch of glean_fa_1 0.005 um into pin CO's last access window at phase 0, and signoff's faults check catches it. The routed block places 16 glean_fa_1 (15 where the placer puts them and one fixed under a stripe) and 16 glean_xor2_1, and routes them to no violation (reports/block.md). The heights of the rows against the platform's Metal1 tracks stand as ``qa:phases_rows``.
    * - R17
      - The planned tracks check, which looked for access only where a Metal2 track or half track crosses a Metal1 track, flagged pins that OpenROAD reaches in all 28 placements (glean_xor2_1 X in 24, sg13g2_inv_1 Y in 24).
      - high
@@ -207,12 +207,12 @@ The finding R18 came from a block with the platform's power grid, stripes includ
      - The platform's power grid connects its TopMetal1 stripes to the Metal1 rails with a via stack wherever a stripe crosses a row, and each stack's Via1 has a Metal2 pad that reaches 0.145 um from the rail's centre line. glean_fa_1's two Metal2 lanes came within 0.105 um of the rails' centre lines, so an adder under a stripe overlapped the pad by 0.04 um and shorted an internal net to VDD or VSS.
      - high
      - Router rule T9: no cell Metal2 within half the long side of a Via1 Metal2 pad plus the Metal2 spacing of a rail's centre line (0.355 um, derived by ``Rules.rail_band`` from the technology LEF's Via1 and the rule values). The router holds such a pad on each rail as an obstacle, the lanes move to the band's edge (0.455 and 3.325 um), and a contact's Via1 that would block a lane is raised past it with a flat cap. glean_fa_1 routes in the same order at the same 32 sites. The rails check holds every cell to the rule.
-     - Rule T9 has tests with Metal2 exactly 0.355 um from each rail's centre line and 0.005 um closer, with two shapes in both orders, and of the raised Via1's spacings (``tests/test_router.py``). ``make`` prints each cell's least Metal2 distance from each rail (0.355 um for glean_fa_1, ``tests/test_measure.py`` with hand values). The rails check (``glean/qa/rails.py``) gates every GLEAN cell in ``make qa`` and reports the kit's cells in reports/qa_kit.md (``tests/test_rails.py``), and signoff's faults check catches its planted faults ``rails_narrow`` (a rail 0.005 um narrow) and ``rails_metal2_band`` (Metal2 0.005 um inside the band). The probe ``python3 probes/power_grid_rails.py --report`` builds the platform's power grid with OpenROAD over glean_fa_1 under a TopMetal1 stripe and measures from the database a pad half-height of 0.145 um, an overlap of 0.040 um with the abstract from before the move and a spacing of 0.210 um after it (reports/probe_power_grid_rails.md, ``tests/test_power_grid.py``). In the routed block, block/under_stripe.tcl fixes one glean_fa_1 centred on the first TopMetal1 stripe of the core, the placer puts three more under a stripe, and the block passes the kit's DRC and signoff's LVS in signoff's routed check (reports/block.md).
+     - Rule T9 has tests with Metal2 exactly 0.355 um from each rail's centre line and 0.005 um closer, with two shapes in both orders, and of the raised Via1's spacings (``tests/test_router.py``). ``make`` prints each cell's least Metal2 distance from each rail (0.355 um for glean_fa_1, ``tests/test_measure.py`` with hand values). The rails check (``glean/qa/rails.py``) gates every GLEAN cell in ``make qa`` and reports the kit's cells in reports/qa_kit.md (``tests/test_rails.py``), and signoff's faults check catches its planted faults ``rails_narrow`` (a rail 0.005 um narrow) and ``rails_metal2_band`` (Metal2 0.005 um inside the band). The probe ``python3 probes/power_grid_rails.py --report`` builds the platform's power grid with OpenROAD over glean_fa_1 under a TopMetal1 stripe and measures from the database a pad half-height of 0.145 um, an overlap of 0.040 um with the abstract from before the move and a spacing of 0.210 um after it (reports/probe_power_grid_rails.md, ``tests/test_power_grid.py``). In the routed block, block/under_stripe.tcl fixes one glean_fa_1 under the whole width of the first TopMetal1 stripe of the core, and the placer puts three more across a stripe (reports/block.md). ``make block`` fails where no fixed adder holds a stripe's whole width. signoff's routed check finds the block's GDS clean in the kit's DRC and in LVS (the clean-clone CI run of 0de261a on two processors, in which the check passed 7 of its 12 items and failed only on the five cells not drawn yet).
 
 7 Findings of the routed block
 ==============================
 
-The finding R20 came from the review of the block's plan, and the second finding below from building the block, where the power grid step's log warned of it. Both are given in the following table with what covers each now.
+The finding R20 came from the review of the block's plan, and the finding B1 from building the block, where the flow warned of it. Both are given in the following table with what covers each now.
 
 .. list-table::
    :header-rows: 1
@@ -224,13 +224,12 @@ The finding R20 came from the review of the block's plan, and the second finding
      - fix
      - covered by
    * - R20
-     - The block's cells came to about 3,870 um2, so a core of 100 um on a side held them at about 39 %, and 70 % needed a core of about 74 um. The review expected the platform's PLACE_DENSITY of 0.65 to stop global placement above about 60 %. On the OpenROAD of this machine a run of the place step with PLACE_DENSITY = 0.65 did not stop, and global placement raised the density to 0.72 with the warning GPL-0302.
+     - The review put the block's cells at about 3,870 um2, so that a core of 100 um on a side held them at about 39 % and 70 % needed a core of about 74 um. It expected the platform's PLACE_DENSITY of 0.65 to stop global placement above about 60 %. On this machine's OpenROAD, global placement did not stop but raised the density with the warning GPL-0302, to 0.68 in the first placement and 0.72 after port buffering (a run of the flow's ``place`` target on the block with PLACE_DENSITY = 0.65 at commit c5c85ab).
      - medium
      - The core is sized by CORE_UTILIZATION = 65, PLACE_DENSITY = 0.75 is set in block/config.mk, and the utilisation at routing is reported.
-     - ``make block`` fails where the utilisation at floorplan is under 65 % or the core is not wider than the 53.6 um that one VDD and one VSS TopMetal1 stripe need (read from the platform's pdn.tcl), and ``tests/test_block.py`` holds both limits with a case on each side, compares the utilisation with the flow's own figure and the core width with the limit. reports/block.md gives the utilisation at floorplan and at routing.
-   * - --
-     - dont_touch before floorplan left every GLEAN instance's VDD and VSS pins on no net. global_connect skips an instance marked dont_touch (warning ODB-0383), and the platform's pdn.tcl runs global_connect only after floorplan, so the fix of R11 alone would have given a block whose GLEAN cells have no supply.
+     - ``make block`` fails where the utilisation at floorplan is under 65 % or the core is not wider than 53.6 um, and ``tests/test_block.py`` holds both limits with a case on each side and compares the utilisation with the flow's figure. reports/block.md gives the utilisation at floorplan and at routing.
+   * - B1
+     - dont_touch before floorplan leaves every GLEAN instance's VDD and VSS pins on no net. global_connect skips an instance marked dont_touch (warning ODB-0383), and the platform's pdn.tcl runs global_connect only after floorplan, so the fix of R11 alone would have given a block whose GLEAN cells have no supply.
      - high
-     - block/dont_touch.tcl joins the VDD and VSS pins with the platform's own patterns and global_connect before it marks the datapath dont_touch.
-     - ``tests/test_block.py`` runs OpenROAD on the block's synthesised database and finds both supply pins of all 33 datapath instances on no net after dont_touch alone and on VDD and VSS after block/dont_touch.tcl. signoff's routed check in CI matches every device of the block's GDS in LVS.
-
+     - block/dont_touch.tcl joins the VDD and VSS pins with the platform's patterns and global_connect before it marks the datapath dont_touch.
+     - ``tests/test_block.py`` runs OpenROAD on the block's synthesised database and finds both supply pins of all 33 datapath instances on no net after dont_touch alone and on VDD and VSS after block/dont_touch.tcl. signoff's routed check matches every device of the block's GDS in LVS (the clean-clone CI run of 0de261a).

@@ -157,28 +157,17 @@ block/config.mk sets the variables in the following table. Every other setting i
 | VERILOG_FILES, SYNTH_NETLIST_FILES | block/glean_block.v | Yosys and the floorplan step's eliminate_dead_logic remove cells whose outputs drive nothing, and the structural netlist skips synthesis |
 | FILL_CELLS | glean_decap_4 glean_fill_1 | GLEAN's fill and decap cells |
 | CORE_UTILIZATION | 65 | the core is sized by utilisation |
-| PLACE_DENSITY | 0.75 | the platform's 0.65 lies under the cells' share of the free area at this utilisation, which global placement then raises to 0.72 with warning GPL-0302 (seen in a run of the place step with PLACE_DENSITY = 0.65) |
+| PLACE_DENSITY | 0.75 | the platform's 0.65 lies under the cells' share of the free area at this utilisation, which global placement then raises with the warning GPL-0302 (to 0.68 in the first placement and 0.72 after port buffering, in a run of the flow's `place` target with PLACE_DENSITY = 0.65 at commit c5c85ab) |
 | PRE_FLOORPLAN_TCL | block/dont_touch.tcl | marks every datapath instance (named dp_*) dont_touch before floorplan |
 | POST_PDN_TCL | block/under_stripe.tcl | fixes glean_fa_1 dp_fa_8 on the middle row, centred on the first TopMetal1 stripe inside the core |
 
 Two hooks need a note. global_connect skips an instance marked dont_touch (warning ODB-0383), and the platform's pdn.tcl connects the supplies only after floorplan, so block/dont_touch.tcl first joins the VDD and VSS pins with the platform's own patterns and global_connect. Without this every GLEAN cell's supply pins stay on no net, which `tests/test_block.py` shows on the block's synthesised database. block/under_stripe.tcl fixes its adder (status FIRM) after the power grid is built and before global placement, so that the grid's via stacks land on the adder's rails, where rule T9 keeps its Metal2 clear.
 
-`make block` fails where a drawn logic cell is missing from the first placement (3_1_place_gp_skip_io.odb), any drawn row cell from the final database (the fill cells are placed after routing), a GLEAN instance is not dont_touch, the core is not wider than the 53.6 um that one VDD and one VSS TopMetal1 stripe need (the offset of 13.6 um, half the 75.6 um pitch and the 2.2 um width, read from the platform's pdn.tcl), the core lacks a stripe of either net, no glean_fa_1 lies under a stripe, the utilisation at floorplan is under 65 %, or the detailed router ends with a violation. The report is written in each case. `tests/test_block.py` checks the same on the block as built, compares the utilisation, wire length and router iterations with the flow's own figures, and simulates the committed netlists and the routed netlist (6_final.v) with Icarus Verilog over 306 vectors of a + b with odd parity.
+`make block` fails where a drawn logic cell is missing from the first placement (3_1_place_gp_skip_io.odb), any drawn row cell from the final database (the fill cells are placed after routing), a GLEAN instance is not dont_touch, the core is not wider than the specification's 53.6 um for two TopMetal stripes, the core lacks a TopMetal1 stripe of either supply, no fixed glean_fa_1 lies under the whole width of a stripe, the utilisation at floorplan is under 65 %, or the detailed router ends with a violation. The report is written in each case. The platform's grid centres its first TopMetal1 stripe 13.6 um from the core's edge and the second half its 75.6 um pitch further, so the second stripe ends 52.5 um from the edge, which the report gives beside the limit. `tests/test_block.py` runs the same checks on the block as built, compares the utilisation, wire length, router iterations, antenna counts, stripes and track grids with the flow's figures, its log or a hand calculation, and simulates the committed netlists and the routed netlist (6_final.v) with Icarus Verilog over 306 vectors of a + b with odd parity.
 
 `make block-kit` runs the same block with each glean_fa_1 replaced by two sg13g2_xor2_1, sg13g2_and2_1 and sg13g2_a21o_1 and each glean_xor2_1 by sg13g2_xor2_1 (block/kit_block.v, BLOCK_VARIANT=kit), and writes reports/block_kit.toml, whose figures reports/block.md sets beside GLEAN's. CI does not call it.
 
-The figures of the run of `make block` at commit b00c9b1 on 8 processors (reports/block.md) are given in the following table, beside those of `make block-kit` at commit a039fb5 on 8 processors.
-
-| figure | GLEAN | kit cells |
-|---|---|---|
-| GLEAN row cells in the final database | 16 glean_fa_1, 16 glean_xor2_1, 1 glean_tiehl, 138 glean_fill_1, 112 glean_decap_4 | 1 glean_tiehl, 160 glean_fill_1, 113 glean_decap_4 |
-| core | 75.84 by 71.82 um | 74.88 by 71.82 um |
-| area of the placed cells at routing | 4383.6 um2 | 4267.5 um2 |
-| utilisation at floorplan and at routing | 69.8 % and 80.5 % | 68.5 % and 79.3 % |
-| detailed routing iterations run, and the violations after the first and the last | 4, from 43 to 0 | 19, from 64 to 0 |
-| wire length | 3898 um | 4024 um |
-
-The GLEAN block's cells take 2.7 % more area, because glean_fa_1 is 32 sites wide against the kit composition's 28, and its detailed router ends after 4 iterations where the kit block needs 19, with 3 % less wire. Four glean_fa_1 lie under a TopMetal1 stripe, dp_fa_8 fixed there and three put there by the placer. `signoff run signoff/glean.toml --only routed` on that database finds every drawn row cell used as drawn and the GDS clean in the kit's DRC and in LVS, and fails only on the five cells not drawn yet, which stand in signoff/pending as `glean:routed:CELL`. The spare gates, the antenna cell, the XNOR, AND and OR gates and the metal-only repair of the plan's block wait for their cells.
+reports/block.md gives the figures of the last run of `make block` and of the kit block, each run named there. In the runs that it names (`make block` at commit b00c9b1 and `make block-kit` at commit c5c85ab), the GLEAN block's placed cells take 2.7 % more area than the kit block's, because glean_fa_1 is 32 sites wide against the kit composition's 28, and its detailed router ends after 4 iterations where the kit block's needs 19, with 3 % less wire. Four glean_fa_1 lie across a TopMetal1 stripe, dp_fa_8 fixed there and three put there by the placer. signoff's routed check in the clean-clone CI run of 0de261a on two processors finds every drawn row cell used as drawn and the GDS clean in the kit's DRC and in LVS, and fails only on the five cells not drawn yet, which stand in signoff/pending as `glean:routed:CELL`. In that run the flow took 236 s, and `make test` took 1365 s of a CI run of 22 min 53 s. The spare gates, the antenna cell, the XNOR, AND and OR gates and the metal-only repair of the plan's block wait for their cells.
 
 ## 9 Repository
 

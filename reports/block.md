@@ -51,7 +51,7 @@ The detailed router ends with 0 violations and 3898 um of wire (3936 um summed o
 
 ## 5 Against the kit's cells
 
-The same block with each glean_fa_1 replaced by two sg13g2_xor2_1, sg13g2_and2_1 and sg13g2_a21o_1 and each glean_xor2_1 by sg13g2_xor2_1 (block/kit_block.v) was run once, by `make block-kit` at commit a039fb5 on 8 cores, 2026-12-20, the flow taking 144 s. Its figures stand beside GLEAN's in the following table.
+The same block with each glean_fa_1 replaced by two sg13g2_xor2_1, sg13g2_and2_1 and sg13g2_a21o_1 and each glean_xor2_1 by sg13g2_xor2_1 (block/kit_block.v) was run once, by `make block-kit` at commit c5c85ab on 6 cores, 2026-12-20, the flow taking 143 s. Its figures stand beside GLEAN's in the following table.
 
 | figure | GLEAN | kit cells |
 |---|---|---|
