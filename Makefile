@@ -156,7 +156,7 @@ qa-kit: $(TEMPLATE)
 # Routed block
 # ----------------------------------------------------------------------
 CORES         ?= $(shell nproc)
-FILL          := glean_fill_1 glean_decap_4
+FILL          := $(shell sed -n 's/^export FILL_CELLS *= *//p' block/config.mk)
 BLOCK_SOURCES := block/config.mk block/constraint.sdc block/dont_touch.tcl block/under_stripe.tcl
 BLOCK_FINAL   := build/block/results/ihp-sg13g2/glean_block/base/6_final.odb
 BLOCK_VIEWS   := $(GDS) $(LEF) build/lib/typ_1p20V_25C/glean.lib
@@ -170,6 +170,7 @@ $(BLOCK_FINAL): block/glean_block.v $(BLOCK_SOURCES) $(BLOCK_VIEWS) glean/flow.p
 	    --work build/block --cores $(CORES)
 
 block: $(BLOCK_FINAL) $(BLOCK_REPORT)
+	$(if $(FILL),,$(error cannot read FILL_CELLS from block/config.mk))
 	$(PYTHON) -m glean.block report --work build/block --nickname glean_block \
 	    --flow-home $(FLOW_HOME) --command "make block" --cells $(DRAWN) --fill $(FILL) \
 	    --kit reports/block_kit.toml --out reports/block.md

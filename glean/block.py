@@ -212,8 +212,7 @@ def stripe_reach(flow_home):
     The grid centres the first stripe at the offset and pairs the other net
     half a pitch further, so the second ends half a width past that.
     """
-    folder = flow_platform.platform_dir(flow_home)
-    path = pathlib.Path(folder) / "pdn.tcl"
+    path = flow_platform.config_files(flow_home, ("PDN_TCL",))["PDN_TCL"]
     for line, text in enumerate(flow_platform.read_text(path).splitlines(), 1):
         match = STRIPE_LINE.search(text)
         if not match:
@@ -579,6 +578,8 @@ def main(argv=None):
     parser.add_argument("--kit", help="the kit run's summary, for the comparison")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
+    if args.action == "report" and not [cell for cell in args.cells if cell not in args.fill]:
+        parser.error("report needs --cells with at least one cell that is not --fill")
 
     scratch = pathlib.Path(args.work) / "facts"
     shutil.rmtree(scratch, ignore_errors=True)

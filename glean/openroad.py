@@ -15,6 +15,29 @@ class OpenroadError(Exception):
     """A run that could not start or that OpenROAD ended with an error."""
 
 
+def tagged_lines(lines, source, tag, forms, error):
+    """Each output line as (where, text, kind, match), with a kind where it starts with tag.
+
+    A tagged line must match the form of its kind, and no tagged line may
+    follow the tag's end line.
+    """
+    ended = False
+    for number, line in enumerate(lines, 1):
+        text, where = line.strip(), f"{source}:{number}"
+        if not text.startswith(tag):
+            yield where, text, None, None
+            continue
+        if ended:
+            raise error(f"{where}: output after {tag} end: '{text}'")
+        words = text.split()
+        form = forms.get(words[1]) if len(words) > 1 else None
+        match = form.fullmatch(text) if form else None
+        if not match:
+            raise error(f"{where}: cannot read '{text}'")
+        ended = words[1] == "end"
+        yield where, text, words[1], match
+
+
 def run(script, folder, inputs, setup_variable, program=OPENROAD):
     """Run script in a new folder holding inputs (file name to text); the lines printed
     and the log's path.

@@ -105,6 +105,27 @@ def read_config(path, names):
     return found
 
 
+def config_files(flow_home, names):
+    """The absolute path of each file that the platform's config.mk names for names.
+
+    A path may hold $(PLATFORM_DIR) and no other make variable, and the file
+    must exist.
+    """
+    folder = platform_dir(flow_home)
+    config_path = os.path.join(folder, CONFIG_FILE)
+    config = read_config(config_path, names)
+    files = {}
+    for name in names:
+        path = config[name].replace("$(PLATFORM_DIR)", folder)
+        if "$" in path:
+            raise PlatformError(f"{config_path}: {name} '{config[name]}' names a make variable "
+                                f"other than PLATFORM_DIR")
+        if not os.path.isfile(path):
+            raise PlatformError(f"{path}: the platform's {name} does not exist")
+        files[name] = os.path.abspath(path)
+    return files
+
+
 def phase_grid(pitch, site):
     """The step and count of the phases of a pitch that a site grid lands on.
 

@@ -54,7 +54,7 @@ PLACEMENTS = (
 # net of the rail along a cell's lower edge in each orientation
 LOWER_RAIL = {"R0": "VSS", "MX": "VDD"}
 
-SETTINGS   = ("TECH_LEF", "SC_LEF", "PDN_TCL", "PLACE_SITE", "CORE_MARGIN")
+SETTINGS   = ("PLACE_SITE", "CORE_MARGIN")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 # ----------------------------------------------------------------------
@@ -77,15 +77,7 @@ def read_platform(flow_home):
     config_path = os.path.join(folder, flow_platform.CONFIG_FILE)
     config = flow_platform.read_config(config_path, SETTINGS)
 
-    files = {}
-    for key in ("TECH_LEF", "SC_LEF", "PDN_TCL"):
-        path = config[key].replace("$(PLATFORM_DIR)", folder)
-        if "$" in path:
-            raise ProbeError(f"{config_path}: {key} '{config[key]}' names a make variable "
-                             f"other than PLATFORM_DIR")
-        if not os.path.isfile(path):
-            raise ProbeError(f"{path}: the platform's {key} does not exist")
-        files[key] = os.path.abspath(path)
+    files = flow_platform.config_files(flow_home, ("TECH_LEF", "SC_LEF", "PDN_TCL"))
     tracks = os.path.join(folder, flow_platform.TRACKS_FILE)
     if not os.path.isfile(tracks):
         raise ProbeError(f"{tracks}: the platform's track file does not exist")
@@ -174,17 +166,10 @@ def box(fields):
 def parse_output(lines, source):
     """The RAILS lines and error lines of one run's output, read strictly."""
     values, stripes, rails, grid, master, placed = {}, [], [], [], [], {}
-    for number, line in enumerate(lines, 1):
-        text, where = line.strip(), f"{source}:{number}"
-        if text.startswith("RAILS"):
-            if "end" in values:
-                raise ProbeError(f"{where}: output after RAILS end: '{text}'")
-            words = text.split()
-            form = FORMS.get(words[1]) if len(words) > 1 else None
-            match = form.fullmatch(text) if form else None
-            if not match:
-                raise ProbeError(f"{where}: cannot read '{text}'")
-            kind, fields = words[1], match.groups()
+    for where, text, kind, match in openroad.tagged_lines(lines, source, "RAILS", FORMS,
+                                                          ProbeError):
+        if kind:
+            fields = match.groups()
             if kind == "stripe":
                 stripes.append((fields[0], int(fields[1]), int(fields[2])))
             elif kind == "rail":

@@ -321,6 +321,7 @@ def test_stripe_reach_by_hand():
 def fake_platform(tmp_path, pdn_text):
     folder = tmp_path / "platforms" / "ihp-sg13g2"
     folder.mkdir(parents=True)
+    (folder / "config.mk").write_text("export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl\n")
     (folder / "pdn.tcl").write_text(pdn_text)
     return tmp_path
 
@@ -392,6 +393,16 @@ def test_facts_without_a_field_fail():
     facts["tracks"] = {}
     with pytest.raises(block.BlockError, match="'tracks' holds no track grid"):
         block.checked_facts(facts, "f")
+
+
+@pytest.mark.parametrize("cells", [[], ["--cells", "glean_fill_1", "--fill", "glean_fill_1"]])
+def test_a_report_without_logic_cells_is_refused(tmp_path, cells, capsys):
+    with pytest.raises(SystemExit) as stop:
+        block.main(["report", "--work", str(tmp_path), "--nickname", "glean_block",
+                    "--flow-home", FLOW_HOME, "--command", "make block", "--out",
+                    str(tmp_path / "block.md"), *cells])
+    assert stop.value.code == 2
+    assert "report needs --cells" in capsys.readouterr().err
 
 
 def test_a_run_that_does_not_exist_fails(tmp_path):

@@ -117,3 +117,36 @@ def test_no_platform_fails(tmp_path, flow_home, message):
 
     with pytest.raises(PlatformError, match=message):
         platform.read_platform(home)
+
+
+# ----------------------------------------------------------------------
+# Files the configuration names
+# ----------------------------------------------------------------------
+
+def test_config_files_of_the_shipped_platform():
+    files = platform.config_files(FLOW_HOME, ("PDN_TCL", "TECH_LEF"))
+    folder = platform.platform_dir(FLOW_HOME)
+    assert files == {"PDN_TCL": os.path.join(os.path.abspath(folder), "pdn.tcl"),
+                     "TECH_LEF": os.path.join(os.path.abspath(folder), "lef", "sg13g2_tech.lef")}
+
+
+def fake_platform(tmp_path, line):
+    folder = tmp_path / "platforms" / "ihp-sg13g2"
+    folder.mkdir(parents=True)
+    (folder / "config.mk").write_text(line + "\n")
+    return str(tmp_path), folder
+
+
+def test_config_file_with_another_make_variable_fails(tmp_path):
+    flow_home, _ = fake_platform(tmp_path, "export PDN_TCL ?= $(DESIGN_HOME)/pdn.tcl")
+    with pytest.raises(PlatformError, match="names a make variable other than PLATFORM_DIR"):
+        platform.config_files(flow_home, ("PDN_TCL",))
+
+
+def test_config_file_that_does_not_exist_fails(tmp_path):
+    flow_home, folder = fake_platform(tmp_path, "export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl")
+    with pytest.raises(PlatformError, match="the platform's PDN_TCL does not exist"):
+        platform.config_files(flow_home, ("PDN_TCL",))
+    (folder / "pdn.tcl").write_text("")
+    assert platform.config_files(flow_home, ("PDN_TCL",)) == \
+        {"PDN_TCL": str((folder / "pdn.tcl").resolve())}

@@ -271,18 +271,12 @@ class Run:
 def parse_run(lines, source, cell, pin, names):
     """The PHASES lines and DRT-0073 errors of one run's output, read strictly."""
     values, placed, failing, access = {}, {}, [], {}
-    for number, line in enumerate(lines, 1):
-        text, where = line.strip(), f"{source}:{number}"
-        if text.startswith("PHASES"):
-            if "end" in values:
-                raise PhasesError(f"{where}: output after PHASES end: '{text}'")
-            words = text.split()
-            form = FORMS.get(words[1]) if len(words) > 1 else None
-            match = form.fullmatch(text) if form else None
-            if not match or (words[1] == "pin_access" and
-                             (match.group(1) == "complete") != (match.group(2) == "")):
+    for where, text, kind, match in openroad.tagged_lines(lines, source, "PHASES", FORMS,
+                                                          PhasesError):
+        if kind:
+            if kind == "pin_access" and (match.group(1) == "complete") != (match.group(2) == ""):
                 raise PhasesError(f"{where}: cannot read '{text}'")
-            kind, fields = words[1], match.groups()
+            fields = match.groups()
             if kind == "placed":
                 if fields[0] in placed:
                     raise PhasesError(f"{where}: {fields[0]} is placed twice")

@@ -9,8 +9,8 @@ import klayout.db as db
 
 from glean import template as kit_template
 from glean.primitives import Rules
-from glean.qa.tracks import (TracksError, kit_cells, labels, layer_pairs, layer_region, number,
-                             one_top, table, write)
+from glean.qa.tracks import (TracksError, database_units, kit_cells, labels, layer_pairs,
+                             layer_region, number, one_top, table, write)
 
 RAILS     = ("VSS", "VDD")
 CENTRES   = {"VSS": "vss_y", "VDD": "vdd_y"}
@@ -100,11 +100,7 @@ class Frame:
         self.band    = self.units(template["band"], "the rule T9 band")
 
     def units(self, value, what):
-        count = round(value / self.dbu)
-        if abs(count * self.dbu - value) > 1e-9:
-            raise RailsError(f"{self.source}: {what} of {value} um is not a whole number "
-                             f"of {self.dbu} um database units")
-        return count
+        return database_units(value, self.dbu, what, self.source, RailsError)
 
 
 # ----------------------------------------------------------------------

@@ -86,6 +86,15 @@ def read_lef(path):
     return tracks, via1
 
 
+def database_units(value, dbu, what, source, error=TracksError):
+    """value in um as a whole number of database units, or error naming what and source."""
+    count = round(value / dbu)
+    if abs(count * dbu - value) > 1e-9:
+        raise error(f"{source}: {what} of {value} um is not a whole number of {dbu} um "
+                    f"database units")
+    return count
+
+
 class Grid:
     """The technology LEF's tracks and Via1 shapes in database units."""
 
@@ -101,11 +110,7 @@ class Grid:
         self.spacing       = self.units(spacing, f"the Metal2 spacing {SPACING}")
 
     def units(self, value, what):
-        count = round(value / self.dbu)
-        if abs(count * self.dbu - value) > 1e-9:
-            raise TracksError(f"{self.source}: {what} of {value} um is not a whole number "
-                              f"of {self.dbu} um database units")
-        return count
+        return database_units(value, self.dbu, what, self.source)
 
     def halves(self, size, what):
         """Half sizes of both orientations of a via shape."""

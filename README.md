@@ -175,7 +175,7 @@ The folders are listed in the following table.
 
 | path | contents |
 |---|---|
-| glean/ | template reader, drawing primitives, row-cell frame, device placement, the adders' sub-gates, the generator driver, the description reader, LEF writer, the ngspice deck runner (spice.py), the kit Liberty reader (kitlib.py), the characteriser (characterise.py), the Liberty writer (liberty.py), the Verilog writer (verilog.py), the reader of the flow platform's track file and configuration (platform.py), the single-threaded OpenROAD runner that the phases check, the power grid probe and the block report share (openroad.py), the flow runner (flow.py) and the block's checks and report (block.py, with block_facts.py, which runs inside OpenROAD) |
+| glean/ | template reader, drawing primitives, row-cell frame, device placement, the adders' sub-gates, the generator driver, the description reader, LEF writer, the ngspice deck runner (spice.py), the kit Liberty reader (kitlib.py), the characteriser (characterise.py), the Liberty writer (liberty.py), the Verilog writer (verilog.py), the reader of the flow platform's track file and configuration (platform.py), the single-threaded OpenROAD runner that the phases check, the power grid probe and the block report share, with the strict reader of tagged output lines that the first two share (openroad.py), the flow runner (flow.py) and the block's checks and report (block.py, with block_facts.py, which runs inside OpenROAD) |
 | glean/route/ | the channel router, one module a phase |
 | glean/qa/ | the library-QA checks and the report that joins the checks' sections (report.py) |
 | cells/ | one generator (CELL.py), one description (CELL.toml) and one schematic written apart from the layout (CELL.spice) for each cell |
