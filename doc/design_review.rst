@@ -163,6 +163,11 @@ The findings S1 to S4 and R10 to R14 came from the second review and from checki
      - medium
      - Every locked row without its bench is pending under its own key.
      - ``signoff run`` in CI, which ends SIGNOFF OPEN with ``glean:spec:inputs_*`` and ``glean:spec:chain_sta`` pending.
+   * - R16
+     - After extraction at a fan-out of four, glean_xor2_1 and glean_fa_1 are slower than sg13g2_xor2_1 and the kit composition of a full adder at both corners.
+     - high
+     - None yet.
+     - Pending as ``glean:spec:delay_xor2``, ``glean:spec:delay_fa_s`` and ``glean:spec:delay_fa_co``.
 
 5 Findings on pin access
 ========================

@@ -41,6 +41,8 @@ The cells drawn so far are listed in the following table. Every other cell of th
 | glean_xor2_1 | X = A ^ B from a 4T full-swing XNOR core, the B_N inverter and an output inverter | 8 | 8 |
 | glean_fa_1 | S = A ^ B ^ CI and CO = the majority of A, B and CI, from the Design 2 GDI cores with a transmission-gate carry mux and an output inverter on S and on CO | 32 | 28 |
 
+At a fan-out of four, glean_xor2_1 is slower than sg13g2_xor2_1 and glean_fa_1 is slower than the kit composition of a full adder at both corners, so the rows delay_xor2, delay_fa_s and delay_fa_co fail and stand in signoff/pending.
+
 glean_fa_1's sub-gate order is the best order of `python3 probes/fa_order.py glean_fa_1 --report` (reports/probe_fa_order_glean_fa_1.md) with two spacers added, and the published 22-device adder's is the best of the same search for fa_design2 (reports/probe_fa_order_fa_design2.md), also with two spacers. Each generator states its order in sub-gates (ORDER), and glean/subgates.py, which the search shares, joins them into device rows and widens the diffusions that need it. In glean_fa_1 one column, F1's A gate, holds five trunks over four free tracks, and the router carries H past it on a Metal2 bridge, which runs along the upper lane and then the lower one and which the generator's report lists with the Metal2 tracks it crosses.
 
 Two cells grew for rule T7 (section 4), which keeps a Metal2-free span of 0.83 um over every pin so that the block router reaches it at every phase of the platform's tracks. glean_xor2_1 grew from 7 to 8 sites, the width of sg13g2_xor2_1: the eighth site pads its XN column, so that XN's branch takes the Metal2 track past the transmission gate and leaves pin B a span of 1.24 um. glean_fa_1 grew from 28 to 32 sites: a spacer before out_co and one before inv_cin leave stretches free of Metal2 branches that pins B, CI, S and CO run over, because its branches otherwise cross every pin trunk at most 0.96 um apart, which leaves a span of 0.76 um. `make` prints its area over the bounding box of every layer, which is how signoff measures the stretch row area_fa, as 69.5376 um2 against the row's 61.1088 um2, so the stretch row is missed and printed. Inside its outline the cell covers 58.0608 um2. `make` also prints 45.755 um of Metal2 that blocks 27 of the 32 Metal2 tracks over the cell, and the routed block (section 8), with 16 of them in rows, routes to no violation in the run that reports/block.md names. The test cases grew too (gdi_xor2 from 5 to 6 sites, xor4t_out from 7 to 8, fa_design2 from 22 to 29).
